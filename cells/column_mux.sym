@@ -1,0 +1,43 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+generator="scripts/make_symbol.py column_mux BL BLB RBL RBLB WBL WBLB CSR_B CSW VDDA VSS --outputs BL BLB RBL RBLB WBL WBLB"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 170 {}
+B 5 77.5 7.5 82.5 12.5 {name=BL dir=out}
+B 5 77.5 27.5 82.5 32.5 {name=BLB dir=out}
+B 5 77.5 47.5 82.5 52.5 {name=RBL dir=out}
+B 5 77.5 67.5 82.5 72.5 {name=RBLB dir=out}
+B 5 77.5 87.5 82.5 92.5 {name=WBL dir=out}
+B 5 77.5 107.5 82.5 112.5 {name=WBLB dir=out}
+B 5 -82.5 7.5 -77.5 12.5 {name=CSR_B dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=CSW dir=in}
+B 5 77.5 127.5 82.5 132.5 {name=VDDA dir=inout}
+B 5 77.5 147.5 82.5 152.5 {name=VSS dir=inout}
+L 4 -80 10 -60 10 {}
+T {CSR_B} -55 5 0 0 0.15 0.15 {}
+L 4 -80 30 -60 30 {}
+T {CSW} -55 25 0 0 0.15 0.15 {}
+L 4 60 10 80 10 {}
+T {BL} 55 5 0 1 0.15 0.15 {}
+L 4 60 30 80 30 {}
+T {BLB} 55 25 0 1 0.15 0.15 {}
+L 4 60 50 80 50 {}
+T {RBL} 55 45 0 1 0.15 0.15 {}
+L 4 60 70 80 70 {}
+T {RBLB} 55 65 0 1 0.15 0.15 {}
+L 4 60 90 80 90 {}
+T {WBL} 55 85 0 1 0.15 0.15 {}
+L 4 60 110 80 110 {}
+T {WBLB} 55 105 0 1 0.15 0.15 {}
+L 4 60 130 80 130 {}
+T {VDDA} 55 125 0 1 0.15 0.15 {}
+L 4 60 150 80 150 {}
+T {VSS} 55 145 0 1 0.15 0.15 {}
+T {@symname} 0 175 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}
