@@ -1,0 +1,609 @@
+#!/usr/bin/env python3
+"""Whole-macro benches"""
+import argparse
+from pathlib import Path
+
+ROWS = 16
+SLICES = 4
+COLUMNS = 4
+WORDS = 64
+
+# bench timing in ns
+PERIOD = 16.0
+FIRST_EDGE = 4.0
+HOLD = 1.0
+RAMP = 0.05
+SAMPLE_BEFORE_EDGE = 0.3
+TRAN_STEP = 1.0
+
+
+def row_of(word):
+    return word >> 2
+
+
+def column_of(word):
+    return word & 3
+
+
+def checkerboard_bit(row, column):
+    return (row + column) & 1
+
+
+def edge(access):
+    return FIRST_EDGE + access * PERIOD
+
+
+def pin_waveform(values):
+    """PWL text for a pin that takes values[k] from just after the hold time of access k-1"""
+    points = [(0.0, values[0])]
+    for access in range(1, len(values)):
+        if values[access] == values[access - 1]:
+            continue
+        start = edge(access - 1) + HOLD
+        points.append((start, values[access - 1]))
+        points.append((start + RAMP, values[access]))
+    text = " ".join(f"{t:.3f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+    return f"pwl({text})"
+
+
+def preset_lines(preset):
+    lines = []
+    for (row, slice_, column), value in sorted(preset.items()):
+        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
+        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+    return lines
+
+
+def preset_check(preset):
+    """Control lines counting the cells that hold their preset just before the first edge"""
+    sample = FIRST_EDGE - 0.5
+    lines = [
+        "",
+        "* cells holding their preset just before the first edge",
+        "let half_cell = v(vdda)[0] / 2",
+        "let preset_cells = 0",
+    ]
+    for (row, slice_, column), value in sorted(preset.items()):
+        node = f"v(xsokwl.xslice{slice_}.xr{row}c{column}.q)"
+        test = "gt" if value else "lt"
+        lines.append("let qv = -1")
+        lines.append(f"meas tran qv find {node} at={sample:.3f}n")
+        lines.append("let failed_measures = failed_measures + (qv lt -0.5)")
+        lines.append(f"let preset_cells = preset_cells + (qv {test} half_cell)")
+    return lines
+
+
+def preset_saves(preset):
+    return [f"v(xsokwl.xslice{slice_}.xr{row}c{column}.q)" for (row, slice_, column) in sorted(preset)]
+
+
+def deck_header(title, vcell):
+    return [
+        f"* {title}",
+        "",
+        ".param vdd=1.0 vdda=1.2 cwire=1.0",
+        f".param vcell={{{vcell}}}",
+        "",
+        "* supplies",
+        "vvddp vddp 0 {vdd}",
+        "vvdda vdda 0 {vcell}",
+        "vdrive vdrive 0 {vdd}",
+        "",
+        "* macro",
+        ".include $ROOT/spice/sokwl.spice",
+        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl",
+        "",
+        "* output loads",
+    ] + [
+        line
+        for bit in range(4)
+        for line in (
+            f"xload{bit} qload{bit} q{bit} vdrive 0 sg13g2_inv_1",
+            f"cwire_q{bit} q{bit} 0 {{0.15f*50*cwire}}",
+        )
+    ]
+
+
+def pin_drivers(accesses):
+    count = len(accesses)
+    high = PERIOD / 2 - RAMP
+    lines = [
+        "",
+        "* pin drivers",
+        f"vclk clk_in 0 pulse(0 {{vdd}} {FIRST_EDGE - RAMP / 2:.3f}n {RAMP}n {RAMP}n {high:.3f}n {PERIOD}n)",
+        "xdrive_clk clk clk_in vdrive 0 sg13g2_buf_2",
+        "vce ce_in 0 {vdd}",
+        "xdrive_ce ce ce_in vdrive 0 sg13g2_buf_2",
+    ]
+    pins = {"we": [1 if kind == "write" else 0 for kind, _, _ in accesses]}
+    for bit in range(6):
+        pins[f"a{bit}"] = [(word >> bit) & 1 for _, word, _ in accesses]
+    for bit in range(4):
+        # hold the last written data through reads
+        values, current = [], 0
+        for kind, _, data in accesses:
+            if kind == "write":
+                current = (data >> bit) & 1
+            values.append(current)
+        pins[f"d{bit}"] = values
+    for pin, values in pins.items():
+        assert len(values) == count
+        lines.append(f"v{pin} {pin}_in 0 {pin_waveform(values)}")
+        lines.append(f"xdrive_{pin} {pin} {pin}_in vdrive 0 sg13g2_buf_2")
+    return lines
+
+
+def read_checks(accesses):
+    """Control lines: bits read back, and CLK-to-Q time on every bit that toggles"""
+    lines = [
+        "",
+        "* sample Q before each next edge",
+        "let bits_correct = 0",
+        "let access_worst = 0",
+        "let half = v(vddp)[0] / 2",
+    ]
+    previous = None
+    for access, (kind, word, data) in enumerate(accesses):
+        if kind != "read":
+            continue
+        sample = edge(access) + PERIOD - SAMPLE_BEFORE_EDGE
+        for bit in range(4):
+            expect = (data >> bit) & 1
+            test = "gt" if expect else "lt"
+            lines.append("let qv = -1")
+            lines.append(f"meas tran qv find v(q{bit}) at={sample:.3f}n")
+            lines.append("let failed_measures = failed_measures + (qv lt -0.5)")
+            lines.append(f"let bits_correct = bits_correct + (qv {test} half)")
+            if previous is not None and ((previous >> bit) & 1) != expect:
+                direction = "rise" if expect else "fall"
+                lines.append("let tq = -1")
+                lines.append(
+                    f"meas tran tq trig v(clk) val=$&half rise=1 td={edge(access) - 0.4:.3f}n"
+                    f" targ v(q{bit}) val=$&half {direction}=1 td={edge(access):.3f}n"
+                )
+                lines.append("let failed_measures = failed_measures + (tq lt 0)")
+                lines.append("if tq gt access_worst")
+                lines.append("  let access_worst = tq")
+                lines.append("end")
+        previous = data
+    return lines
+
+
+def select_saves():
+    return (
+        [f"v(xsokwl.wl{r})" for r in range(ROWS)]
+        + [f"v(xsokwl.csw{c})" for c in range(COLUMNS)]
+        + [f"v(xsokwl.csr_b{c})" for c in range(COLUMNS)]
+    )
+
+
+def select_checks(accesses):
+    """Control lines counting accesses where a wrong wordline or column select moved"""
+    lines = [
+        "",
+        "* exactly the addressed wordline and column select in each access",
+        "let wrong_selects = 0",
+        "let va = v(vdda)[0]",
+        "let vp = v(vddp)[0]",
+        "let wordlines = " + " + ".join(f"v(xsokwl.wl{r})" for r in range(ROWS)),
+        "let writes = " + " + ".join(f"v(xsokwl.csw{c})" for c in range(COLUMNS)),
+    ]
+    for access, (kind, word, _) in enumerate(accesses):
+        start, end = edge(access), edge(access) + PERIOD - 0.1
+        middle = edge(access) + PERIOD / 2
+        row, column = row_of(word), column_of(word)
+        lines.append(f"* access {access}: {kind} word {word}")
+        lines.append("let wmax = -1")
+        lines.append(f"meas tran wmax max v(xsokwl.wl{row}) from={start:.3f}n to={end:.3f}n")
+        lines.append(f"let others = wordlines - v(xsokwl.wl{row})")
+        lines.append("let omax = -1")
+        lines.append(f"meas tran omax max others from={start:.3f}n to={end:.3f}n")
+        lines.append("let failed_measures = failed_measures + (wmax lt -0.5) + (omax lt -0.5)")
+        lines.append("let wrong_selects = wrong_selects + ((wmax lt 0.9*va) or (omax gt 0.1*va))")
+        if kind == "write":
+            lines.append("let smax = -1")
+            lines.append(f"meas tran smax max v(xsokwl.csw{column}) from={start:.3f}n to={middle:.3f}n")
+            lines.append(f"let others = writes - v(xsokwl.csw{column})")
+        else:
+            # CSR_B is active low and steady through the high phase
+            lines.append("let smax = -1")
+            lines.append(f"meas tran smax min v(xsokwl.csr_b{column}) from={start:.3f}n to={middle:.3f}n")
+            lines.append("let failed_measures = failed_measures + (smax lt -0.5)")
+            lines.append("let smax = va - smax")
+            lines.append(
+                "let others = "
+                + " + ".join(f"(va - v(xsokwl.csr_b{c}))" for c in range(COLUMNS) if c != column)
+            )
+        level = "vp" if kind == "write" else "va"
+        lines.append("let omax = -1")
+        lines.append(f"meas tran omax max others from={start:.3f}n to={middle:.3f}n")
+        lines.append("let failed_measures = failed_measures + (smax lt -0.5) + (omax lt -0.5)")
+        lines.append(f"let wrong_selects = wrong_selects + ((smax lt 0.9*{level}) or (omax gt 0.1*{level}))")
+    return lines
+
+
+def energy_checks(accesses):
+    writes = [k for k, (kind, _, _) in enumerate(accesses) if kind == "write"]
+    reads = [k for k, (kind, _, _) in enumerate(accesses) if kind == "read"]
+    lines = ["", "* energy from both rails over contiguous write and read runs"]
+    for name, group in (("write", writes), ("read", reads)):
+        assert group == list(range(group[0], group[-1] + 1)), f"{name}s are not contiguous"
+        start, end = edge(group[0]), edge(group[-1]) + PERIOD
+        lines.append(f"meas tran {name}_charge_p integ i(vvddp) from={start:.3f}n to={end:.3f}n")
+        lines.append(f"meas tran {name}_charge_a integ i(vvdda) from={start:.3f}n to={end:.3f}n")
+        lines.append(
+            f"let {name}_energy_pj = -1e12 * (vp * {name}_charge_p + va * {name}_charge_a) / {len(group)}"
+        )
+    return lines
+
+
+def saves(extra):
+    names = ["v(clk)", "v(vddp)", "v(vdda)", "i(vvddp)", "i(vvdda)"]
+    names += [f"v(q{bit})" for bit in range(4)]
+    names += extra
+    return ["save " + " ".join(names[i:i + 8]) for i in range(0, len(names), 8)]
+
+
+def simulation_end(accesses):
+    return edge(len(accesses)) - 0.1
+
+
+def run_transient(accesses, preset, extra_saves):
+    """Control lines up to the end of the one transient run, preset check included"""
+    lines = ["", ".control", "set num_threads=1"]
+    lines += saves(extra_saves + preset_saves(preset))
+
+    # let the step grow between edges; the truncation error control resolves the edges
+    lines.append(f"tran {TRAN_STEP}n {simulation_end(accesses):.3f}n")
+    lines.append(f"echo simulation cost of {len(accesses)} accesses")
+    lines.append("rusage totiter traniter tranpoints time")
+    lines.append("let failed_measures = 0")
+    lines += preset_check(preset)
+    return lines
+
+
+def checkerboard():
+    accesses = []
+    data_of = {}
+    for word in range(WORDS):
+        bit = checkerboard_bit(row_of(word), column_of(word))
+        data_of[word] = 0b1111 if bit else 0
+        accesses.append(("write", word, data_of[word]))
+    for word in range(WORDS):
+        accesses.append(("read", word, data_of[word]))
+
+    # preset every cell to the opposite of what it will be written
+    preset = {}
+    for row in range(ROWS):
+        for slice_ in range(SLICES):
+            for column in range(COLUMNS):
+                preset[(row, slice_, column)] = 1 - checkerboard_bit(row, column)
+
+    lines = deck_header("sokwl checkerboard", "vdda")
+    lines += pin_drivers(accesses)
+    lines += [""] + preset_lines(preset)
+    lines += run_transient(accesses, preset, select_saves())
+    lines += read_checks(accesses)
+    lines += select_checks(accesses)
+    lines += energy_checks(accesses)
+    lines += [
+        "",
+        "* report only when every measure succeeded",
+        "echo \"failed_measures = $&failed_measures\"",
+        "if failed_measures eq 0",
+        "  echo \"preset_cells = $&preset_cells\"",
+        "  let access_ns = access_worst * 1e9",
+        "  echo \"bits_correct = $&bits_correct\"",
+        "  echo \"wrong_selects = $&wrong_selects\"",
+        "  echo \"access_ns = $&access_ns\"",
+        "  echo \"read_energy_pj = $&read_energy_pj\"",
+        "  echo \"write_energy_pj = $&write_energy_pj\"",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+def walking():
+    words = [5, 26, 43, 48]
+    patterns = [0b0001, 0b0010, 0b0100, 0b1000]
+    accesses = [("write", w, p) for w, p in zip(words, patterns)]
+    accesses += [("read", w, p) for w, p in zip(words, patterns)]
+
+    # written words start inverted, the rest as a checkerboard
+    preset = {}
+    for row in range(ROWS):
+        for slice_ in range(SLICES):
+            for column in range(COLUMNS):
+                preset[(row, slice_, column)] = checkerboard_bit(row, column)
+    for word, pattern in zip(words, patterns):
+        for slice_ in range(SLICES):
+            preset[(row_of(word), slice_, column_of(word))] = 1 - ((pattern >> slice_) & 1)
+
+    lines = deck_header("sokwl walking data bits", "vdda")
+    lines += pin_drivers(accesses)
+    lines += [""] + preset_lines(preset)
+    lines += run_transient(accesses, preset, select_saves())
+    lines += read_checks(accesses)
+    lines += select_checks(accesses)
+    lines += [
+        "",
+        "* report only when every measure succeeded",
+        "echo \"failed_measures = $&failed_measures\"",
+        "if failed_measures eq 0",
+        "  echo \"preset_cells = $&preset_cells\"",
+        "  echo \"bits_correct = $&bits_correct\"",
+        "  echo \"wrong_selects = $&wrong_selects\"",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+def read_path():
+    # same column, rows 15 and 11, so each read follows a full swing of the other data
+    word_zero, word_one = 63, 47
+    accesses = [
+        ("write", word_zero, 0b0000),
+        ("write", word_one, 0b1111),
+        ("read", word_zero, 0b0000),
+        ("read", word_one, 0b1111),
+        ("read", word_zero, 0b0000),
+        ("write", word_zero, 0b1111),
+    ]
+    preset = {}
+    for row in range(ROWS):
+        for slice_ in range(SLICES):
+            for column in range(COLUMNS):
+                preset[(row, slice_, column)] = checkerboard_bit(row, column)
+    for slice_ in range(SLICES):
+        preset[(row_of(word_zero), slice_, column_of(word_zero))] = 1
+        preset[(row_of(word_one), slice_, column_of(word_one))] = 0
+
+    column = column_of(word_zero)
+    bitlines = []
+    for slice_ in range(SLICES):
+        bitlines += [f"v(xsokwl.xslice{slice_}.bl{column})", f"v(xsokwl.xslice{slice_}.blb{column})"]
+
+    lines = deck_header("sokwl read path", "max(vdda, vdd)")
+    lines += pin_drivers(accesses)
+    lines += [""] + preset_lines(preset)
+    lines += run_transient(accesses, preset, ["v(xsokwl.sae)"] + bitlines)
+    lines += read_checks(accesses[:5])
+    lines += [
+        "",
+        "* signed split at sense enable, smallest of every read and bit",
+        "let va = v(vdda)[0]",
+        "let half_array = va / 2",
+        "let split_worst = 1e3",
+    ]
+    for access, (kind, word, data) in enumerate(accesses):
+        if kind != "read":
+            continue
+        lines.append("let tsae = -1")
+        lines.append(f"meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td={edge(access):.3f}n")
+        lines.append("let failed_measures = failed_measures + (tsae lt 0)")
+        lines.append("if tsae gt 0")
+        for slice_ in range(SLICES):
+            sign = 1 if (data >> slice_) & 1 else -1
+            lines.append("  let vbl = -1")
+            lines.append("  let vblb = -1")
+            lines.append(f"  meas tran vbl find v(xsokwl.xslice{slice_}.bl{column}) at=$&tsae")
+            lines.append(f"  meas tran vblb find v(xsokwl.xslice{slice_}.blb{column}) at=$&tsae")
+            lines.append("  let failed_measures = failed_measures + (vbl lt -0.5) + (vblb lt -0.5)")
+            lines.append(f"  let split = {sign} * (vbl - vblb)")
+            lines.append("  if split lt split_worst")
+            lines.append("    let split_worst = split")
+            lines.append("  end")
+        lines.append("end")
+
+    # Q must hold the last read through the final write of opposite data
+    final = len(accesses) - 1
+    lines += [
+        "",
+        "* Q through the final write",
+        "let disturb_worst = 0",
+    ]
+    for bit in range(4):
+        lines.append("let qstart = -1")
+        lines.append("let qpeak = -1")
+        lines.append(f"meas tran qstart find v(q{bit}) at={edge(final) - 0.2:.3f}n")
+        lines.append(
+            f"meas tran qpeak max v(q{bit}) from={edge(final):.3f}n to={simulation_end(accesses):.3f}n"
+        )
+        lines.append("let failed_measures = failed_measures + (qstart lt -0.5) + (qpeak lt -0.5)")
+        lines.append("if qpeak - qstart gt disturb_worst")
+        lines.append("  let disturb_worst = qpeak - qstart")
+        lines.append("end")
+    lines += [
+        "",
+        "* report only when every measure succeeded",
+        "echo \"failed_measures = $&failed_measures\"",
+        "if failed_measures eq 0",
+        "  echo \"preset_cells = $&preset_cells\"",
+        "  let access_ns = access_worst * 1e9",
+        "  let split_mv = split_worst * 1e3",
+        "  let q_disturb_mv = disturb_worst * 1e3",
+        "  echo \"bits_correct = $&bits_correct\"",
+        "  echo \"access_ns = $&access_ns\"",
+        "  echo \"split_mv = $&split_mv\"",
+        "  echo \"q_disturb_mv = $&q_disturb_mv\"",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+def checkerboard_preset():
+    return {
+        (row, slice_, column): checkerboard_bit(row, column)
+        for row in range(ROWS)
+        for slice_ in range(SLICES)
+        for column in range(COLUMNS)
+    }
+
+
+def standby():
+    wordlines = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = [
+        "* sokwl array standby current",
+        "",
+        ".param vdd=1.0 vdda=1.2 cwire=1.0",
+        "",
+        "* supplies; the driver column and the control levels have their own sources",
+        "vvddp vddp 0 {vdd}",
+        "vvdda vdda 0 {vdda}",
+        "vdrivers vdda_drivers 0 {vdda}",
+        "vcontrol vdda_control 0 {vdda}",
+        "",
+        ".include $ROOT/spice/wl_driver_column.spice",
+        ".include $ROOT/spice/bit_slice.spice",
+        "",
+        "* idle predecode lines hold every wordline low",
+        "xdrive_p0 p_idle 0 vddp 0 sg13g2_buf_2",
+        "xdrivers " + " ".join(["p_idle"] * 8),
+        f"+ {wordlines} vddp vdda_drivers 0 wl_driver_column",
+        "",
+        "* precharge on, selects and sense enable off",
+        "xdrive_pch pch_b 0 vdda_control 0 sg13g2_buf_2",
+        "xdrive_csr csr_b vdda_control vdda_control 0 sg13g2_buf_2",
+        "xdrive_csw csw 0 vddp 0 sg13g2_buf_2",
+        "xdrive_dw dw 0 vddp 0 sg13g2_buf_2",
+        "xdrive_sae sae 0 vdda_control 0 sg13g2_buf_2",
+        "xdrive_saeb sae_b vdda_control vdda_control 0 sg13g2_buf_2",
+        "",
+        "* bit slices",
+    ]
+    for slice_ in range(SLICES):
+        lines += [
+            f"xslice{slice_} {wordlines}",
+            f"+ pch_b csr_b csr_b csr_b csr_b csw csw csw csw dw dw sae sae_b q{slice_} vddp vdda 0 bit_slice",
+            f"xload{slice_} qload{slice_} q{slice_} vddp 0 sg13g2_inv_1",
+        ]
+
+    # checkerboard state, so both halves of every column leak
+    preset = checkerboard_preset()
+    lines += ["", "* stored checkerboard"]
+    for (row, slice_, column), value in sorted(preset.items()):
+        node = f"xslice{slice_}.xr{row}c{column}"
+        high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
+        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdda) v(vdda) " + " ".join(f"v(wl{r})" for r in range(ROWS)),
+        "tran 1n 40n",
+        "",
+        "* average over the last half, after the operating point has settled",
+        "let leak = -1",
+        "meas tran leak avg i(vvdda) from=20n to=40n",
+        "let wl_top = -1",
+        "let wordlines = " + " + ".join(f"(v(wl{r}) gt 0.1 * v(vdda))" for r in range(ROWS)),
+        "meas tran wl_top max wordlines from=0n to=40n",
+        "if wl_top eq 0 and leak lt 0",
+        "  let array_leakage_ua = -1e6 * leak",
+        "  echo \"array_leakage_ua = $&array_leakage_ua\"",
+        "else",
+        "  echo standby: a wordline rose or the current was not measured",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+def power_up():
+    ramp, settle = 2000.0, 1000.0
+    vddp_start = ramp + settle
+    end = vddp_start + ramp + settle
+    lines = [
+        "* sokwl power-up with VDDA first",
+        "",
+        ".param vdd=1.0 vdda=1.2 cwire=1.0",
+        "",
+        "* VDDA ramps while VDDP is still at 0 V",
+        f"vvdda vdda 0 pwl(0 0 {ramp:.0f}n {{vdda}})",
+        f"vvddp vddp 0 pwl(0 0 {vddp_start:.0f}n 0 {vddp_start + ramp:.0f}n {{vdd}})",
+        "",
+        "* macro",
+        ".include $ROOT/spice/sokwl.spice",
+        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl",
+        "",
+        "* pins held low by drivers on VDDP, so they rise with it",
+    ]
+    for pin in ["clk", "ce", "we"] + [f"a{b}" for b in range(6)] + [f"d{b}" for b in range(4)]:
+        lines.append(f"xdrive_{pin} {pin} 0 vddp 0 sg13g2_buf_2")
+    lines += ["", "* output loads"]
+    for bit in range(4):
+        lines += [f"xload{bit} qload{bit} q{bit} vddp 0 sg13g2_inv_1", f"cwire_q{bit} q{bit} 0 {{0.15f*50*cwire}}"]
+
+    # The simulator has no noise, so a perfectly symmetric cell would rise balanced
+    # and draw crowbar current; a 10 mV start tilts each toward the checkerboard.
+    lines += ["", "* cell start tilt"]
+    for (row, slice_, column), value in sorted(checkerboard_preset().items()):
+        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        high, low = ("10m", "0") if value else ("0", "10m")
+        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+    wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdda) v(vdda) v(vddp) " + " ".join(wordlines),
+        f"tran 10n {end:.0f}n",
+        "",
+        "* peak array-rail current and highest wordline over both ramps",
+        "let peak = -1",
+        f"meas tran peak min i(vvdda) from=0n to={end:.0f}n",
+        f"let wl_high = vecmax({wordlines[0]})",
+    ]
+    for w in wordlines[1:]:
+        lines += [f"if vecmax({w}) gt wl_high", f"  let wl_high = vecmax({w})", "end"]
+    lines += [
+        "let vdda_peak_ua = -1e6 * peak",
+        "let wl_max_mv = 1e3 * wl_high",
+        "if peak lt 0",
+        "  echo \"vdda_peak_ua = $&vdda_peak_ua\"",
+        "  echo \"wl_max_mv = $&wl_max_mv\"",
+        "else",
+        "  echo power_up: no current drawn from VDDA",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+DECKS = {
+    "checkerboard": checkerboard,
+    "walking": walking,
+    "read_path": read_path,
+    "standby": standby,
+    "power_up": power_up,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("decks", nargs="*", default=sorted(DECKS))
+    args = parser.parse_args()
+    for name in args.decks:
+        lines = DECKS[name]()
+        lines.insert(1, f"* generated by benches/make_decks.py; edit the generator, not this deck")
+        path = Path(__file__).with_name(f"{name}.sp")
+        path.write_text("\n".join(lines) + "\n")
+        print(f"wrote {path} ({len(lines)} lines)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,97 @@
+* sense amplifier input offset
+.param vdd=1.0 vdda=1.2 cwire=1.0
+
+* supplies
+vvddp vddp 0 {vdd}
+vvdda vdda 0 {vdda}
+
+* bitline pair 75 mV below VDDA, split by the bisection
+vbl bl_source vdda dc -0.075
+vblb blb_source vdda dc -0.075
+rbl bl_source bl 10k
+rblb blb_source blb 10k
+
+* bitline capacitance standing in for 16 cells and their wire, precharge off
+cbl bl 0 {12f*cwire}
+cblb blb 0 {12f*cwire}
+xpch bl blb vdda vdda precharge
+
+* selected column, write path idle
+xmux bl blb rbl rblb wbl wblb 0 0 vdda 0 column_mux
+xwd wbl wblb 0 0 0 write_driver
+cw_rbl rbl 0 {0.15f*20*cwire}
+cw_rblb rblb 0 {0.15f*20*cwire}
+
+* sense enable from VDDA-supplied kit cells, SAE_B one stage behind SAE
+vsae sae_in 0 pulse(0 {vdda} 0.5n 50p 50p 2n 4n)
+xsaen saen sae_in vdda 0 sg13g2_inv_1
+xsae sae saen vdda 0 sg13g2_inv_2
+xsaeb sae_b saen vdda 0 sg13g2_buf_1
+
+* amplifier and its load
+xsa rbl rblb sae sae_b so sob vdda 0 sense_amp
+xol so sob q vddp 0 output_latch
+xload qload q vddp 0 sg13g2_inv_1
+cw_q q 0 {0.15f*50*cwire}
+
+.control
+set num_threads=1
+save v(so) v(sob) v(vdda)
+set failed = 0
+
+* check that the range holds the offset (steps 1 and 2), then bisect it to 1 mV
+set low = -0.128
+set high = 0.128
+foreach step 1 2 3 3 3 3 3 3 3 3
+  if $step = 1
+    let split = $high
+  end
+  if $step = 2
+    let split = $low
+  end
+  if $step = 3
+    let split = ($low + $high) / 2
+  end
+  let side = -0.075 + split / 2
+  let other = -0.075 - split / 2
+  alter vbl dc = $&side
+  alter vblb dc = $&other
+  tran 20p 2.5n
+  let last = length(v(so)) - 1
+  let half = v(vdda)[0] / 2
+  let one = v(so)[last] lt half and v(sob)[last] gt half
+  let zero = v(sob)[last] lt half and v(so)[last] gt half
+  let idle = vecmin(v(so) + 10 * (time gt 0.45n))
+  let idleb = vecmin(v(sob) + 10 * (time gt 0.45n))
+  if idle lt half or idleb lt half
+    echo sense_offset: an output is low before SAE rises
+    set failed = 1
+  end
+  if one = zero
+    echo sense_offset: no clean decision at a split of $&split V
+    set failed = 1
+  end
+  if $step = 1 and zero
+    echo sense_offset: offset above the search range
+    set failed = 1
+  end
+  if $step = 2 and one
+    echo sense_offset: offset below the search range
+    set failed = 1
+  end
+  if $step = 3
+    if one
+      set high = "$&split"
+    else
+      set low = "$&split"
+    end
+  end
+  destroy all
+end
+
+if $failed = 0
+  let offset_mv = ($low + $high) / 2 * 1000
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+.end
