@@ -1,5 +1,4 @@
 * wordline level shifter, one row up, down and up
-.param vdd=1.0 vdda=1.2 cwire=1.0
 
 .include $ROOT/spice/wl_driver_column.spice
 

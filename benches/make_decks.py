@@ -82,7 +82,6 @@ def deck_header(title, vcell):
     return [
         f"* {title}",
         "",
-        ".param vdd=1.0 vdda=1.2 cwire=1.0",
         f".param vcell={{{vcell}}}",
         "",
         "* supplies",
@@ -455,8 +454,6 @@ def standby():
     lines = [
         "* sokwl array standby current",
         "",
-        ".param vdd=1.0 vdda=1.2 cwire=1.0",
-        "",
         "* supplies; the driver column and the control levels have their own sources",
         "vvddp vddp 0 {vdd}",
         "vvdda vdda 0 {vdda}",
@@ -527,8 +524,6 @@ def power_up():
     end = vddp_start + ramp + settle
     lines = [
         "* sokwl power-up with VDDA first",
-        "",
-        ".param vdd=1.0 vdda=1.2 cwire=1.0",
         "",
         "* VDDA ramps while VDDP is still at 0 V",
         f"vvdda vdda 0 pwl(0 0 {ramp:.0f}n {{vdda}})",

@@ -1,5 +1,4 @@
 * bitcell read static noise margin
-.param vdd=1.0 vdda=1.2 cwire=1.0
 
 * cell in the read condition
 vvdda vdda 0 {vdda}

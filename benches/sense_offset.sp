@@ -1,5 +1,4 @@
 * sense amplifier input offset
-.param vdd=1.0 vdda=1.2 cwire=1.0
 
 * supplies
 vvddp vddp 0 {vdd}

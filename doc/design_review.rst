@@ -52,7 +52,8 @@ parts of the macro.
        falls only after the replica wordline has fallen. The checkerboard
        changes its pins right after the hold time.
      - ``function_tt`` (exists, met); ``function`` at every corner (exists,
-       pending until the driver column is extracted).
+       pending: it needs the extracted driver column, and three corners stop
+       in ngspice before the end).
    * - R5
      - ``function`` and ``read_access`` would pass on the schematic, although
        the specification asks for the extracted driver column.
@@ -88,7 +89,8 @@ parts of the macro.
      - minor
      - Each shifter has a long, always-on NMOS that holds its output at the
        inactive level while VDDP is down.
-     - ``power_up_current`` and ``power_up_wordline`` (exist).
+     - ``power_up_current`` and ``power_up_wordline`` (exist, pending at
+       sf_cold, where the run stops in ngspice).
    * - R10
      - After a read of 1, a write of 0 pulls the selected bitline low. The
        read pass gate is on, so the sense node follows to about |Vtp|, and an
@@ -108,8 +110,9 @@ parts of the macro.
      - Every whole-macro bench presets each cell with ``.ic`` to the opposite
        of its first write and counts the cells still holding that preset just
        before the first edge.
-     - ``preset_checkerboard`` and ``preset_read_path`` at every corner
-       (exist).
+     - ``preset_read_path`` at every corner (exists, met);
+       ``preset_checkerboard`` at every corner (exists, pending where the
+       checkerboard stops).
    * - R12
      - The physical checkerboard stores only 0000 or 1111 in a word and is
        blind to A[1], A[3], A[4] and A[5], so a decoder slip that makes two
@@ -119,8 +122,9 @@ parts of the macro.
        select rise in each access. A typical run writes 0001, 0010, 0100 and
        1000 into words 5, 26, 43 and 48, which differ in every address bit,
        and reads them back.
-     - ``selects_checkerboard`` at every corner, ``walking_bits`` and
-       ``walking_selects`` at tt (exist).
+     - ``walking_bits`` and ``walking_selects`` at tt (exist, met);
+       ``selects_checkerboard`` at every corner (exists, pending where the
+       checkerboard stops).
 
 A falling-edge race between the reopening latches and the gated predecoder had
 almost no margin on the first budget. The late latch enable of R4 removes it,

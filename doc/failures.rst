@@ -19,3 +19,33 @@ just before the first edge, and asks for a 1 ns step, so the timestep grows
 between edges. The walking run now takes 3 minutes, and the checkerboard at
 tt about 30 CPU minutes (``signoff sim signoff/sokwl.toml checkerboard
 --corner tt``).
+
+Checkerboard stopped with "timestep too small"
+----------------------------------------------
+
+With ``method=gear`` and the default tolerances, the checkerboard stopped at
+three corners with "timestep too small" at ``xsokwl.xcontrol.clki_b``, the
+output of the clock gate: ss_cold at 1586.6 ns, ff_hot at 540.9 ns and fs_hot
+at 413.5 ns. tt and sf_cold ran to the end. The power-up run at sf_cold
+stopped the same way at 1012.8 ns, while VDDP was still at 0 V. Each stop was
+repeatable to the picosecond, and the step had been cut to about 1e-21 s, far
+below anything the circuit does. In the one run whose waveforms were saved
+(ff_hot with ``rshunt=1e12``, stopped at 252.9 ns), CLKI_B had settled at
+VDDP 0.9 ns before the stop, and only CLKD had begun to fall.
+
+None of the following cured it. With 100 Newton iterations per timepoint
+(``itl4``) or ``gmin=1e-10`` the run stopped at the same time. With
+``rshunt=1e12``, trapezoidal integration, a 1.5 fF wire estimate on CLKI_B or
+backward Euler (``maxord=1``) it stopped at another time or corner, the last
+one on the CLK pin at fs_hot.
+
+Tighter tolerance (``reltol=1e-4``) let the power-up run at sf_cold finish,
+but the checkerboard had not finished after its 60 minutes at tt, ss_cold,
+ff_hot and fs_hot, with five runs side by side on this machine. The runs
+therefore keep ``method=gear`` with the default tolerances, and the fault is
+still open: the checkerboard at ss_cold, ff_hot and fs_hot and the power-up
+run at sf_cold give no figure, and stand in the pending list. Note that with
+``reltol=1e-4`` the power-up run reads 107 uA at ff_hot and 274 uA at fs_hot
+where the default tolerance reads 26 uA and 14 uA. The fs_hot peak is one
+timepoint during the VDDP ramp (VDDP 0.38 V), followed by a reverse current
+at the next, and its source is not found yet.
