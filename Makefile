@@ -7,6 +7,12 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sokwl.toml
 
+# Leave two cores idle on a larger machine. With eight runs side by side on
+# eight cores, the tt checkerboard took 59.7 minutes against its 60-minute
+# limit, and about 30 with fewer runs beside it.
+CORES := $(shell nproc)
+JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) - 2 )); else echo $(CORES); fi)
+
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
@@ -38,7 +44,7 @@ lock:
 
 test: cells unit
 	signoff validate $(CONFIG)
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -38,14 +38,14 @@ The input latches open only after the wordline of the previous access has fallen
 
 ## Results
 
-Every figure below comes from the schematic: the driver column is not drawn yet, and the yield model is not built, so no figure comes from an extracted layout or a model. The figures are those of `signoff run signoff/sokwl.toml` in CI (its table is `build/signoff/sokwl/spec/table.md`), and each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
+Every figure below comes from the schematic: the driver column is not drawn yet, and the yield model is not built, so no figure comes from an extracted layout or a model. The figures are those of `signoff run signoff/sokwl.toml` in CI (its table is `build/signoff/sokwl/spec/table.md`), and each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`. Where a row has no figure at some corner, the table gives the figures of the corners whose runs finished, read from those runs' logs.
 
 | row | limit | figure | at |
 |---|---|---|---|
 | function_tt | 256 bits read back at tt | 256 | tt |
 | function | 256 bits at every corner, extracted driver column | 256 at tt and sf_cold, none at ss_cold, ff_hot, fs_hot | pending |
 | read_access | at most 6 ns | 3.18 ns | ss_cold, -40 C |
-| bitline_split | at least 100 mV | 521 mV | ss_cold |
+| bitline_split | at least 100 mV | 521 mV | ss_cold, 0.8/1.32 V |
 | sa_offset | at most 45 mV, 3 sigma of 200 | 32.4 mV | sf_cold |
 | ls_flip | every one of 200 samples flips | 200 of 200 | ss_cold, 0.8/1.32 V |
 | ls_wl_rise | at most 1.2 ns, mean plus 3 sigma of 200 | 0.515 ns | ss_cold, 0.8/1.32 V |
@@ -77,7 +77,6 @@ Rows that are not met stand in `signoff/pending` with their reason. The main one
 | standby_leakage | A stretch row, missed. With sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA at ff_hot. |
 | power_up_current, power_up_wordline | No figure at sf_cold, where the run stops with "timestep too small" while VDDP is at 0 V. |
 
-
 ## Getting started
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that this project is judged by.
@@ -85,7 +84,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the checkerboard at tt through `signoff sim`, printing bits correct, access time and energy |
-| `make test` | what CI runs: the leaf netlists, the unit tests, `signoff validate` and `signoff run signoff/sokwl.toml` |
+| `make test` | what CI runs: the leaf netlists, the unit tests, `signoff validate` and `signoff run signoff/sokwl.toml` (two cores left idle on a machine with more than four) |
 | `make lock` | compares the locked limits with their source, where that is present |
 
 To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks (checkerboard, read_path, walking, standby, power_up) are written by `benches/make_decks.py`. Edit the generator and run it again, rather than editing a deck.
@@ -98,9 +97,9 @@ The pending list also names the parts that are not built yet: the drawn driver c
 
 ## Simulation cost
 
-The checkerboard dominates. At tt it took 29.8 CPU minutes on this machine with other runs beside it (`signoff sim signoff/sokwl.toml checkerboard --corner tt`). ngspice's `rusage` gave 85,261 Newton iterations in all, 84,933 of them in the transient, which is about 664 per access over 128 accesses, and 18,342 timepoints. The deck runs one transient and asks for a 1 ns step, so the timestep grows between edges.
+The checkerboard dominates. At tt it took 29.8 CPU minutes on this machine with other runs beside it (`signoff sim signoff/sokwl.toml checkerboard --corner tt`). ngspice's `rusage` gave 85,261 Newton iterations in all, 84,933 of them in the transient, which is about 664 per access over 128 accesses, and 18,342 timepoints. In CI, with eight runs side by side on eight cores, the same run took 59.7 minutes (3583 s of analysis time) against the bench's 60-minute limit, so `make test` now leaves two cores idle on a machine with more than four. That change came after the CI run below and has not been through a whole run yet. The deck runs one transient and asks for a 1 ns step, so the timestep grows between edges.
 
-The whole `.ci/run` took CI_MINUTES minutes of wall time on this machine (8 cores). `signoff run` holds the checkerboard at all five corners, because the row function applies at every corner, so by the tt run a 2-core machine would need about 150 CPU minutes for the checkerboards alone, before read_path over its supply grid and the 200-sample runs, which is well over 100 minutes. The checkerboard is what would cut it: a shorter deck at the corners that only checks function (for example 16 words of each row and column), a start from `uic` with every node preset, or splitting the checkerboard corners into a make target whose results are recorded, as the specification allows for sweeps too long for CI.
+The whole `.ci/run` took 86 minutes of wall time on this machine (8 cores, all of them used by `signoff run`), far over the 30 minutes that CI aims at. `signoff run` holds the checkerboard at all five corners, because the row function applies at every corner, so by the tt run a 2-core machine would need about 150 CPU minutes for the checkerboards alone, before read_path over its supply grid and the 200-sample runs, which is well over 100 minutes. The checkerboard is what would cut it: a shorter deck at the corners that only checks function (for example 16 words of each row and column), a start from `uic` with every node preset, or splitting the checkerboard corners into a make target whose results are recorded, as the specification allows for sweeps too long for CI.
 
 ## Repository
 
