@@ -18,7 +18,17 @@ Each whole-macro deck now runs one transient, checks the preset inside it
 just before the first edge, and asks for a 1 ns step, so the timestep grows
 between edges. The walking run now takes 3 minutes, and the checkerboard at
 tt about 30 CPU minutes (``signoff sim signoff/sokwl.toml checkerboard
---corner tt``).
+--corner tt``, with a few other runs beside it).
+
+Checkerboard close to its time limit in CI
+------------------------------------------
+
+In the whole run of ``.ci/run`` on a fresh clone, ``signoff run`` used all
+eight cores, and the tt checkerboard took 3583 s of analysis time against
+the bench's 60 minutes, with the same 85,261 Newton iterations as when run
+alone. Eight ngspice runs side by side share the machine's memory bandwidth.
+``make test`` now passes ``-j`` with two cores fewer than the machine has,
+where it has more than four. This has not been through a whole run yet.
 
 Checkerboard stopped with "timestep too small"
 ----------------------------------------------
@@ -46,6 +56,8 @@ therefore keep ``method=gear`` with the default tolerances, and the fault is
 still open: the checkerboard at ss_cold, ff_hot and fs_hot and the power-up
 run at sf_cold give no figure, and stand in the pending list. Note that with
 ``reltol=1e-4`` the power-up run reads 107 uA at ff_hot and 274 uA at fs_hot
-where the default tolerance reads 26 uA and 14 uA. The fs_hot peak is one
+where the default tolerance reads 26 uA and 14 uA (``signoff sim`` of
+power_up at each corner, once with a copy of ``signoff/sokwl.toml`` whose
+only change was that option, once with the project's own). The fs_hot peak is one
 timepoint during the VDDP ramp (VDDP 0.38 V), followed by a reverse current
 at the next, and its source is not found yet.
