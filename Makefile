@@ -7,11 +7,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sokwl.toml
 
-# Leave two cores idle on a larger machine. With eight runs side by side on
-# eight cores, the tt checkerboard took 59.7 minutes against its 60-minute
-# limit, and about 30 with fewer runs beside it.
-CORES := $(shell nproc)
-JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) - 2 )); else echo $(CORES); fi)
+COLUMN_CONFIG := signoff/wl_driver_column.toml
+JOBS ?= $(shell nproc)
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
@@ -39,12 +36,68 @@ checkerboard: cells
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Run both rule scripts on the drawn column, and fail if either fails.
+RULES_GDS := build/layout/wl_driver_column.gds
+
+.PHONY: rules
+rules: $(RULES_GDS)
+	status=0; \
+	$(PYTHON) rules/latchup.py $(RULES_GDS) wl_driver_column || status=1; \
+	$(PYTHON) rules/wide_metal.py $(RULES_GDS) wl_driver_column || status=1; \
+	exit $$status
+
+# Draw the driver column in Magic. Magic goes on to its prompt after a
+# script error, so the recipe reads no input and checks the script's last line.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/wl_driver_column.gds
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/wl_driver_column.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wl_driver_column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^wrote $@' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+	@echo "wrote $@"
+
+# Render the layout picture that the documentation shows
+layout-png: doc/wl_driver_column.png
+
+doc/wl_driver_column.png: $(LAYOUT_GDS) layout/wl_driver_column_png.py
+	klayout -zz -r layout/wl_driver_column_png.py
+
+# Run each block's shortest bench once at the range crossings, outside CI.
+# The shifter benches take the lowest VDDA there, not the 1.32 V of their rows.
+CROSSINGS := ss_cold ff_hot_low ss_passives_light ff_passives_heavy
+CROSSING_BENCHES := read_snm sense_offset level_shifter shifters read_path_bit0
+
+.PHONY: crossings
+crossings: cells layout
+	@mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    at=; case $$bench in level_shifter|shifters) at="--at vdda=1.08";; esac; \
+	    echo "crossing $$corner: $$bench $$at"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$at -j $(JOBS) \
+	      --out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
+	    grep -E '^row|^$$bench' build/crossings/$$corner.$$bench.log; \
+	  done; \
+	done; \
+	exit $$status
+
 lock:
 	signoff lock
 
-test: cells unit
+# Run both configurations, the drawn column first because it is short, and
+# report the first failure only after both have run.
+test: cells layout unit rules
 	signoff validate $(CONFIG)
-	signoff run -j $(JOBS) $(CONFIG)
+	signoff validate $(COLUMN_CONFIG)
+	status=0; \
+	signoff run -j $(JOBS) $(COLUMN_CONFIG) || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -40,36 +40,54 @@ xcell13 VDDA VDDA WL0 VDDA 0 bitcell
 xcell14 VDDA VDDA WL0 VDDA 0 bitcell
 xcell15 VDDA VDDA WL0 VDDA 0 bitcell
 
-* idle wordlines: one NMOS of the 32 access gates' width and the wordline wire
-XMG1 VDDA WL1 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+* stored data, alternating along the row
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdda}
+.ic v(xcell1.q)={vdda} v(xcell1.qb)=0
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdda}
+.ic v(xcell3.q)={vdda} v(xcell3.qb)=0
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdda}
+.ic v(xcell5.q)={vdda} v(xcell5.qb)=0
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdda}
+.ic v(xcell7.q)={vdda} v(xcell7.qb)=0
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdda}
+.ic v(xcell9.q)={vdda} v(xcell9.qb)=0
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdda}
+.ic v(xcell11.q)={vdda} v(xcell11.qb)=0
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdda}
+.ic v(xcell13.q)={vdda} v(xcell13.qb)=0
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdda}
+.ic v(xcell15.q)={vdda} v(xcell15.qb)=0
+
+* idle wordlines: one NMOS as wide and long as the 32 access gates of a row, and the wordline wire
+XMG1 VDDA WL1 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL1 WL1 0 {0.15f*70*cwire}
-XMG2 VDDA WL2 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG2 VDDA WL2 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL2 WL2 0 {0.15f*70*cwire}
-XMG3 VDDA WL3 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG3 VDDA WL3 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL3 WL3 0 {0.15f*70*cwire}
-XMG4 VDDA WL4 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG4 VDDA WL4 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL4 WL4 0 {0.15f*70*cwire}
-XMG5 VDDA WL5 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG5 VDDA WL5 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL5 WL5 0 {0.15f*70*cwire}
-XMG6 VDDA WL6 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG6 VDDA WL6 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL6 WL6 0 {0.15f*70*cwire}
-XMG7 VDDA WL7 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG7 VDDA WL7 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL7 WL7 0 {0.15f*70*cwire}
-XMG8 VDDA WL8 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG8 VDDA WL8 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL8 WL8 0 {0.15f*70*cwire}
-XMG9 VDDA WL9 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG9 VDDA WL9 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL9 WL9 0 {0.15f*70*cwire}
-XMG10 VDDA WL10 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG10 VDDA WL10 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL10 WL10 0 {0.15f*70*cwire}
-XMG11 VDDA WL11 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG11 VDDA WL11 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL11 WL11 0 {0.15f*70*cwire}
-XMG12 VDDA WL12 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG12 VDDA WL12 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL12 WL12 0 {0.15f*70*cwire}
-XMG13 VDDA WL13 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG13 VDDA WL13 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL13 WL13 0 {0.15f*70*cwire}
-XMG14 VDDA WL14 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG14 VDDA WL14 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL14 WL14 0 {0.15f*70*cwire}
-XMG15 VDDA WL15 VDDA 0 sg13_lv_nmos w=9.6u l=0.15u ng=1 m=1
+XMG15 VDDA WL15 VDDA 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1
 CW_WL15 WL15 0 {0.15f*70*cwire}
 
 .control

@@ -15,6 +15,8 @@ HOLD = 1.0
 RAMP = 0.05
 SAMPLE_BEFORE_EDGE = 0.3
 TRAN_STEP = 1.0
+MAX_STEP = 0.1
+POWER_UP_WINDOW = 10
 
 
 def row_of(word):
@@ -78,7 +80,7 @@ def preset_saves(preset):
     return [f"v(xsokwl.xslice{slice_}.xr{row}c{column}.q)" for (row, slice_, column) in sorted(preset)]
 
 
-def deck_header(title, vcell):
+def deck_header(title, vcell, top="sokwl", bits=4):
     return [
         f"* {title}",
         "",
@@ -90,8 +92,8 @@ def deck_header(title, vcell):
         "vdrive vdrive 0 {vdd}",
         "",
         "* macro",
-        ".include $ROOT/spice/sokwl.spice",
-        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl",
+        f".include $ROOT/spice/{top}.spice",
+        f"xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 {top}",
         "",
         "* output loads",
     ] + [
@@ -133,7 +135,7 @@ def pin_drivers(accesses):
     return lines
 
 
-def read_checks(accesses):
+def read_checks(accesses, bits=4):
     """Control lines: bits read back, and CLK-to-Q time on every bit that toggles"""
     lines = [
         "",
@@ -147,7 +149,7 @@ def read_checks(accesses):
         if kind != "read":
             continue
         sample = edge(access) + PERIOD - SAMPLE_BEFORE_EDGE
-        for bit in range(4):
+        for bit in range(bits):
             expect = (data >> bit) & 1
             test = "gt" if expect else "lt"
             lines.append("let qv = -1")
@@ -253,8 +255,8 @@ def run_transient(accesses, preset, extra_saves):
     lines = ["", ".control", "set num_threads=1"]
     lines += saves(extra_saves + preset_saves(preset))
 
-    # let the step grow between edges; the truncation error control resolves the edges
-    lines.append(f"tran {TRAN_STEP}n {simulation_end(accesses):.3f}n")
+    # Cap the step, because a long step across a switching edge ends in "timestep too small".
+    lines.append(f"tran {TRAN_STEP}n {simulation_end(accesses):.3f}n 0 {MAX_STEP}n")
     lines.append(f"echo simulation cost of {len(accesses)} accesses")
     lines.append("rusage totiter traniter tranpoints time")
     lines.append("let failed_measures = 0")
@@ -344,7 +346,7 @@ def walking():
     return lines
 
 
-def read_path():
+def read_path(slices=1):
     # same column, rows 15 and 11, so each read follows a full swing of the other data
     word_zero, word_one = 63, 47
     accesses = [
@@ -357,23 +359,27 @@ def read_path():
     ]
     preset = {}
     for row in range(ROWS):
-        for slice_ in range(SLICES):
+        for slice_ in range(slices):
             for column in range(COLUMNS):
                 preset[(row, slice_, column)] = checkerboard_bit(row, column)
-    for slice_ in range(SLICES):
+    for slice_ in range(slices):
         preset[(row_of(word_zero), slice_, column_of(word_zero))] = 1
         preset[(row_of(word_one), slice_, column_of(word_one))] = 0
 
     column = column_of(word_zero)
     bitlines = []
-    for slice_ in range(SLICES):
+    for slice_ in range(slices):
         bitlines += [f"v(xsokwl.xslice{slice_}.bl{column})", f"v(xsokwl.xslice{slice_}.blb{column})"]
 
-    lines = deck_header("sokwl read path", "max(vdda, vdd)")
+    if slices == 1:
+        title, top = "sokwl read path, bit 0 live", "sokwl_bit0"
+    else:
+        title, top = "sokwl read path, every bit live", "sokwl"
+    lines = deck_header(title, "max(vdda, vdd)", top)
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
     lines += run_transient(accesses, preset, ["v(xsokwl.sae)"] + bitlines)
-    lines += read_checks(accesses[:5])
+    lines += read_checks(accesses[:5], slices)
     lines += [
         "",
         "* signed split at sense enable, smallest of every read and bit",
@@ -388,7 +394,7 @@ def read_path():
         lines.append(f"meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td={edge(access):.3f}n")
         lines.append("let failed_measures = failed_measures + (tsae lt 0)")
         lines.append("if tsae gt 0")
-        for slice_ in range(SLICES):
+        for slice_ in range(slices):
             sign = 1 if (data >> slice_) & 1 else -1
             lines.append("  let vbl = -1")
             lines.append("  let vblb = -1")
@@ -408,7 +414,7 @@ def read_path():
         "* Q through the final write",
         "let disturb_worst = 0",
     ]
-    for bit in range(4):
+    for bit in range(slices):
         lines.append("let qstart = -1")
         lines.append("let qpeak = -1")
         lines.append(f"meas tran qstart find v(q{bit}) at={edge(final) - 0.2:.3f}n")
@@ -438,6 +444,10 @@ def read_path():
         ".end",
     ]
     return lines
+
+
+def read_path_every_bit():
+    return read_path(SLICES)
 
 
 def checkerboard_preset():
@@ -518,6 +528,45 @@ def standby():
     return lines
 
 
+def standby_macro():
+    lines = deck_header("sokwl whole-macro standby current", "vdda")
+    lines += ["", "* pins held low, CE low and the clock stopped"]
+    for pin in ["clk", "ce", "we"] + [f"a{b}" for b in range(6)] + [f"d{b}" for b in range(4)]:
+        lines.append(f"xdrive_{pin} {pin} 0 vdrive 0 sg13g2_buf_2")
+    lines += [""] + preset_lines(checkerboard_preset())
+    wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdda) i(vvddp) v(vdda) v(vddp) " + " ".join(wordlines),
+        "tran 1n 40n",
+        "",
+        "* average over the last half, after the operating point has settled",
+        "let leak_a = 1",
+        "let leak_p = 1",
+        "meas tran leak_a avg i(vvdda) from=20n to=40n",
+        "meas tran leak_p avg i(vvddp) from=20n to=40n",
+        "let wl_top = -1",
+        "let wordlines = " + " + ".join(f"({w} gt 0.1 * v(vdda))" for w in wordlines),
+        "meas tran wl_top max wordlines from=0n to=40n",
+        "if wl_top eq 0 and leak_a lt 0 and leak_p lt 0",
+        "  let vdda_standby_ua = -1e6 * leak_a",
+        "  let vddp_standby_ua = -1e6 * leak_p",
+        "  let macro_standby_ua = vdda_standby_ua + vddp_standby_ua",
+        "  echo \"vdda_standby_ua = $&vdda_standby_ua\"",
+        "  echo \"vddp_standby_ua = $&vddp_standby_ua\"",
+        "  echo \"macro_standby_ua = $&macro_standby_ua\"",
+        "else",
+        "  echo standby_macro: a wordline rose or a rail current was not measured",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
 def power_up():
     ramp, settle = 2000.0, 1000.0
     vddp_start = ramp + settle
@@ -554,20 +603,36 @@ def power_up():
         ".control",
         "set num_threads=1",
         "save i(vvdda) v(vdda) v(vddp) " + " ".join(wordlines),
-        f"tran 10n {end:.0f}n",
+        f"tran 10n {end:.0f}n 0 1n",
         "",
-        "* peak array-rail current and highest wordline over both ramps",
-        "let peak = -1",
-        f"meas tran peak min i(vvdda) from=0n to={end:.0f}n",
+        "* peak array-rail current, averaged over 10 ns windows, and highest wordline",
+        "let spike = -1",
+        f"meas tran spike min i(vvdda) from=0n to={end:.0f}n",
+        "let peak = 0",
+        "let failed_windows = 0",
+        "let start = 0",
+        f"let last_start = {end - POWER_UP_WINDOW:.0f}e-9",
+        "while start le last_start",
+        f"  let stop = start + {POWER_UP_WINDOW}e-9",
+        "  let window = 1",
+        "  meas tran window avg i(vvdda) from=$&start to=$&stop",
+        "  let failed_windows = failed_windows + (window eq 1)",
+        "  if window lt peak",
+        "    let peak = window",
+        "  end",
+        f"  let start = start + {POWER_UP_WINDOW / 2}e-9",
+        "end",
         f"let wl_high = vecmax({wordlines[0]})",
     ]
     for w in wordlines[1:]:
         lines += [f"if vecmax({w}) gt wl_high", f"  let wl_high = vecmax({w})", "end"]
     lines += [
         "let vdda_peak_ua = -1e6 * peak",
+        "let vdda_spike_ua = -1e6 * spike",
         "let wl_max_mv = 1e3 * wl_high",
-        "if peak lt 0",
+        "if peak lt 0 and failed_windows eq 0",
         "  echo \"vdda_peak_ua = $&vdda_peak_ua\"",
+        "  echo \"vdda_spike_ua = $&vdda_spike_ua\"",
         "  echo \"wl_max_mv = $&wl_max_mv\"",
         "else",
         "  echo power_up: no current drawn from VDDA",
@@ -583,7 +648,9 @@ DECKS = {
     "checkerboard": checkerboard,
     "walking": walking,
     "read_path": read_path,
+    "read_path_every_bit": read_path_every_bit,
     "standby": standby,
+    "standby_macro": standby_macro,
     "power_up": power_up,
 }
 

@@ -4,9 +4,9 @@
 vvddp vddp 0 {vdd}
 vvdda vdda 0 {vdda}
 
-* bitline pair 75 mV below VDDA, split by the bisection
-vbl bl_source vdda dc -0.075
-vblb blb_source vdda dc -0.075
+* bitline pair below VDDA by the common mode, split by the bisection
+vbl bl_source vdda dc -0.25
+vblb blb_source vdda dc -0.25
 rbl bl_source bl 10k
 rblb blb_source blb 10k
 
@@ -37,59 +37,76 @@ cw_q q 0 {0.15f*50*cwire}
 set num_threads=1
 save v(so) v(sob) v(vdda)
 set failed = 0
+let offsets = vector(2) * 0
 
-* check that the range holds the offset (steps 1 and 2), then bisect it to 1 mV
-set low = -0.128
-set high = 0.128
-foreach step 1 2 3 3 3 3 3 3 3 3
-  if $step = 1
-    let split = $high
-  end
-  if $step = 2
-    let split = $low
-  end
-  if $step = 3
-    let split = ($low + $high) / 2
-  end
-  let side = -0.075 + split / 2
-  let other = -0.075 - split / 2
-  alter vbl dc = $&side
-  alter vblb dc = $&other
-  tran 20p 2.5n
-  let last = length(v(so)) - 1
-  let half = v(vdda)[0] / 2
-  let one = v(so)[last] lt half and v(sob)[last] gt half
-  let zero = v(sob)[last] lt half and v(so)[last] gt half
-  let idle = vecmin(v(so) + 10 * (time gt 0.45n))
-  let idleb = vecmin(v(sob) + 10 * (time gt 0.45n))
-  if idle lt half or idleb lt half
-    echo sense_offset: an output is low before SAE rises
-    set failed = 1
-  end
-  if one = zero
-    echo sense_offset: no clean decision at a split of $&split V
-    set failed = 1
-  end
-  if $step = 1 and zero
-    echo sense_offset: offset above the search range
-    set failed = 1
-  end
-  if $step = 2 and one
-    echo sense_offset: offset below the search range
-    set failed = 1
-  end
-  if $step = 3
-    if one
-      set high = "$&split"
-    else
-      set low = "$&split"
+* By sense enable the low bitline has fallen 500 to 800 mV from VDDA and the
+* high one stays near VDDA, so the pair sits 250 to 400 mV below VDDA.
+let index = 0
+foreach common 0.25 0.4
+
+  * check that the range holds the offset (steps 1 and 2), then bisect it to 1 mV
+  set low = -0.128
+  set high = 0.128
+  foreach step 1 2 3 3 3 3 3 3 3 3
+    if $step = 1
+      let split = $high
     end
+    if $step = 2
+      let split = $low
+    end
+    if $step = 3
+      let split = ($low + $high) / 2
+    end
+    let side = -$common + split / 2
+    let other = -$common - split / 2
+    alter vbl dc = $&side
+    alter vblb dc = $&other
+    tran 20p 2.5n
+    let last = length(v(so)) - 1
+    let half = v(vdda)[0] / 2
+    let one = v(so)[last] lt half and v(sob)[last] gt half
+    let zero = v(sob)[last] lt half and v(so)[last] gt half
+    let idle = vecmin(v(so) + 10 * (time gt 0.45n))
+    let idleb = vecmin(v(sob) + 10 * (time gt 0.45n))
+    if idle lt half or idleb lt half
+      echo sense_offset: an output is low before SAE rises
+      set failed = 1
+    end
+    if one = zero
+      echo sense_offset: no clean decision at a split of $&split V, common mode $common V below VDDA
+      set failed = 1
+    end
+    if $step = 1 and zero
+      echo sense_offset: offset above the search range at $common V below VDDA
+      set failed = 1
+    end
+    if $step = 2 and one
+      echo sense_offset: offset below the search range at $common V below VDDA
+      set failed = 1
+    end
+    if $step = 3
+      if one
+        set high = "$&split"
+      else
+        set low = "$&split"
+      end
+    end
+    destroy all
   end
-  destroy all
+  let offsets[index] = ($low + $high) / 2 * 1000
+  let index = index + 1
 end
 
+* worst of the two common modes, sign kept
 if $failed = 0
-  let offset_mv = ($low + $high) / 2 * 1000
+  let offset_cm250_mv = offsets[0]
+  let offset_cm400_mv = offsets[1]
+  let offset_mv = offsets[0]
+  if abs(offsets[1]) gt abs(offsets[0])
+    let offset_mv = offsets[1]
+  end
+  echo "offset_cm250_mv = $&offset_cm250_mv"
+  echo "offset_cm400_mv = $&offset_cm400_mv"
   echo "offset_mv = $&offset_mv"
 end
 .endc

@@ -166,8 +166,9 @@ C {lab_pin.sym} 120 1010 2 0 {name=l128 lab=RD}
 C {lab_pin.sym} 120 1030 2 0 {name=l129 lab=RDN}
 C {lab_pin.sym} 280 1010 0 0 {name=l130 lab=RDA}
 C {lab_pin.sym} 280 1030 0 0 {name=l131 lab=RDAB}
-C {lab_pin.sym} 280 1050 0 0 {name=l132 lab=VDDA}
-C {lab_pin.sym} 280 1070 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 280 1050 0 0 {name=l132 lab=VDDP}
+C {lab_pin.sym} 280 1070 0 0 {name=l133 lab=VDDA}
+C {lab_pin.sym} 280 1090 0 0 {name=l190 lab=VSS}
 C {inv_x1.sym} 0 1300 0 0 {name=xdly1}
 C {lab_pin.sym} -80 1310 2 0 {name=l134 lab=WLR}
 C {lab_pin.sym} 80 1310 0 0 {name=l135 lab=D1}

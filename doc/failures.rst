@@ -51,13 +51,110 @@ one on the CLK pin at fs_hot.
 
 Tighter tolerance (``reltol=1e-4``) let the power-up run at sf_cold finish,
 but the checkerboard had not finished after its 60 minutes at tt, ss_cold,
-ff_hot and fs_hot, with five runs side by side on this machine. The runs
-therefore keep ``method=gear`` with the default tolerances, and the fault is
-still open: the checkerboard at ss_cold, ff_hot and fs_hot and the power-up
-run at sf_cold give no figure, and stand in the pending list. Note that with
-``reltol=1e-4`` the power-up run reads 107 uA at ff_hot and 274 uA at fs_hot
-where the default tolerance reads 26 uA and 14 uA (``signoff sim`` of
-power_up at each corner, once with a copy of ``signoff/sokwl.toml`` whose
-only change was that option, once with the project's own). The fs_hot peak is one
-timepoint during the VDDP ramp (VDDP 0.38 V), followed by a reverse current
-at the next, and its source is not found yet.
+ff_hot and fs_hot, with five runs side by side on this machine.
+
+The cure was the solver and a cap on the step, with every tolerance at its
+default. Every whole-macro transient now runs with ``.options method=gear
+klu`` and a maximum step of 0.1 ns (1 ns in the power-up run, whose ramps
+last microseconds). The last step accepted before each stop had been long
+(186 ps at ff_hot) and ended in fast switching, a wordline and the replica
+wordline falling, and the Newton iterations of the next timepoint never
+converged however far the step was cut. A capped step keeps each edge
+within a few timepoints of the last converged solution. With these
+settings the checkerboard read 256 of 256 bits at all five corners, with
+every preset held and no wrong select (``signoff sim signoff/sokwl.toml
+checkerboard --corner NAME``, five runs side by side with three other
+simulations on eight cores, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Newton iterations
+     - timepoints
+     - CPU s
+   * - tt
+     - 108,814
+     - 30,351
+     - 2,095
+   * - ss_cold
+     - 99,720
+     - 25,171
+     - 1,956
+   * - ff_hot
+     - 111,236
+     - 33,412
+     - 2,210
+   * - sf_cold
+     - 101,153
+     - 26,556
+     - 2,004
+   * - fs_hot
+     - 104,002
+     - 29,581
+     - 2,004
+
+Power-up figure moved with the tolerance
+----------------------------------------
+
+With the default tolerance the power-up run read a peak VDDA current of
+26 uA at ff_hot and 14 uA at fs_hot, and with ``reltol=1e-4`` 107 uA and
+274 uA. The figure was the largest single sample of the VDDA current, so
+it depended on how finely the step resolved a short pulse.
+
+The pulse was found in a run at fs_hot with ``reltol=1e-4`` that saved
+every node. When VDDP reaches about 0.37 V the column decoder selects
+column 0, its read select shifter flips and CSR_B0 falls, so the read
+mux of column 0 in each slice joins the sense nodes and read lines (then
+at 0.65 to 0.78 V) to bitlines precharged to VDDA. The charge that
+flows is about 50 fC, and the pulse lasts under a nanosecond. It is real
+and harmless, and its sampled peak depends on the step (51.6 uA at the
+default tolerance, 65.5 uA with ``reltol=1e-4``, fs_hot).
+
+The row that this bench guards is meant to catch an open row on
+precharged bitlines, which draws several hundred microamperes for as long
+as it stays open. The bench now reports the peak of the VDDA current
+averaged over 10 ns windows, which keeps such a current in full and no
+longer depends on the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - default tolerance
+     - ``reltol=1e-4``
+     - single sample, default and 1e-4
+   * - ff_hot
+     - 27.58 uA
+     - 27.82 uA
+     - 102.8 and 108.4 uA
+   * - fs_hot
+     - 14.74 uA
+     - 14.73 uA
+     - 51.6 and 65.5 uA
+
+The default-tolerance figures come from ``signoff sim signoff/sokwl.toml
+power_up --corner NAME`` and the others from a copy of the same run deck
+whose only change was the option, both with KLU and a 1 ns maximum step,
+on the schematic after the shifter holds were changed (see Static current
+in the shifter holds). The highest wordline agreed to 0.01 mV under both
+settings (136.4 mV at ff_hot, 129.9 mV at fs_hot).
+
+Static current in the shifter holds
+-----------------------------------
+
+The power-up hold of each control shifter was an always-on 0.15/8 NMOS on
+its output, which conducted whenever that output was high. One read
+column select shifter is always selected, and the sense chain's shifter is
+high whenever WE is low, so the macro drew about 5.7 uA from VDDA in
+standby, four times what the array leaks.
+
+The hold's gate is now a node that is at VDDA only while VDDP is absent.
+A weak PMOS (0.15/4) from VDDA and an NMOS with its gate on VDDP form it
+inside the shifter. A single shifter with its output high draws 18 nA at
+ff_hot (1.32/1.32 V) against 2.87 uA before, and 23 nA at ss with 0.8/1.32
+V, where the weak PMOS sees 0.52 V (one-shifter runs of the netlisted cell,
+ngspice). The row driver keeps its always-on hold, because its output is
+high only during the access of that row. The whole macro with CE low draws
+2.86 uA from VDDA and 2.13 uA from VDDP at ff_hot (``signoff sim
+signoff/sokwl.toml standby_macro --corner ff_hot``, schematic).

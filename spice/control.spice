@@ -39,7 +39,7 @@ xcolumn A0L A1L VDDP COL0 COL1 COL2 COL3 VDDP VSS predecoder
 * PCH_B is taken from OUTB through one inverter, because the shifter pulls
 * OUTB down through its NMOS, so the precharge turns off without waiting for
 * the shifter's weak PMOS.
-xpch_shift BUSY EN PCH_A PCH_AB VDDA VSS level_shifter
+xpch_shift BUSY EN PCH_A PCH_AB VDDP VDDA VSS level_shifter
 xpch_drive PCH_AB PCH_B VDDA VSS inv_x4
 
 * read column selects, high (deselected) at power-up
@@ -47,10 +47,10 @@ xcol_inv0 COL0 COL0_B VDDP VSS inv_x1
 xcol_inv1 COL1 COL1_B VDDP VSS inv_x1
 xcol_inv2 COL2 COL2_B VDDP VSS inv_x1
 xcol_inv3 COL3 COL3_B VDDP VSS inv_x1
-xcsr_shift0 COL0 COL0_B CSR_A0 CSR_AB0 VDDA VSS level_shifter
-xcsr_shift1 COL1 COL1_B CSR_A1 CSR_AB1 VDDA VSS level_shifter
-xcsr_shift2 COL2 COL2_B CSR_A2 CSR_AB2 VDDA VSS level_shifter
-xcsr_shift3 COL3 COL3_B CSR_A3 CSR_AB3 VDDA VSS level_shifter
+xcsr_shift0 COL0 COL0_B CSR_A0 CSR_AB0 VDDP VDDA VSS level_shifter
+xcsr_shift1 COL1 COL1_B CSR_A1 CSR_AB1 VDDP VDDA VSS level_shifter
+xcsr_shift2 COL2 COL2_B CSR_A2 CSR_AB2 VDDP VDDA VSS level_shifter
+xcsr_shift3 COL3 COL3_B CSR_A3 CSR_AB3 VDDP VDDA VSS level_shifter
 xcsr_drive0 CSR_A0 CSR_B0 VDDA VSS inv_x4
 xcsr_drive1 CSR_A1 CSR_B1 VDDA VSS inv_x4
 xcsr_drive2 CSR_A2 CSR_B2 VDDA VSS inv_x4

@@ -21,14 +21,4 @@ xrow13 P0_1 P1_3 WL13 VDDP VDDA VSS row_driver
 xrow14 P0_2 P1_3 WL14 VDDP VDDA VSS row_driver
 xrow15 P0_3 P1_3 WL15 VDDP VDDA VSS row_driver
 
-* predecode lines, 30 um each along the column
-CW_P0_0 P0_0 VSS {0.15f*30*cwire}
-CW_P0_1 P0_1 VSS {0.15f*30*cwire}
-CW_P0_2 P0_2 VSS {0.15f*30*cwire}
-CW_P0_3 P0_3 VSS {0.15f*30*cwire}
-CW_P1_0 P1_0 VSS {0.15f*30*cwire}
-CW_P1_1 P1_1 VSS {0.15f*30*cwire}
-CW_P1_2 P1_2 VSS {0.15f*30*cwire}
-CW_P1_3 P1_3 VSS {0.15f*30*cwire}
-
 .ends wl_driver_column

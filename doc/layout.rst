@@ -1,0 +1,286 @@
+Wordline driver column layout
+=============================
+
+The wordline driver column holds the 16 row drivers of the macro, one for each
+wordline, stacked at the planned bitcell height of 1.8 um. Each row is the
+row_driver schematic drawn once: the post-decode NAND2 on VDDP, the
+cross-coupled level shifter on VDDA and the wordline inverter. A short Magic
+Tcl script, ``layout/wl_driver_column.tcl``, draws every shape. It places the
+16 rows by translation, so every row is identical and row r lies between
+y = 1.8 r and 1.8 (r + 1) um.
+
+.. image:: wl_driver_column.png
+   :alt: The driver column, with the predecode lines on the left and the
+         wordlines leaving on the right
+
+Floorplan
+---------
+
+The column is built from vertical strips. Signals run left to right inside a
+row, and the predecode lines, the supplies and the wells run the full height
+of the column. The wordlines leave at the right edge, which faces the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 52
+
+   * - Strip
+     - From x (um)
+     - Width (um)
+     - Contents
+   * - Predecode lines
+     - 0.00
+     - 4.80
+     - Metal2 lines P0_0 to P0_3 and P1_0 to P1_3 at a 0.65 um pitch, with
+       the poly taps of each row
+   * - VDDP well
+     - 5.40
+     - 2.15
+     - VDDP tie and Metal1 spine, NAND2 pull-ups MPN0 and MPN1
+   * - Substrate between the wells
+     - 7.55
+     - 5.55
+     - NAND2 pull-downs MNN1 over MNN0, set side MNS1 over MNS0, VSS tie and
+       spine
+   * - Shifter well (VDDA)
+     - 13.10
+     - 2.60
+     - MP1, VDDA tie and spine on the mirror line, MP2
+   * - Wordline PMOS well (VDDA)
+     - 16.35
+     - 3.75
+     - Well tie under the source strip, MPW
+   * - Substrate at the array side
+     - 20.10
+     - 9.73
+     - MNW, VSS tie, MNR, the hold device MNL along the top of the row, VSS
+       tie and spine at the edge
+
+The VDDP well and the shifter well are 5.55 um apart, well above the 1.8 um
+that NW.b1 asks of wells on different nets. The two VDDA wells are 0.65 um
+apart. The cell spans 29.83 um by 30.08 um. It reaches 0.44 um below the first
+row and 0.84 um above the last, where the wells, the ties and the Metal2 bars
+that join the VSS spines end.
+
+Inside a row
+------------
+
+Every transistor but MNL has its gate poly running along the row, so its width
+lies along x and needs no folding. The NAND2 and the set side are series pairs
+that share the P0 and P1 gate lines, which run in poly from the predecode taps
+through the VDDP well to the end of MNS. MNL is 8 um long, so it lies along
+the top of the row with its channel along x. All sizes are those of the
+schematic, each device in one finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Feature
+     - y in the row (um)
+     - Notes
+   * - Source contacts of every device
+     - 0.40
+     - VDDP, VSS or VDDA strips in Metal1
+   * - P0 and P1 gates of the series pairs
+     - 0.59 to 0.72, 1.10 to 1.23
+     - the node between them is contacted only in the pull-ups, for RST
+   * - Gates of MPW, MNW and MNR
+     - 0.62 to 0.75
+     - drains at 0.94
+   * - Gates of MP1 and MP2 (L = 0.5 um)
+     - 0.62 to 1.12
+     - drains at 1.34
+   * - MNL active and gate
+     - 1.34 to 1.49, 1.16 to 1.67
+     - drain at the shifter's end, source at the array edge
+
+Each row has four horizontal Metal2 tracks. The boundary track carries the
+row's own RST, so two adjacent rows never share it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Track y (um)
+     - Net
+     - Span
+   * - 0.41
+     - VDDA
+     - from the MPW source to the MNL gate
+   * - 0.91
+     - OUT
+     - from the MP1 gate to the MNR drain
+   * - 1.35
+     - OUTB, then WL
+     - OUTB from the set side to the MP2 gate, WL from MPW to the right edge
+   * - 1.79
+     - RST
+     - from the NAND2 to the MNR gate
+
+Mirrored shifter halves
+-----------------------
+
+MP1 and MP2 are mirror images about x = 14.40 um, the centre of the VDDA tie
+between them. The mirror holds for their active, with the widening to 0.30 um
+around each contact, their 0.5 um gates, their source and drain contacts and
+their gate contacts at 13.10 and 15.70 um. The shifter well is symmetric about
+the same line, so each PMOS lies 0.35 um from one well edge and 1.95 um from
+the other. MPW sits in a well of its own for this reason. Had it shared the
+shifter well, MP2 would have had well on both sides and MP1 would not.
+
+The pull-downs of the two halves are placed on opposite sides of the shifter
+well. The set side (MNS1 over MNS0, 3.0/0.13 each) lies left of it, the reset
+side (MNR 1.6/0.13, with MNL 0.15/8) right of it. They cannot be mirror images,
+since the schematic sizes them differently.
+
+Ties and ports
+--------------
+
+Every well and every substrate area has its own tie, joined to its supply in
+metal.
+
+- The VDDP well has one tie between the P1 gate of a row and the P0 gate of
+  the next, under its Metal1 spine.
+- The shifter well has a continuous tie under the mirror line.
+- The MPW well has one tie in each row, under the VDDA source strip.
+- The substrate has continuous ties under the VSS spines at x = 12.40 and
+  29.50 um and one tie in each row between MNW and MNR.
+
+The worst distance from N+ Activ outside a well to a substrate tie is 4.5 um,
+against the 20 um of LU.b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Layer
+     - Place
+   * - P0_0 to P0_3
+     - Metal2
+     - vertical lines at x = 0.15, 0.80, 1.45 and 2.10 um
+   * - P1_0 to P1_3
+     - Metal2
+     - vertical lines at x = 2.75, 3.40, 4.05 and 4.70 um
+   * - VDDP
+     - Metal1
+     - spine at x = 5.64 to 5.94 um
+   * - VSS
+     - Metal1
+     - spines at x = 12.40, 22.79 and 29.50 um, 0.30 um wide, joined by
+       Metal2 below the first row and above the last
+   * - VDDA
+     - Metal1
+     - spine at x = 14.25 to 14.55 um
+   * - WL0 to WL15
+     - Metal2
+     - right edge, y = 1.8 r + 1.35 um
+
+Row r takes P0_i and P1_j with r = 4 j + i, as in the schematic.
+
+Verification
+------------
+
+The checks below come from
+``signoff run signoff/wl_driver_column.toml --only drc,lvs,pex`` on the
+layout that ``make layout`` writes, and every figure from the extracted
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Result
+   * - DRC
+     - 0 errors in the kit's KLayout deck, main and maximal rule sets. The
+       density and antenna rules were not run.
+   * - LVS
+     - 192 devices and 27 ports match the schematic
+   * - Area
+     - 897.29 um2 (wl_driver_column.area_um2)
+   * - Wiring capacitance
+     - 243.7 fF in all, capacitance only (wl_driver_column.wiring_fF)
+   * - LU.b and wide-metal spacing
+     - both hold in the project's rule scripts (``make rules``), and no line
+       is wide enough for the wide-metal rules to apply
+
+.. list-table:: Wiring capacitance of each net, extracted
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Net
+     - Capacitance (fF)
+   * - OUT of a row
+     - 3.8
+   * - OUTB of a row
+     - 2.8
+   * - RST of a row
+     - 5.4 to 6.2
+   * - WL, inside the column
+     - 3.5 to 3.6
+   * - P0 and P1 lines
+     - 6.6 to 10.0
+
+Most of a predecode line's capacitance couples to its neighbours along its
+30 um of Metal2. The lines are 0.65 um apart for this reason, since at a
+0.45 um pitch a line carried 14 fF.
+
+The specification's level-shifter row was run on the extracted column with
+``signoff sim signoff/wl_driver_column.toml level_shifter --corner ss_cold``,
+at VDDP 0.8 V, VDDA 1.32 V and -40 C, with 200 mismatch samples. Every sample
+flipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Wordline rise (ns)
+     - Nominal
+     - Sample mean
+     - Mean plus 3 sigma
+   * - Extracted column
+     - 0.468
+     - 0.475
+     - 0.512
+   * - Schematic, same bench
+     - 0.448
+     - 0.448
+     - 0.481
+
+The limit is 1.2 ns. The schematic figures come from ``signoff sim
+signoff/wl_driver_column.toml level_shifter --corner ss_cold --schematic``,
+whose column has no estimated wire loads. Of its 200 samples, sample 119
+stopped with 'timestep too small' at the node xbuf0.net1, so its mean and
+sigma are taken over the other 199. The macro's own run, with the estimated
+predecode-line loads that the schematic held then, gave 0.515 ns. The wordline
+fall on the extracted column is 1.465 ns nominal and 1.57 ns at mean plus 3
+sigma, against 1.247 ns nominal on the schematic. The bitcells of the bench
+are simulated from their schematic, since they have no layout yet. For this
+reason ``signoff run`` still fails the row, with the figure as met on the
+schematic.
+
+Rebuilding
+----------
+
+To draw the column and write ``build/layout/wl_driver_column.gds`` (and a
+``.mag`` copy for Magic), run::
+
+    make layout
+
+The script runs in Magic with the kit's technology, and the recipe fails if
+the script stops before its last line. To render the picture above from the
+new GDS, run::
+
+    make layout-png
+
+Then check the layout and simulate the row with::
+
+    signoff run signoff/wl_driver_column.toml --only drc,lvs,pex --out build/layout_work/run -j 2
+    signoff sim signoff/wl_driver_column.toml level_shifter --corner ss_cold --out build/layout_work/sim -j 2
+
+All coordinates are in um at the top of the script, one variable for each
+strip, and the four Metal2 tracks follow them. A change of a strip's x moves
+only the shapes of that strip, so you must keep the spacings between strips
+yourself and rerun the DRC.
