@@ -86,6 +86,19 @@ crossings: cells layout
 	done; \
 	exit $$status
 
+# Search the input setup and hold times at every corner, outside CI, one
+# corner a job (make -j5 timing)
+TIMING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: timing
+timing: $(patsubst %,build/timing/%.log,$(TIMING_CORNERS))
+
+build/timing/%.log: benches/input_timing.sp benches/timing.toml cells layout
+	@mkdir -p build/timing
+	signoff sim benches/timing.toml input_timing --corner $* -j 1 --out build/timing/$* > $@.part 2>&1
+	@mv $@.part $@
+	@grep '^input_timing' $@
+
 lock:
 	signoff lock
 

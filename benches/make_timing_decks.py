@@ -4,6 +4,8 @@ import argparse
 import itertools
 from pathlib import Path
 
+from make_decks import checkerboard_bit, column_of, row_of
+
 ROWS = 16
 COLUMNS = 4
 PINS = ["we"] + [f"a{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)]
@@ -48,18 +50,6 @@ INPUT_TRIALS = {
         "accesses": [("write", 47, 1), ("read", 46, 0), ("write", 43, 1)],
     },
 }
-
-
-def row_of(word):
-    return word >> 2
-
-
-def column_of(word):
-    return word & 3
-
-
-def checkerboard_bit(row, column):
-    return (row + column) & 1
 
 
 def slice_preset(words):
@@ -308,7 +298,12 @@ def clock_timing():
         "      let clock_period = period * 1e-9",
         f"      alter @vclk[pulse] = [ 0 $&vdd_level $&clock_start {RAMP}e-9 {RAMP}e-9 $&clock_width $&clock_period ]",
     ]
-    lines += indented(waveform_lines(accesses, {}), 3)
+    lines += [
+        "",
+        f"      * pins move {HOLD:g} ns after an edge, or at mid-cycle when the cycle is shorter than {2 * HOLD:g} ns",
+        f"      let shift = {HOLD} - (period lt {2 * HOLD}) * ({HOLD} - period / 2)",
+    ]
+    lines += indented(waveform_lines(accesses, {pin: "shift" for pin in PINS}), 3)
     lines += indented(run_lines(accesses, preset), 3)
     lines += [
         "      echo search $search step $step: high $&high ns, low $&low ns,"
@@ -339,8 +334,7 @@ def clock_timing():
         "  end",
         "end",
         "",
-        "echo simulation cost of $&trials trials",
-        "rusage elapsed",
+        "echo \"trials = $&trials\"",
         "",
         "* report a search only when the bench clock passed and its shortest value failed",
         "echo \"failed_measures = $&failed_measures\"",
@@ -461,8 +455,7 @@ def input_timing():
         "  end",
         "end",
         "",
-        "echo simulation cost of $&trials trials",
-        "rusage elapsed",
+        "echo \"trials = $&trials\"",
         "",
         "* report a search only when its longest time passed and its shortest failed",
         "echo \"failed_measures = $&failed_measures\"",

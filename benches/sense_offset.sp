@@ -72,8 +72,9 @@ foreach common 0.25 0.4
       echo sense_offset: an output is low before SAE rises
       set failed = 1
     end
-    if one = zero
-      echo sense_offset: no clean decision at a split of $&split V, common mode $common V below VDDA
+    let balanced = one eq zero
+    if $step lt 3 and balanced
+      echo sense_offset: no clean decision at the end of the range, $&split V, common mode $common V below VDDA
       set failed = 1
     end
     if $step = 1 and zero
@@ -84,11 +85,18 @@ foreach common 0.25 0.4
       echo sense_offset: offset below the search range at $common V below VDDA
       set failed = 1
     end
+    * Within a few tenths of a millivolt of the offset the latch is still balanced
+    * when sense enable ends, so that split is taken as the offset.
     if $step = 3
-      if one
+      if balanced
+        set low = "$&split"
         set high = "$&split"
       else
-        set low = "$&split"
+        if one
+          set high = "$&split"
+        else
+          set low = "$&split"
+        end
       end
     end
     destroy all

@@ -4,10 +4,11 @@ Design review
 The plan of sokwl was reviewed before design work by working concrete cases
 through it (headroom and timing at the worst corner, logic sequences, the CPU
 time of the longest run). A second reading of the plan and the specification
-added three cases on verification. The table keeps each fault that was shown,
-what was done about it and the run that covers it. Runs marked *exists* are
-part of ``signoff run signoff/sokwl.toml`` today; the others come with later
-parts of the macro.
+added three cases on verification (S1 to S3), and a review of the first cut,
+netlist by netlist with its benches rerun at the corners that hurt them,
+added R10 to R16. The table keeps each fault that was shown, what was done
+about it and the run that covers it. Every run named here is part of
+``signoff run signoff/sokwl.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +27,15 @@ parts of the macro.
      - The select edge enters the shifter through two series NMOS on P0 and
        P1, and the NAND2 drives only the reset side. The row is timed from the
        shifter's VDDP input. The shifter is sized at sf_cold with 0.8/1.32 V.
-     - ``ls_wl_rise``, 200 samples (exists); ``bitline_split`` at 0.8/1.32 V
-       on sf_cold (exists).
+     - ``ls_wl_rise`` and ``column_wl_rise``, 200 samples, on the extracted
+       column; ``bitline_split`` at 0.8/1.32 V on sf_cold.
    * - R2
      - A shifter whose reset half is weak flips up, reports a good rise and
        never flips back, so the next access opens two rows.
      - serious
      - The bench drives the row up, down and up. ``flipped`` is 1 only if the
        wordline passes 90% of VDDA on both rises and falls below 10% between.
-     - ``ls_flip``, 200 samples (exists).
+     - ``ls_flip``, 200 samples, on the extracted column.
    * - R3
      - A write at sf, -40 C, 0.8/1.32 V can fail, because the cell pull-up sees
        VDDA while the write devices see VDDP, and no run wrote at that pair.
@@ -42,7 +43,7 @@ parts of the macro.
      - The write path is sized at that pair. read_path writes before it
        reads, and its split is signed by the written data, so a failed write
        gives a negative split.
-     - ``bitline_split`` over the supply grid at every corner (exists).
+     - ``bitline_split`` over the supply grid at every corner.
    * - R4
      - Input latches that reopen at the falling clock let a new row address
        reach the predecoder while the old gated line is still high (ss_cold,
@@ -51,47 +52,48 @@ parts of the macro.
      - The latches and the precharge are enabled by NOR(CLK, CLKD), and CLKD
        falls only after the replica wordline has fallen. The checkerboard
        changes its pins right after the hold time.
-     - ``function_tt`` (exists, met); ``function`` at every corner (exists,
-       pending: it needs the extracted driver column, and three corners stop
-       in ngspice before the end).
+     - ``function_tt`` and ``function`` at every corner, on the extracted
+       driver column.
    * - R5
      - ``function`` and ``read_access`` would pass on the schematic, although
        the specification asks for the extracted driver column.
      - serious
-     - Both rows stay in the pending list with their schematic figures until
-       the column is drawn and extracted.
-     - ``function``, ``read_access`` once the column is drawn (not yet).
+     - The driver column is drawn and has a layout key in the macro's
+       configuration, so every macro bench simulates its extraction, and a
+       configuration of kind analog of its own. A met row is not held open.
+     - ``function`` and ``read_access`` on the extracted column;
+       ``column_wl_rise`` in ``signoff/wl_driver_column.toml``.
    * - R6
      - A split taken from two separate block runs rests on a 0.6 ns
        difference of two 3 ns delays, so 3% of either path is a 15% error.
      - serious
      - The yield model takes the wordline waveform and the SAE time from one
        block run started by one clock edge.
-     - ``model_agreement`` (not yet: the yield model is not built).
+     - ``model_agreement`` (open: the yield model is not built).
    * - R7
      - The checkerboard would need 17 to 30 CPU minutes, and the whole run
        about 120 minutes on two cores.
      - serious
-     - The checkerboard bench allows 60 minutes. No deck fixes a small
-       transient step, and the whole-macro decks run one transient each. The
-       cost is recorded in the README.
-     - CPU time of each bench and wall time of ``.ci/run`` (recorded).
+     - The whole-macro decks run one transient each, with KLU and a 0.1 ns
+       maximum step (see R10, R11). The cost is recorded in the README.
+     - Seconds of each bench at each corner and wall time of ``.ci/run``,
+       printed by ``.ci/run``.
    * - R8
      - The 256 off pull-downs alone leak 0.51 uA at ff_hot, above the 0.5 uA
        stretch.
      - minor
      - The figure counts only the bit slices' VDDA current, with the driver
        column on its own source. It is printed as unmet.
-     - ``standby_leakage``, stretch (exists, unmet).
+     - ``standby_leakage``, stretch (unmet).
    * - R9
      - With VDDA up and VDDP at 0 V the shifters are undefined and may open
        many rows onto precharged bitlines.
      - minor
-     - Each shifter has a long, always-on NMOS that holds its output at the
-       inactive level while VDDP is down.
-     - ``power_up_current`` and ``power_up_wordline`` (exist, pending at
-       sf_cold, where the run stops in ngspice).
-   * - R10
+     - Each shifter has a long NMOS that holds its output at the inactive
+       level while VDDP is down (in the control shifters only while VDDP is
+       absent, see R13).
+     - ``power_up_current`` and ``power_up_wordline`` at every corner.
+   * - S1
      - After a read of 1, a write of 0 pulls the selected bitline low. The
        read pass gate is on, so the sense node follows to about |Vtp|, and an
        output latch driven straight from the sense nodes would set Q to the
@@ -101,8 +103,8 @@ parts of the macro.
        OR of its sense node and SAE_B), so the output latch moves only in a
        read. read_path ends with a write of the opposite data to the word
        just read.
-     - ``q_hold_on_write`` at every corner (exists).
-   * - R11
+     - ``q_hold_on_write`` at every corner.
+   * - S2
      - No bench made sure that a write overturns a cell holding the opposite
        value. A cell left balanced, or already at the written value, hides a
        write path too weak to flip it.
@@ -110,10 +112,8 @@ parts of the macro.
      - Every whole-macro bench presets each cell with ``.ic`` to the opposite
        of its first write and counts the cells still holding that preset just
        before the first edge.
-     - ``preset_read_path`` at every corner (exists, met);
-       ``preset_checkerboard`` at every corner (exists, pending where the
-       checkerboard stops).
-   * - R12
+     - ``preset_read_path`` and ``preset_checkerboard`` at every corner.
+   * - S3
      - The physical checkerboard stores only 0000 or 1111 in a word and is
        blind to A[1], A[3], A[4] and A[5], so a decoder slip that makes two
        words share a row, or crossed data bits, still reads 256 bits back.
@@ -122,9 +122,81 @@ parts of the macro.
        select rise in each access. A typical run writes 0001, 0010, 0100 and
        1000 into words 5, 26, 43 and 48, which differ in every address bit,
        and reads them back.
-     - ``walking_bits`` and ``walking_selects`` at tt (exist, met);
-       ``selects_checkerboard`` at every corner (exists, pending where the
-       checkerboard stops).
+     - ``walking_bits`` and ``walking_selects`` at tt;
+       ``selects_checkerboard`` at every corner.
+   * - R10
+     - The checkerboard stopped with "timestep too small" at ss_cold, ff_hot
+       and fs_hot, and power_up at sf_cold, after a long accepted step that
+       ended in a wordline falling.
+     - serious
+     - Every whole-macro transient runs with ``method=gear klu`` and a
+       0.1 ns maximum step (1 ns in power_up), tolerances at their defaults.
+       The power-up figure is the peak of the VDDA current averaged over
+       10 ns, which no longer moves with the tolerance (Design failures).
+     - ``function``, ``preset_checkerboard``, ``selects_checkerboard``,
+       ``power_up_current`` and ``power_up_wordline`` at every corner.
+   * - R11
+     - Whole-macro runs set CI's time. read_path ran 37 times, three of them
+       repeating another run's conditions, and the tt checkerboard came
+       within a minute of its limit.
+     - serious
+     - KLU. read_path runs bit slice 0 with slices 1 to 3 as transistor
+       loads on the shared lines (``spice/sokwl_bit0.spice``), within 2% of
+       the whole macro in access and split at every corner
+       (``benches/compare.toml``, outside CI), at about a quarter of the
+       CPU. The grid of the locked ``bitline_split`` row still pairs VDDP
+       1.32 V with VDDA 1.08 V, which the bench raises to the legal
+       1.32/1.32 V, so that point repeats another. The checkerboard keeps
+       the whole macro.
+     - Seconds of each bench at each corner, printed by ``.ci/run`` and
+       kept in the README with the wall time of the whole run.
+   * - R12
+     - No minimum CLK high, low or cycle time was stated, and at tt a 5 ns
+       cycle reads stale data right after a write.
+     - serious
+     - ``clock_timing`` reads a word, writes the opposite data to another
+       and reads it back at once, and searches each time down to a value
+       that fails, printing the last pass and the first fail. The function
+       benches run 8 ns high, 8 ns low and a 16 ns cycle, 25% above the
+       rows' limits.
+     - ``min_clock_high``, ``min_clock_low`` and ``min_cycle`` at every
+       corner; setup and hold from ``make timing`` (outside CI).
+   * - R13
+     - The always-on power-up holds of the control shifters drew about
+       5.7 uA from VDDA in standby.
+     - serious
+     - The hold's gate is high only while VDDP is absent (Design failures,
+       Static current in the shifter holds).
+     - ``standby_macro`` at ff_hot, both rails, from a transient with CE
+       low; ``power_up_current`` and ``power_up_wordline``.
+   * - R14
+     - ``read_access`` was held open with a reason starting 'tool:' while
+       signoff judged it met.
+     - moderate
+     - The row is out of the pending list.
+     - ``signoff/pending`` as CI prints it.
+   * - R15
+     - Only the wordline shifter had a mismatch run.
+     - moderate
+     - ``shifters`` drives the precharge enable, the four read column
+       selects and the sense chain's read shifter up, down and up into their
+       own loads. The circuit fault ``shifter_pulldowns_narrow`` fails it.
+     - ``shifters_flip``, 200 samples at ss_cold with VDDA 1.32 V; the
+       slowest flip is printed beside it.
+   * - R16
+     - The sense offset was taken at one common mode, 75 mV below VDDA,
+       while read_path splits the pair by 500 to 800 mV.
+     - moderate
+     - ``sense_offset`` bisects the offset with the pair 250 and 400 mV
+       below VDDA, the common modes of a 500 and an 800 mV split with the
+       high line at VDDA, and reports the worse, sign kept.
+     - ``sa_offset``, 200 samples at every corner.
+
+Of the lesser findings of the first cut's review, the level_shifter bench's
+load cells now start from alternating data and its idle-row stand-in is
+6.4 um wide, as its comment says. The write lines that float between writes
+and the isolation that shares its gate with the sense amplifier's tail
+cost margin, not function, and are left as they are.
 
 A falling-edge race between the reopening latches and the gated predecoder had
 almost no margin on the first budget. The late latch enable of R4 removes it,

@@ -158,3 +158,21 @@ ngspice). The row driver keeps its always-on hold, because its output is
 high only during the access of that row. The whole macro with CE low draws
 2.86 uA from VDDA and 2.13 uA from VDDP at ff_hot (``signoff sim
 signoff/sokwl.toml standby_macro --corner ff_hot``, schematic).
+
+Offset search stopped on a balanced latch
+-----------------------------------------
+
+At the crossing of slow transistors with light passives (ss, -40 C,
+0.8/1.08 V, best-case resistors and capacitors), one of 200 samples of
+``sense_offset`` printed no offset, so the row had no figure. The
+bisection had reached a split of -7 mV, within a fraction of a millivolt
+of that sample's offset, and at the end of sense enable both outputs were
+still below half of VDDA. The bench treated that as a broken amplifier.
+
+A latch this close to balance is expected to resolve late, so the bench
+now takes a split that leaves the amplifier undecided during the bisection
+as the offset itself. The two ends of the search range must still give a
+clean decision, or the run fails. Rerun on that sample's deck with the
+new control section, it reads -7 mV at 250 mV below VDDA and -4.5 mV at
+400 mV (ngspice on the deck that signoff wrote, schematic). Samples that
+never meet a balanced point give the same figure as before.

@@ -1,17 +1,12 @@
 # Layout picture script
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "wl_driver_column_png.py"
-
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not installed")
-
 
 def render(tmp_path, source):
     environment = dict(os.environ, GDS=str(source), PNG=str(tmp_path / "out.png"))
