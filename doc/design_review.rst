@@ -143,7 +143,7 @@ about it and the run that covers it. Every run named here is part of
      - KLU. read_path runs bit slice 0 with slices 1 to 3 as transistor
        loads on the shared lines (``spice/sokwl_bit0.spice``), within 2% of
        the whole macro in access and split at every corner
-       (``benches/compare.toml``, outside CI), at about a quarter of the
+       (``benches/compare.toml``, outside CI), at about a third of the
        CPU. The grid of the locked ``bitline_split`` row still pairs VDDP
        1.32 V with VDDA 1.08 V, which the bench raises to the legal
        1.32/1.32 V, so that point repeats another. The checkerboard keeps

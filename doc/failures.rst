@@ -27,8 +27,13 @@ In the whole run of ``.ci/run`` on a fresh clone, ``signoff run`` used all
 eight cores, and the tt checkerboard took 3583 s of analysis time against
 the bench's 60 minutes, with the same 85,261 Newton iterations as when run
 alone. Eight ngspice runs side by side share the machine's memory bandwidth.
-``make test`` now passes ``-j`` with two cores fewer than the machine has,
-where it has more than four. This has not been through a whole run yet.
+``make test`` then passed ``-j`` with two cores fewer than the machine
+had. That step was never tried in a whole run, because KLU and the capped
+step (next section) changed the cost first. ``make test`` now uses every
+core again, and in the whole run of ``.ci/run`` after those changes the
+five checkerboards, side by side with other runs on all eight cores, took
+1,982 to 2,213 s each against the bench's 60 minutes (README, Simulation
+cost).
 
 Checkerboard stopped with "timestep too small"
 ----------------------------------------------
@@ -176,3 +181,27 @@ clean decision, or the run fails. Rerun on that sample's deck with the
 new control section, it reads -7 mV at 250 mV below VDDA and -4.5 mV at
 400 mV (ngspice on the deck that signoff wrote, schematic). Samples that
 never meet a balanced point give the same figure as before.
+
+Input timing search stopped at the default time limit
+-----------------------------------------------------
+
+The first ``make -j5 timing`` stopped at every corner after 30 minutes,
+which is signoff's limit for a bench that sets none. Each corner's search
+runs 72 whole-macro transients of bit slice 0 (eight searches of nine
+steps), about 40 s each with five runs side by side, so a corner needs
+about 50 minutes. ``benches/timing.toml`` now gives the bench 120
+minutes, and ``clock_timing`` (22 transients) has 45 in the macro's
+configuration. The second run finished at every corner in 45 to 50
+minutes of wall time, 2,681 to 2,963 s of run time a corner.
+
+One schematic sample of the column bench stopped
+------------------------------------------------
+
+In the comparison run of the column's wordline rise on its schematic
+(``signoff sim signoff/wl_driver_column.toml level_shifter --corner
+ss_cold --schematic``, 200 samples), sample 119 stopped with "timestep too
+small" at ``xbuf0.net1``, the inside of the kit buffer that drives the
+bench's select input. Its mean and sigma were taken over the other 199
+samples (Wordline driver column layout). The cause was not looked into.
+The same bench on the extracted column, which is the one that the rows
+judge, ran all 200 samples to the end in every run since, in CI too.

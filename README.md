@@ -1,6 +1,6 @@
 # sokwl
 
-sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, and the levels above them are SPICE subcircuits in `spice/`.
+sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column is also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault.
 
 ## Block diagram
 
@@ -34,80 +34,188 @@ Each data bit owns four adjacent columns behind a 4:1 mux, so one row holds four
 | Q[3:0] | out | VDDP | read data; holds until the next read resolves |
 | VDDP, VDDA, VSS | supply | | logic rail, array rail, common ground |
 
-The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is still at 0 V, every level shifter holds its output inactive.
+The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is still at 0 V, every level shifter holds its output inactive, and once VDDP is up the holds of the control shifters draw only tens of nanoamperes.
+
+## Timing
+
+Each corner's timing is in the table below, in ns at the macro pins, with every pin driven through a kit buffer and CLK's edges at VDDP/2. The clock minimums come from the `clock_timing` bench in CI, which reads word 46, writes the opposite of its stored data to word 63 and reads word 63 back at once, and searches down from 8 ns high, 8 ns low or a 16 ns cycle at 50% duty, each in six geometric steps, to the last passing value. The failing value beside it is the first one below that failed. Clock to Q is the read access of `read_path` at the corner's own supplies in the same CI run, the worse of a read of 0 and of 1, to Q at VDDP/2.
+
+| corner | VDDP/VDDA (V), temp | min CLK high (fails at) | min CLK low (fails at) | min cycle (fails at) | clock to Q |
+|---|---|---|---|---|---|
+| tt | 1.0/1.2, 27 C | 0.30 (0.28) | 2.57 (2.43) | 5.42 (5.19) | 1.19 |
+| ss_cold | 0.8/1.08, -40 C | 1.10 (1.03) | 5.48 (5.19) | 10.83 (10.37) | 3.17 |
+| ff_hot | 1.32/1.32, 125 C | 0.14 (0.13) | 1.27 (1.20) | 2.59 (2.48) | 0.70 |
+| sf_cold | 0.8/1.08, -40 C | 0.84 (0.78) | 3.75 (3.55) | 7.34 (7.03) | 2.23 |
+| fs_hot | 1.08/1.08, 125 C | 0.24 (0.23) | 2.18 (2.07) | 6.44 (6.17) | 1.24 |
+
+The low phase sets the cycle. The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
+
+Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of the live slice is checked at the end of each trial, so a write taken early or late also fails.
+
+| corner | setup A2 | setup A0 | setup D | setup WE | hold A2 | hold A0 | hold D | hold WE |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.12 | 0.20 | 0.07 | 0.07 | 0.03 | 0.02 | 0.07 | 0.07 |
+| ss_cold | 0.33 | 0.38 | 0.30 | 0.26 | 0.08 | 0.07 | 0.08 | 0.08 |
+| ff_hot | 0.11 | 0.15 | 0.04 | 0.04 | 0.03 | 0.03 | 0.03 | 0.03 |
+| sf_cold | 0.27 | 0.29 | 0.23 | 0.24 | 0.15 | 0.13 | 0.15 | 0.11 |
+| fs_hot | 0.11 | 0.28 | 0.04 | 0.04 | 0.03 | 0.02 | 0.03 | 0.03 |
+
+The function benches change their inputs 1 ns after each rising edge, well beyond every hold time, and 15 ns before the next edge.
 
 ## Results
 
-Every figure below comes from the schematic: the driver column is not drawn yet, and the yield model is not built, so no figure comes from an extracted layout or a model. The figures are those of `signoff run signoff/sokwl.toml` in CI (its table is `build/signoff/sokwl/spec/table.md`), and each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`. Where a row has no figure at some corner, the table gives the figures of the corners whose runs finished, read from those runs' logs.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads; no figure comes from a model yet. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
 
-| row | limit | figure | at |
+| row | limit | worst figure | at |
 |---|---|---|---|
-| function_tt | 256 bits read back at tt | 256 | tt |
-| function | 256 bits at every corner, extracted driver column | 256 at tt and sf_cold, none at ss_cold, ff_hot, fs_hot | pending |
-| read_access | at most 6 ns | 3.18 ns | ss_cold, -40 C |
-| bitline_split | at least 100 mV | 521 mV | ss_cold, 0.8/1.32 V |
-| sa_offset | at most 45 mV, 3 sigma of 200 | 32.4 mV | sf_cold |
+| function_tt | 256 bits read back | 256 | tt |
+| function | 256 bits at every corner, extracted column | 256 at every corner | every corner |
+| read_access | at most 6 ns | 3.174 ns | ss_cold, -40 C |
+| bitline_split | at least 100 mV | 574.2 mV | sf_cold, 0.8/1.08 V |
+| sa_offset | within 45 mV, 3 sigma of 200 | 31.5 mV | tt |
 | ls_flip | every one of 200 samples flips | 200 of 200 | ss_cold, 0.8/1.32 V |
-| ls_wl_rise | at most 1.2 ns, mean plus 3 sigma of 200 | 0.515 ns | ss_cold, 0.8/1.32 V |
+| ls_wl_rise | at most 1.2 ns, mean plus 3 sigma of 200 | 0.511 ns | ss_cold, 0.8/1.32 V |
 | read_snm | at least 50 mV, mean minus 3 sigma of 200 | 84.6 mV | ff_hot, VDDA 1.08 V |
-| read_energy | at most 4 pJ | 1.48 pJ | tt |
-| write_energy | at most 4 pJ | 1.53 pJ | tt |
+| read_energy | at most 4 pJ | 1.353 pJ | tt |
+| write_energy | at most 4 pJ | 1.452 pJ | tt |
 | standby_leakage (stretch) | at most 0.5 uA | 1.457 uA, missed | ff_hot |
-| model_agreement | within 15% | not built | |
+| model_agreement | within 15% | no figure, the yield model is not built | |
 
-The project adds rows of its own from the design review.
+The project's own rows come from the design review.
 
-| row | limit | figure | at |
+| row | limit | worst figure | at |
 |---|---|---|---|
-| q_hold_on_write | Q moves at most 80 mV during a write | below 0.001 mV | every corner |
-| preset_read_path | 256 cells hold their preset before the first write | 256 | every corner |
-| preset_checkerboard | as above, checkerboard | 256 at tt and sf_cold | no figure at three corners |
-| selects_checkerboard | no wrong wordline or column select | 0 at tt and sf_cold | no figure at three corners |
+| preset_checkerboard, preset_read_path | every cell holds its preset before the first write | 256 of 256, 64 of 64 | every corner |
+| selects_checkerboard | no wrong wordline or column select | 0 | every corner |
 | walking_bits, walking_selects | 16 bits, no wrong select | 16, 0 | tt |
-| power_up_current | at most 100 uA | 25.6 uA | ff_hot, no figure at sf_cold |
-| power_up_wordline | at most 200 mV | 135.7 mV | ff_hot, no figure at sf_cold |
+| q_hold_on_write | Q moves at most 80 mV during a write | 0.0002 mV | ff_hot |
+| power_up_current | at most 100 uA, 10 ns average | 27.6 uA | ff_hot |
+| power_up_wordline | at most 200 mV | 148.9 mV | fs_hot |
+| standby_macro | at most 6.0 uA, both rails | 5.00 uA | ff_hot |
+| shifters_flip | every one of 200 samples flips | 200 of 200 | ss_cold, 0.8/1.32 V |
+| min_clock_high, min_clock_low, min_cycle | at most 6.4, 6.4, 12.8 ns | 1.10, 5.48, 10.83 ns | ss_cold |
 
-Rows that are not met stand in `signoff/pending` with their reason. The main ones are listed here.
+The whole macro at each corner, from the same run:
 
-| row | state |
-|---|---|
-| function | The checkerboard reads 256 of 256 bits at tt and sf_cold. At ss_cold, ff_hot and fs_hot ngspice stops with "timestep too small" at the clock gate's output, so there is no figure (see `doc/failures.rst`). The row also needs the extracted driver column. |
-| read_access | Met on the schematic, and held open until the driver column is drawn and extracted. |
-| model_agreement | The yield model is not built yet. |
-| standby_leakage | A stretch row, missed. With sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA at ff_hot. |
-| power_up_current, power_up_wordline | No figure at sf_cold, where the run stops with "timestep too small" while VDDP is at 0 V. |
+| corner | checkerboard bits, presets, wrong selects | clock to Q (ns) | smallest split (mV) | sa_offset, 3 sigma (mV) | read SNM, mean minus 3 sigma (mV) | read, write energy (pJ) | power-up current (uA), wordline (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 256, 256, 0 | 1.188 | 660.7 | 31.5 | 156.4 | 1.353, 1.452 | 24.5, 105.9 |
+| ss_cold | 256, 256, 0 | 3.174 | 642.7 | 30.4 | 200.2 | 1.009, 1.083 | 26.3, 95.0 |
+| ff_hot | 256, 256, 0 | 0.700 | 585.3 | 29.8 | 84.6 | 2.232, 2.422 | 27.6, 148.2 |
+| sf_cold | 256, 256, 0 | 2.226 | 574.2 | 30.9 | 199.0 | 1.022, 1.141 | 26.6, 101.5 |
+| fs_hot | 256, 256, 0 | 1.238 | 698.9 | 30.0 | 91.4 | 1.282, 1.398 | 14.7, 148.9 |
+
+Clock to Q is read_path's at the corner's own supplies, the split is the smallest over the supply grid of `bitline_split`, and the energies are the checkerboard's average per access, both rails, which the specification holds only at tt. The offset is taken at 250 and 400 mV below VDDA, the common modes that read_path shows at sense enable, and the worse of the two counts.
+
+read_access with the extracted column against the schematic column, at ss_cold with 0.8/1.08 V:
+
+| temperature | extracted column (CI) | schematic column | difference |
+|---|---|---|---|
+| -40 C | 3.1741 ns | 3.1736 ns | +0.0005 ns |
+| 125 C | 2.4767 ns | 2.4724 ns | +0.0043 ns |
+
+The schematic figures come from `signoff sim signoff/sokwl.toml read_path --corner ss_cold --at temp=-40,125 --schematic` on the same sources. The wordline of the extracted column rises about 0.02 ns later than on the schematic at ss_cold with 0.8/1.32 V (`doc/layout.rst`), and the sense enable comes from a replica of the row driver that is not part of the column, so the access moves by less than that.
+
+With CE low and the clock stopped, the whole macro draws 2.86 uA from VDDA and 2.13 uA from VDDP at ff_hot (`standby_macro`), against 1.46 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps. The current is averaged over 10 ns windows, because its largest single sample, a sub-nanosecond charge of about 50 fC when the column decoder first wakes, depends on the time step (`doc/failures.rst`).
+
+## Driver column layout
+
+The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, VDDP, VDDA, VSS and WL are labelled on metal. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
+
+![driver column](doc/wl_driver_column.png)
+
+| figure | value | from |
+|---|---|---|
+| size | 29.83 um by 30.08 um, 897.29 um2 | `signoff run signoff/wl_driver_column.toml` (CI) |
+| DRC | 0 errors in the kit's KLayout deck; density and antenna rules not run | same |
+| LVS | 192 devices and 27 ports match the schematic | same |
+| wiring capacitance | 243.7 fF in all, capacitance only | same |
+| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules` (CI) |
+| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules` (CI) |
+| column_wl_rise, extracted column | 0.511 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml` (CI), ss_cold, VDDA 1.32 V |
+
+In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
+
+## Verification beyond the rows
+
+Two planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and both do in CI.
+
+| fault | slip | caught by |
+|---|---|---|
+| `shifter_pulldowns_narrow` | the control shifter's input pair entered as 0.16 um in place of 1.6 um | `shifters_flip`: at ss_cold with VDDA 1.32 V no sample flips |
+| `predecode_lines_too_wide` | the column's predecode lines widened to 0.43 um at their 0.65 um pitch | the wide-metal script (`make rules`): M2.e, 0.22 um against 0.24 um |
+
+`read_path`, the largest share of the whole-macro runs, simulates bit slice 0 with the other three slices replaced by their transistor loads on the shared lines (wordlines, sense enable, precharge and column selects). One run of each form at each corner's own supplies (`signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME`, schematic column, before the column was drawn) gave the same access and split within 2%, at about a third of the CPU.
+
+| corner | access, one slice (ns) | access, every slice (ns) | split, one slice (mV) | split, every slice (mV) |
+|---|---|---|---|---|
+| tt | 1.188 | 1.189 | 756.7 | 752.5 |
+| ss_cold | 3.174 | 3.199 | 713.4 | 712.3 |
+| ff_hot | 0.696 | 0.695 | 743.9 | 753.0 |
+| sf_cold | 2.231 | 2.230 | 603.2 | 601.0 |
+| fs_hot | 1.247 | 1.249 | 727.4 | 730.8 |
+
+`make crossings` took each block's shortest bench to slow transistors at -40 C with the lowest supplies, fast transistors at 125 C with VDDP 0.8 V and VDDA 1.08 V, and each process corner against the opposite passives. No block stopped working or missed a row there (`doc/crossings.rst`). The review of the plan and of the first cut, with the run that covers each finding, is in `doc/design_review.rst`, and each failure met on the way, with its cause and fix, in `doc/failures.rst`.
+
+## Simulation cost
+
+All figures in this section come from one run of `.ci/run` on a fresh clone with an empty HOME, on this 8-core machine with nothing else running. The whole `.ci/run` took 3,195 s (53 minutes) of wall time, against a budget of 75 minutes, and `make test` with all its children used 378.6 CPU minutes (375.0 user, 3.6 system, from the shell's `times`). A 2-core machine would need about 190 minutes for the same work, which is over the 120 minutes that CI allows there.
+
+`.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread, and `signoff run -j 8` keeps eight of them side by side, so a run's seconds are close to its CPU seconds with the machine's memory shared eight ways.
+
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | total |
+|---|---|---|---|---|---|---|
+| checkerboard | 2,192 (1) | 2,032 (1) | 2,213 (1) | 1,982 (1) | 2,067 (1) | 10,486 |
+| clock_timing | 496 (1) | 698 (1) | 555 (1) | 515 (1) | 549 (1) | 2,814 |
+| level_shifter | | 533 (200) | | | | 533 |
+| power_up | 262 (1) | 277 (1) | 259 (1) | 260 (1) | 270 (1) | 1,328 |
+| read_path | 447 (7) | 572 (9) | 448 (7) | 456 (7) | 393 (7) | 2,315 |
+| read_snm | 82 (200) | 88 (200) | 88 (200) | 85 (200) | 78 (200) | 420 |
+| sense_offset | 649 (200) | 724 (200) | 608 (200) | 636 (200) | 630 (200) | 3,247 |
+| shifters | | 258 (200) | | | | 258 |
+| standby | | | 18 (1) | | | 18 |
+| standby_macro | | | 43 (1) | | | 43 |
+| walking | 170 (1) | | | | | 170 |
+| total | 4,299 | 5,182 | 4,232 | 3,934 | 3,987 | 21,633 |
+
+The driver column's own configuration adds 541 s (200 samples of `level_shifter` at ss_cold), and its DRC, LVS and extraction about 11 s. The spec check of the macro took 3,032 s of wall time.
+
+The checkerboard is half of the CPU and the longest single run. Under this load it took 1,982 to 2,213 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 63% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints in this run, and ngspice's own analysis time (1,975 to 2,204 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
+
+Some read_path runs still repeat each other, because signoff runs each locked row at its own conditions. At ss_cold the runs for `read_access` at -40 C, for `bitline_split` at 0.8/1.08 V and for the project rows at the corner's own supplies are the same simulation, and at every corner the grid point 1.32/1.08 V repeats 1.32/1.32 V, since the bench raises VDDA to VDDP there. These are 7 of the 37 read_path runs, about 450 s. Giving the project rows the supply grid of `bitline_split` would remove the five runs at each corner's own supplies, and is left for a later change.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that this project is judged by.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that this project is judged by. `.ci/run` installs all of them but signoff and the kit.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the checkerboard at tt through `signoff sim`, printing bits correct, access time and energy |
-| `make test` | what CI runs: the leaf netlists, the unit tests, `signoff validate` and `signoff run signoff/sokwl.toml` (two cores left idle on a machine with more than four) |
+| `make test` | what CI runs: the leaf netlists, the column layout, the unit tests, the rule scripts, `signoff validate` on both configurations, then `signoff run` on the driver column and on the macro |
+| `make layout` | draws the driver column in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png`) |
+| `make rules` | runs the project's LU.b and wide-metal scripts on the drawn column |
+| `make crossings` | each block's shortest bench at the range crossings, outside CI (`doc/crossings.rst`) |
+| `make -j5 timing` | the input setup and hold searches at every corner, outside CI |
 | `make lock` | compares the locked limits with their source, where that is present |
 
-To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks (checkerboard, read_path, walking, standby, power_up) are written by `benches/make_decks.py`. Edit the generator and run it again, rather than editing a deck.
+To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output. `signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME` repeats the comparison of the reduced read path with the whole macro.
 
 ## Sign-off
 
-`signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason. The current verdict is SIGNOFF OPEN.
+`signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml` the drawn column with its DRC, LVS, extraction and its own row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-The pending list also names the parts that are not built yet: the drawn driver column with its DRC, LVS and extraction, the yield model, the planted faults, the two rule scripts, the decoder analysis for the datasheet and the runs at the range crossings.
-
-## Simulation cost
-
-The checkerboard dominates. At tt it took 29.8 CPU minutes on this machine with other runs beside it (`signoff sim signoff/sokwl.toml checkerboard --corner tt`). ngspice's `rusage` gave 85,261 Newton iterations in all, 84,933 of them in the transient, which is about 664 per access over 128 accesses, and 18,342 timepoints. In CI, with eight runs side by side on eight cores, the same run took 59.7 minutes (3583 s of analysis time) against the bench's 60-minute limit, so `make test` now leaves two cores idle on a machine with more than four. That change came after the CI run below and has not been through a whole run yet. The deck runs one transient and asks for a 1 ns step, so the timestep grows between edges.
-
-The whole `.ci/run` took 86 minutes of wall time on this machine (8 cores, all of them used by `signoff run`), far over the 30 minutes that CI aims at. `signoff run` holds the checkerboard at all five corners, because the row function applies at every corner, so by the tt run a 2-core machine would need about 150 CPU minutes for the checkerboards alone, before read_path over its supply grid and the 200-sample runs, which is well over 100 minutes. The checkerboard is what would cut it: a shorter deck at the corners that only checks function (for example 16 words of each row and column), a start from `uic` with every node preset, or splitting the checkerboard corners into a make target whose results are recorded, as the specification allows for sweeps too long for CI.
+In the CI run above, `signoff run signoff/wl_driver_column.toml` ended in SIGNOFF PASS and `signoff run signoff/sokwl.toml` in SIGNOFF OPEN, with `model_agreement` the only failing row, open in `signoff/pending` because the yield model is not built. The pending list also names the parts not built yet (the yield model, its planted fault and the datasheet) and the stretch row `standby_leakage`, which is printed and gates nothing.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols (`scripts/make_symbol.py` generates the symbols) |
-| `spice/` | `wl_driver_column`, `bit_slice`, `control` and the top level `sokwl` |
-| `benches/` | ngspice decks, their generator `make_decks.py` and the butterfly post-script |
-| `signoff/` | `sokwl.limits.toml` (locked), `sokwl.toml` and the pending list |
-| `doc/` | design review and design failures |
-| `tests/` | unit tests of the project's own measurements, with their cases |
+| `spice/` | `wl_driver_column`, `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
+| `layout/` | the Magic Tcl script of the driver column and its picture script |
+| `rules/` | the LU.b and wide-metal rule scripts |
+| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`) |
+| `signoff/` | the locked limits, both configurations and the pending list |
+| `doc/` | design review, design failures, layout, rule scripts, range crossings |
+| `scripts/` | netlist and symbol helpers, and `cpu_table.py`, which `.ci/run` uses to print each bench's seconds |
+| `tests/` | unit tests, and under `tests/faults/` the planted faults |
