@@ -48,7 +48,7 @@ Each corner's timing is in the table below, in ns at the macro pins, with every 
 | sf_cold | 0.8/1.08, -40 C | 0.84 (0.78) | 3.75 (3.55) | 7.34 (7.03) | 2.23 |
 | fs_hot | 1.08/1.08, 125 C | 0.24 (0.23) | 2.18 (2.07) | 6.44 (6.17) | 1.24 |
 
-The low phase sets the cycle. The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
+The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge, so the low phase needs more time than the high phase at every corner. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
 
 Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of the live slice is checked at the end of each trial, so a write taken early or late also fails.
 
