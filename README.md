@@ -182,6 +182,20 @@ The driver column's own configuration adds 541 s (200 samples of `level_shifter`
 
 The checkerboard is half of the CPU and the longest single run. Under this load it took 1,982 to 2,213 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 63% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints in this run, and ngspice's own analysis time (1,975 to 2,204 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
 
+Runs outside CI in the same session took the following. The CPU figures are user time from the shell's `time` where the run was timed, and run seconds from `scripts/cpu_table.py` for the timing searches.
+
+| run | what | CPU or run seconds |
+|---|---|---|
+| `make crossings JOBS=3` | 20 bench runs, four crossings, 200 samples where a row has them | 6,190 s user (41 min wall) |
+| `make -j5 timing` | input_timing at five corners, 72 transients each | 2,681, 2,786, 2,963, 2,816 and 2,811 s (tt, ss_cold, ff_hot, sf_cold, fs_hot) |
+| `signoff sim ... clock_timing` | tt and ss_cold, before CI | 423 and 604 s wall, one thread |
+| `signoff sim ... read_path --schematic` | ss_cold at -40 and 125 C, with the rows' supply grid (12 runs) | 818 s user |
+| `signoff run signoff/wl_driver_column.toml -j 2` | before CI | 486 s user |
+| `signoff sim ... shifters` | 200 samples at ss_cold, VDDA 1.32 V | 241 s user |
+| `signoff sim ... sense_offset --samples 20` | ss_cold | 76 s user |
+
+The first `make -j5 timing`, stopped at signoff's 30-minute limit, the fault check of `shifter_pulldowns_narrow` on a patched copy (20 samples), and the rerun of the balanced offset case at ss_passives_light were not timed.
+
 Some read_path runs still repeat each other, because signoff runs each locked row at its own conditions. At ss_cold the runs for `read_access` at -40 C, for `bitline_split` at 0.8/1.08 V and for the project rows at the corner's own supplies are the same simulation, and at every corner the grid point 1.32/1.08 V repeats 1.32/1.32 V, since the bench raises VDDA to VDDP there. These are 7 of the 37 read_path runs, about 450 s. Giving the project rows the supply grid of `bitline_split` would remove the five runs at each corner's own supplies, and is left for a later change.
 
 ## Getting started
