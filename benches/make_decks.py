@@ -57,27 +57,74 @@ def preset_lines(preset):
     return lines
 
 
+def number_list(count):
+    return " ".join(str(k) for k in range(count))
+
+
+def compose(name, values, group=None, per_line=16):
+    """Control lines building a vector, split over continuation lines with values in groups"""
+    words = [str(v) for v in values]
+    if len(words) <= per_line:
+        return [f"compose {name} values " + " ".join(words)]
+    lines = [f"compose {name} values"]
+    for start in range(0, len(words), per_line):
+        chunk = words[start:start + per_line]
+        if group:
+            chunk = ["  ".join(" ".join(chunk[k:k + group]) for k in range(0, len(chunk), group))]
+        lines.append("+ " + " ".join(chunk))
+    return lines
+
+
+def preset_slices(preset):
+    slices = sorted({slice_ for _, slice_, _ in preset})
+    assert slices == list(range(len(slices))), "the preset skips a slice"
+    assert len(preset) == ROWS * len(slices) * COLUMNS, "the preset leaves cells out"
+    return len(slices)
+
+
+def cell_loop(slices, body):
+    """Control lines running body over every cell, by row, slice and column"""
+    return (
+        [
+            f"foreach row {number_list(ROWS)}",
+            f"  foreach slice {number_list(slices)}",
+            f"    foreach column {number_list(COLUMNS)}",
+        ]
+        + ["      " + line for line in body]
+        + ["    end", "  end", "end"]
+    )
+
+
 def preset_check(preset):
     """Control lines counting the cells that hold their preset just before the first edge"""
+    slices = preset_slices(preset)
     sample = FIRST_EDGE - 0.5
     lines = [
         "",
         "* cells holding their preset just before the first edge",
+        "* preset a line a row, four columns a slice",
+    ]
+    lines += compose("preset", [preset[key] for key in sorted(preset)], COLUMNS, slices * COLUMNS)
+    lines += [
         "let half_cell = v(vdda)[0] / 2",
         "let preset_cells = 0",
     ]
-    for (row, slice_, column), value in sorted(preset.items()):
-        node = f"v(xsokwl.xslice{slice_}.xr{row}c{column}.q)"
-        test = "gt" if value else "lt"
-        lines.append("let qv = -1")
-        lines.append(f"meas tran qv find {node} at={sample:.3f}n")
-        lines.append("let failed_measures = failed_measures + (qv lt -0.5)")
-        lines.append(f"let preset_cells = preset_cells + (qv {test} half_cell)")
+    lines += cell_loop(slices, [
+        "let qv = -1",
+        f"meas tran qv find v(xsokwl.xslice{{$slice}}.xr{{$row}}c{{$column}}.q) at={sample:.3f}n",
+        "let failed_measures = failed_measures + (qv lt -0.5)",
+        f"let index = {slices * COLUMNS} * $row + {COLUMNS} * $slice + $column",
+        "if preset[index]",
+        "  let preset_cells = preset_cells + (qv gt half_cell)",
+        "else",
+        "  let preset_cells = preset_cells + (qv lt half_cell)",
+        "end",
+    ])
     return lines
 
 
 def preset_saves(preset):
-    return [f"v(xsokwl.xslice{slice_}.xr{row}c{column}.q)" for (row, slice_, column) in sorted(preset)]
+    return cell_loop(preset_slices(preset), ["save v(xsokwl.xslice{$slice}.xr{$row}c{$column}.q)"])
 
 
 def deck_header(title, vcell, top="sokwl", bits=4):
@@ -135,39 +182,65 @@ def pin_drivers(accesses):
     return lines
 
 
-def read_checks(accesses, bits=4):
+def access_table(accesses):
+    """Control lines listing every access: write (1) or read (0), word and data"""
+    lines = ["", f"* accesses one a cycle from the edge at {FIRST_EDGE:g} ns, as write (1) or read (0), word and data"]
+    lines += compose("access_write", [int(kind == "write") for kind, _, _ in accesses])
+    lines += compose("access_word", [word for _, word, _ in accesses])
+    lines += compose("access_data", [data for _, _, data in accesses])
+    return lines
+
+
+def access_loop(body):
+    """Control lines running body over every access, with its edge in ns"""
+    return (
+        ["let access = 0", "while access lt length(access_write)", f"  let edge = {FIRST_EDGE} + {PERIOD} * access"]
+        + ["  " + line if line else line for line in body]
+        + ["  let access = access + 1", "end"]
+    )
+
+
+def read_checks(bits=4):
     """Control lines: bits read back, and CLK-to-Q time on every bit that toggles"""
     lines = [
         "",
-        "* sample Q before each next edge",
+        "* sample Q before each next edge, and time every bit that differs from the read before",
         "let bits_correct = 0",
         "let access_worst = 0",
         "let half = v(vddp)[0] / 2",
+        "let data_before = -1",
     ]
-    previous = None
-    for access, (kind, word, data) in enumerate(accesses):
-        if kind != "read":
-            continue
-        sample = edge(access) + PERIOD - SAMPLE_BEFORE_EDGE
-        for bit in range(bits):
-            expect = (data >> bit) & 1
-            test = "gt" if expect else "lt"
-            lines.append("let qv = -1")
-            lines.append(f"meas tran qv find v(q{bit}) at={sample:.3f}n")
-            lines.append("let failed_measures = failed_measures + (qv lt -0.5)")
-            lines.append(f"let bits_correct = bits_correct + (qv {test} half)")
-            if previous is not None and ((previous >> bit) & 1) != expect:
-                direction = "rise" if expect else "fall"
-                lines.append("let tq = -1")
-                lines.append(
-                    f"meas tran tq trig v(clk) val=$&half rise=1 td={edge(access) - 0.4:.3f}n"
-                    f" targ v(q{bit}) val=$&half {direction}=1 td={edge(access):.3f}n"
-                )
-                lines.append("let failed_measures = failed_measures + (tq lt 0)")
-                lines.append("if tq gt access_worst")
-                lines.append("  let access_worst = tq")
-                lines.append("end")
-        previous = data
+    lines += access_loop([
+        "if access_write[access] eq 0",
+        f"  let sample = (edge + {PERIOD - SAMPLE_BEFORE_EDGE}) * 1e-9",
+        "  let clock_from = (edge - 0.4) * 1e-9",
+        "  let q_from = edge * 1e-9",
+        "  let data = access_data[access]",
+        f"  foreach bit {number_list(bits)}",
+        "    let expect = floor(data / 2^$bit) % 2",
+        "    let qv = -1",
+        "    meas tran qv find v(q$bit) at=$&sample",
+        "    let failed_measures = failed_measures + (qv lt -0.5)",
+        "    if expect",
+        "      set direction = rise",
+        "      let bits_correct = bits_correct + (qv gt half)",
+        "    else",
+        "      set direction = fall",
+        "      let bits_correct = bits_correct + (qv lt half)",
+        "    end",
+        "    if (data_before ge 0) and (floor(data_before / 2^$bit) % 2 ne expect)",
+        "      let tq = -1",
+        "      meas tran tq trig v(clk) val=$&half rise=1 td=$&clock_from"
+        " targ v(q$bit) val=$&half $direction=1 td=$&q_from",
+        "      let failed_measures = failed_measures + (tq lt 0)",
+        "      if tq gt access_worst",
+        "        let access_worst = tq",
+        "      end",
+        "    end",
+        "  end",
+        "  let data_before = data",
+        "end",
+    ])
     return lines
 
 
@@ -179,7 +252,7 @@ def select_saves():
     )
 
 
-def select_checks(accesses):
+def select_checks():
     """Control lines counting accesses where a wrong wordline or column select moved"""
     lines = [
         "",
@@ -190,37 +263,51 @@ def select_checks(accesses):
         "let wordlines = " + " + ".join(f"v(xsokwl.wl{r})" for r in range(ROWS)),
         "let writes = " + " + ".join(f"v(xsokwl.csw{c})" for c in range(COLUMNS)),
     ]
-    for access, (kind, word, _) in enumerate(accesses):
-        start, end = edge(access), edge(access) + PERIOD - 0.1
-        middle = edge(access) + PERIOD / 2
-        row, column = row_of(word), column_of(word)
-        lines.append(f"* access {access}: {kind} word {word}")
-        lines.append("let wmax = -1")
-        lines.append(f"meas tran wmax max v(xsokwl.wl{row}) from={start:.3f}n to={end:.3f}n")
-        lines.append(f"let others = wordlines - v(xsokwl.wl{row})")
-        lines.append("let omax = -1")
-        lines.append(f"meas tran omax max others from={start:.3f}n to={end:.3f}n")
-        lines.append("let failed_measures = failed_measures + (wmax lt -0.5) + (omax lt -0.5)")
-        lines.append("let wrong_selects = wrong_selects + ((wmax lt 0.9*va) or (omax gt 0.1*va))")
-        if kind == "write":
-            lines.append("let smax = -1")
-            lines.append(f"meas tran smax max v(xsokwl.csw{column}) from={start:.3f}n to={middle:.3f}n")
-            lines.append(f"let others = writes - v(xsokwl.csw{column})")
-        else:
-            # CSR_B is active low and steady through the high phase
-            lines.append("let smax = -1")
-            lines.append(f"meas tran smax min v(xsokwl.csr_b{column}) from={start:.3f}n to={middle:.3f}n")
-            lines.append("let failed_measures = failed_measures + (smax lt -0.5)")
-            lines.append("let smax = va - smax")
-            lines.append(
-                "let others = "
-                + " + ".join(f"(va - v(xsokwl.csr_b{c}))" for c in range(COLUMNS) if c != column)
-            )
-        level = "vp" if kind == "write" else "va"
-        lines.append("let omax = -1")
-        lines.append(f"meas tran omax max others from={start:.3f}n to={middle:.3f}n")
-        lines.append("let failed_measures = failed_measures + (smax lt -0.5) + (omax lt -0.5)")
-        lines.append(f"let wrong_selects = wrong_selects + ((smax lt 0.9*{level}) or (omax gt 0.1*{level}))")
+    lines += access_loop([
+        "let start = edge * 1e-9",
+        f"let middle = (edge + {PERIOD / 2}) * 1e-9",
+        f"let finish = (edge + {PERIOD - 0.1}) * 1e-9",
+        "",
+        "* The last window ends with the run. meas takes a computed end a hair early and would drop",
+        "* the last time point, so that window runs a nanosecond longer.",
+        "if access eq length(access_write) - 1",
+        "  let finish = finish + 1e-9",
+        "end",
+        "",
+        f"let row = floor(access_word[access] / {COLUMNS})",
+        f"let column = access_word[access] % {COLUMNS}",
+        "let wmax = -1",
+        "meas tran wmax max v(xsokwl.wl{$&row}) from=$&start to=$&finish",
+        "let others = wordlines - v(xsokwl.wl{$&row})",
+        "let omax = -1",
+        "meas tran omax max others from=$&start to=$&finish",
+        "let failed_measures = failed_measures + (wmax lt -0.5) + (omax lt -0.5)",
+        "let wrong_selects = wrong_selects + ((wmax lt 0.9*va) or (omax gt 0.1*va))",
+        "",
+        "if access_write[access]",
+        "  let level = vp",
+        "  let smax = -1",
+        "  meas tran smax max v(xsokwl.csw{$&column}) from=$&start to=$&middle",
+        "  let others = writes - v(xsokwl.csw{$&column})",
+        "else",
+        "  * CSR_B is active low and steady through the high phase",
+        "  let level = va",
+        "  let smax = -1",
+        "  meas tran smax min v(xsokwl.csr_b{$&column}) from=$&start to=$&middle",
+        "  let failed_measures = failed_measures + (smax lt -0.5)",
+        "  let smax = va - smax",
+        "  let others = 0",
+        f"  foreach other {number_list(COLUMNS)}",
+        "    if $other ne column",
+        "      let others = others + (va - v(xsokwl.csr_b{$other}))",
+        "    end",
+        "  end",
+        "end",
+        "let omax = -1",
+        "meas tran omax max others from=$&start to=$&middle",
+        "let failed_measures = failed_measures + (smax lt -0.5) + (omax lt -0.5)",
+        "let wrong_selects = wrong_selects + ((smax lt 0.9*level) or (omax gt 0.1*level))",
+    ])
     return lines
 
 
@@ -253,13 +340,14 @@ def simulation_end(accesses):
 def run_transient(accesses, preset, extra_saves):
     """Control lines up to the end of the one transient run, preset check included"""
     lines = ["", ".control", "set num_threads=1"]
-    lines += saves(extra_saves + preset_saves(preset))
+    lines += saves(extra_saves) + preset_saves(preset)
 
     # Cap the step, because a long step across a switching edge ends in "timestep too small".
     lines.append(f"tran {TRAN_STEP}n {simulation_end(accesses):.3f}n 0 {MAX_STEP}n")
     lines.append(f"echo simulation cost of {len(accesses)} accesses")
     lines.append("rusage totiter traniter tranpoints time")
     lines.append("let failed_measures = 0")
+    lines += access_table(accesses)
     lines += preset_check(preset)
     return lines
 
@@ -285,8 +373,8 @@ def checkerboard():
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
     lines += run_transient(accesses, preset, select_saves())
-    lines += read_checks(accesses)
-    lines += select_checks(accesses)
+    lines += read_checks()
+    lines += select_checks()
     lines += energy_checks(accesses)
     lines += [
         "",
@@ -328,8 +416,8 @@ def walking():
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
     lines += run_transient(accesses, preset, select_saves())
-    lines += read_checks(accesses)
-    lines += select_checks(accesses)
+    lines += read_checks()
+    lines += select_checks()
     lines += [
         "",
         "* report only when every measure succeeded",
@@ -379,7 +467,8 @@ def read_path(slices=1):
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
     lines += run_transient(accesses, preset, ["v(xsokwl.sae)"] + bitlines)
-    lines += read_checks(accesses[:5], slices)
+    # the final write is no read, so it adds nothing to the read checks
+    lines += read_checks(slices)
     lines += [
         "",
         "* signed split at sense enable, smallest of every read and bit",
@@ -387,25 +476,28 @@ def read_path(slices=1):
         "let half_array = va / 2",
         "let split_worst = 1e3",
     ]
-    for access, (kind, word, data) in enumerate(accesses):
-        if kind != "read":
-            continue
-        lines.append("let tsae = -1")
-        lines.append(f"meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td={edge(access):.3f}n")
-        lines.append("let failed_measures = failed_measures + (tsae lt 0)")
-        lines.append("if tsae gt 0")
-        for slice_ in range(slices):
-            sign = 1 if (data >> slice_) & 1 else -1
-            lines.append("  let vbl = -1")
-            lines.append("  let vblb = -1")
-            lines.append(f"  meas tran vbl find v(xsokwl.xslice{slice_}.bl{column}) at=$&tsae")
-            lines.append(f"  meas tran vblb find v(xsokwl.xslice{slice_}.blb{column}) at=$&tsae")
-            lines.append("  let failed_measures = failed_measures + (vbl lt -0.5) + (vblb lt -0.5)")
-            lines.append(f"  let split = {sign} * (vbl - vblb)")
-            lines.append("  if split lt split_worst")
-            lines.append("    let split_worst = split")
-            lines.append("  end")
-        lines.append("end")
+    lines += access_loop([
+        "if access_write[access] eq 0",
+        "  let sense_from = edge * 1e-9",
+        "  let tsae = -1",
+        "  meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td=$&sense_from",
+        "  let failed_measures = failed_measures + (tsae lt 0)",
+        "  if tsae gt 0",
+        f"    foreach slice {number_list(slices)}",
+        "      let sign = 2 * (floor(access_data[access] / 2^$slice) % 2) - 1",
+        "      let vbl = -1",
+        "      let vblb = -1",
+        f"      meas tran vbl find v(xsokwl.xslice{{$slice}}.bl{column}) at=$&tsae",
+        f"      meas tran vblb find v(xsokwl.xslice{{$slice}}.blb{column}) at=$&tsae",
+        "      let failed_measures = failed_measures + (vbl lt -0.5) + (vblb lt -0.5)",
+        "      let split = sign * (vbl - vblb)",
+        "      if split lt split_worst",
+        "        let split_worst = split",
+        "      end",
+        "    end",
+        "  end",
+        "end",
+    ])
 
     # Q must hold the last read through the final write of opposite data
     final = len(accesses) - 1
@@ -413,18 +505,17 @@ def read_path(slices=1):
         "",
         "* Q through the final write",
         "let disturb_worst = 0",
+        f"foreach bit {number_list(slices)}",
+        "  let qstart = -1",
+        "  let qpeak = -1",
+        f"  meas tran qstart find v(q$bit) at={edge(final) - 0.2:.3f}n",
+        f"  meas tran qpeak max v(q$bit) from={edge(final):.3f}n to={simulation_end(accesses):.3f}n",
+        "  let failed_measures = failed_measures + (qstart lt -0.5) + (qpeak lt -0.5)",
+        "  if qpeak - qstart gt disturb_worst",
+        "    let disturb_worst = qpeak - qstart",
+        "  end",
+        "end",
     ]
-    for bit in range(slices):
-        lines.append("let qstart = -1")
-        lines.append("let qpeak = -1")
-        lines.append(f"meas tran qstart find v(q{bit}) at={edge(final) - 0.2:.3f}n")
-        lines.append(
-            f"meas tran qpeak max v(q{bit}) from={edge(final):.3f}n to={simulation_end(accesses):.3f}n"
-        )
-        lines.append("let failed_measures = failed_measures + (qstart lt -0.5) + (qpeak lt -0.5)")
-        lines.append("if qpeak - qstart gt disturb_worst")
-        lines.append("  let disturb_worst = qpeak - qstart")
-        lines.append("end")
     lines += [
         "",
         "* report only when every measure succeeded",
@@ -623,10 +714,12 @@ def power_up():
         f"  let start = start + {POWER_UP_WINDOW / 2}e-9",
         "end",
         f"let wl_high = vecmax({wordlines[0]})",
-    ]
-    for w in wordlines[1:]:
-        lines += [f"if vecmax({w}) gt wl_high", f"  let wl_high = vecmax({w})", "end"]
-    lines += [
+        f"foreach row {' '.join(str(r) for r in range(1, ROWS))}",
+        "  let wl_top = vecmax(v(xsokwl.wl{$row}))",
+        "  if wl_top gt wl_high",
+        "    let wl_high = wl_top",
+        "  end",
+        "end",
         "let vdda_peak_ua = -1e6 * peak",
         "let vdda_spike_ua = -1e6 * spike",
         "let wl_max_mv = 1e3 * wl_high",

@@ -4,7 +4,7 @@ import argparse
 import itertools
 from pathlib import Path
 
-from make_decks import checkerboard_bit, column_of, row_of
+from make_decks import checkerboard_bit, column_of, compose, number_list, row_of
 
 ROWS = 16
 COLUMNS = 4
@@ -17,6 +17,8 @@ RAMP = 0.05
 MAX_STEP = 0.1
 BENCH_HIGH = 8.0
 BENCH_LOW = 8.0
+
+TABLES_NOTE = "pin levels a line a pin (we, a0 to a5, d0 to d3), expected cells four rows a line"
 
 # clock searches: geometric, from the bench clock down to a value that must fail
 CLOCK_STEPS = 6
@@ -159,27 +161,8 @@ def netlist(title, preset):
     return lines
 
 
-def waveform_lines(accesses, shifts):
-    """Control lines setting every pin's PWL; a pin moves at the previous edge plus its shift in ns"""
-    lines = []
-    for pin, values in pin_values(accesses).items():
-        moves = [k for k in range(1, len(values)) if values[k] != values[k - 1]]
-        lines.append(f"let wave = vector({2 + 4 * len(moves)}) * 0")
-        lines.append(f"let wave[1] = {values[0]} * vdd_level")
-        for index, access in enumerate(moves):
-            first = 2 + 4 * index
-            lines += [
-                f"let wave[{first}] = ({FIRST_EDGE} + {access - 1} * period + {shifts.get(pin, HOLD)}) * 1e-9",
-                f"let wave[{first + 1}] = {values[access - 1]} * vdd_level",
-                f"let wave[{first + 2}] = wave[{first}] + {RAMP}e-9",
-                f"let wave[{first + 3}] = {values[access]} * vdd_level",
-            ]
-        lines.append(f"alter @v{pin}[pwl] = wave")
-    return lines
-
-
-def run_lines(accesses, preset):
-    """Control lines of one trial: Q at the next rising edge after each read, every cell at the end"""
+def trial_tables(accesses, preset, moved):
+    """Control lines setting the tables of one trial: pin levels, reads and the cells expected at the end"""
     expected = dict(preset)
     reads = []
     for access, (kind, word, value) in enumerate(accesses):
@@ -187,43 +170,111 @@ def run_lines(accesses, preset):
             expected[(row_of(word), column_of(word))] = value
         else:
             reads.append((access, value))
-    names = ["v(clk)", "v(vddp)", "v(vdda)", "v(q0)", "v(a0)", "v(a2)", "v(d0)", "v(we)"]
-    names += [f"v(xsokwl.xslice0.xr{row}c{column}.q)" for row, column in sorted(preset)]
-    lines = ["save " + " ".join(names[i:i + 8]) for i in range(0, len(names), 8)]
-    lines += [
-        f"let stop = ({FIRST_EDGE} + {len(accesses)} * period) * 1e-9 + 0.1e-9",
+    levels = pin_values(accesses)
+    lines = [
+        f"let accesses = {len(accesses)}",
+        f"let reads = {len(reads)}",
+        "compose moved values " + " ".join(str(int(pin in moved)) for pin in PINS),
+        "compose pin_levels values",
+    ]
+    lines += ["+ " + " ".join(str(level) for level in levels[pin]) for pin in PINS]
+    read_levels = dict(reads)
+    lines += compose("access_read", [int(access in read_levels) for access in range(len(accesses))])
+    lines += compose("q_expected", [read_levels.get(access, 0) for access in range(len(accesses))])
+    lines += compose("expected", [expected[key] for key in sorted(expected)], COLUMNS)
+    return lines
+
+
+def trial_run():
+    """Control lines of one trial: pin waveforms, the run, Q after each read and every cell at the end"""
+    lines = [
+        f"* pin waveforms, a moved pin changing the searched shift after its edge and the rest {HOLD:g} ns after it",
+        "let pin = 0",
+        f"foreach name {' '.join(PINS)}",
+        "  let first = pin * accesses",
+        f"  let pin_shift = {HOLD}",
+        "  if moved[pin]",
+        "    let pin_shift = shift",
+        "  end",
+        "  let moves = 0",
+        "  let access = 1",
+        "  while access lt accesses",
+        "    let moves = moves + (pin_levels[first + access] ne pin_levels[first + access - 1])",
+        "    let access = access + 1",
+        "  end",
+        "  let wave = vector(2 + 4 * moves) * 0",
+        "  let wave[1] = pin_levels[first] * vdd_level",
+        "  let point = 2",
+        "  let access = 1",
+        "  while access lt accesses",
+        "    if pin_levels[first + access] ne pin_levels[first + access - 1]",
+        f"      let wave[point] = ({FIRST_EDGE} + (access - 1) * period + pin_shift) * 1e-9",
+        "      let wave[point + 1] = pin_levels[first + access - 1] * vdd_level",
+        f"      let wave[point + 2] = wave[point] + {RAMP}e-9",
+        "      let wave[point + 3] = pin_levels[first + access] * vdd_level",
+        "      let point = point + 4",
+        "    end",
+        "    let access = access + 1",
+        "  end",
+        "  alter @v{$name}[pwl] = wave",
+        "  let pin = pin + 1",
+        "end",
+        "",
+        "save v(clk) v(vddp) v(vdda) v(q0) v(a0) v(a2) v(d0) v(we)",
+        f"foreach row {number_list(ROWS)}",
+        f"  foreach column {number_list(COLUMNS)}",
+        "    save v(xsokwl.xslice0.xr{$row}c{$column}.q)",
+        "  end",
+        "end",
+        f"let stop = ({FIRST_EDGE} + accesses * period) * 1e-9 + 0.1e-9",
         f"tran 1n $&stop 0 {MAX_STEP}n",
         "let trials = trials + 1",
         "let half = v(vddp)[0] / 2",
         "let half_cell = v(vdda)[0] / 2",
         "let missed = 0",
+        "",
+        "* Q at the rising edge after each read",
         "let reads_right = 0",
-    ]
-    for access, value in reads:
-        lines += [
-            "let qv = -1",
-            f"let sample = ({FIRST_EDGE} + {access + 1} * period) * 1e-9",
-            "meas tran qv find v(q0) at=$&sample",
-            "let missed = missed + (qv lt -0.5)",
-            f"let reads_right = reads_right + (qv {'gt' if value else 'lt'} half)",
-        ]
-    lines += ["let cells_right = 0", "let sample = stop - 0.05e-9"]
-    for (row, column), value in sorted(expected.items()):
-        lines += [
-            "let qv = -1",
-            f"meas tran qv find v(xsokwl.xslice0.xr{row}c{column}.q) at=$&sample",
-            "let missed = missed + (qv lt -0.5)",
-            f"let cells_right = cells_right + (qv {'gt' if value else 'lt'} half_cell)",
-        ]
-    lines += [
+        "let read = 0",
+        "while read lt accesses",
+        "  if access_read[read]",
+        "    let qv = -1",
+        f"    let sample = ({FIRST_EDGE} + (read + 1) * period) * 1e-9",
+        "    meas tran qv find v(q0) at=$&sample",
+        "    let missed = missed + (qv lt -0.5)",
+        "    if q_expected[read]",
+        "      let reads_right = reads_right + (qv gt half)",
+        "    else",
+        "      let reads_right = reads_right + (qv lt half)",
+        "    end",
+        "  end",
+        "  let read = read + 1",
+        "end",
+        "",
+        "* every cell of the live slice at the end",
+        "let cells_right = 0",
+        "let sample = stop - 0.05e-9",
+        f"foreach row {number_list(ROWS)}",
+        f"  foreach column {number_list(COLUMNS)}",
+        "    let qv = -1",
+        "    meas tran qv find v(xsokwl.xslice0.xr{$row}c{$column}.q) at=$&sample",
+        "    let missed = missed + (qv lt -0.5)",
+        f"    if expected[{COLUMNS} * $row + $column]",
+        "      let cells_right = cells_right + (qv gt half_cell)",
+        "    else",
+        "      let cells_right = cells_right + (qv lt half_cell)",
+        "    end",
+        "  end",
+        "end",
         "let failed_measures = failed_measures + missed",
-        f"let passed = (missed eq 0) and (reads_right eq {len(reads)}) and (cells_right eq {len(expected)})",
+        f"let passed = (missed eq 0) and (reads_right eq reads) and (cells_right eq {ROWS * COLUMNS})",
     ]
     return lines
 
 
 def indented(lines, depth):
-    return [("  " * depth + line) if line else line for line in lines]
+    # continuation lines stay in the first column
+    return [("  " * depth + line) if line and not line.startswith("+") else line for line in lines]
 
 
 def control_start(persistent):
@@ -248,6 +299,9 @@ def clock_timing():
 
     lines = netlist("sokwl minimum clock high, low and cycle times", preset)
     lines += control_start(["run", "value", "high", "low", "period", "passed", "reads_right", "cells_right", "missed"])
+    lines += ["", "* the one trial", f"* {TABLES_NOTE}"]
+    lines += trial_tables(accesses, preset, PINS)
+    lines += [""]
     lines += [
         f"let bench_high = {BENCH_HIGH}",
         f"let bench_low = {BENCH_LOW}",
@@ -303,8 +357,7 @@ def clock_timing():
         f"      * pins move {HOLD:g} ns after an edge, or at mid-cycle when the cycle is shorter than {2 * HOLD:g} ns",
         f"      let shift = {HOLD} - (period lt {2 * HOLD}) * ({HOLD} - period / 2)",
     ]
-    lines += indented(waveform_lines(accesses, {pin: "shift" for pin in PINS}), 3)
-    lines += indented(run_lines(accesses, preset), 3)
+    lines += [""] + indented(trial_run(), 3)
     lines += [
         "      echo search $search step $step: high $&high ns, low $&low ns,"
         " reads right $&reads_right, cells right $&cells_right, passed $&passed",
@@ -409,27 +462,28 @@ def input_timing():
         f"    alter @vclk[pulse] = [ 0 $&vdd_level {FIRST_EDGE - RAMP / 2}e-9 {RAMP}e-9 {RAMP}e-9"
         f" $&clock_width {(BENCH_HIGH + BENCH_LOW) * 1e-9:g} ]",
     ]
+    lines += ["", "    * trial of the search", f"    * {TABLES_NOTE}"]
     for number, group in enumerate(INPUT_TRIALS):
         trial = INPUT_TRIALS[group]
-        pin = trial["pins"][0]
         move = first_moves[group]
-        lines += ["", f"    if $search gt {2 * number - 1} and $search lt {2 * number + 2}"]
-        body = waveform_lines(trial["accesses"], {name: "shift" for name in trial["pins"]})
-        body += run_lines(trial["accesses"], preset)
-        body += [
-            "",
-            f"* time from the first move of {pin} to the edges around it, at the pins",
-            "let pin_move = -1",
-            "let edge_before = -1",
-            "let edge_after = -1",
-            f"meas tran pin_move when v({pin})=$&half cross=1",
-            f"meas tran edge_before when v(clk)=$&half rise={move}",
-            f"meas tran edge_after when v(clk)=$&half rise={move + 1}",
-            "let failed_measures = failed_measures + (pin_move lt 0) + (edge_before lt 0) + (edge_after lt 0)",
-            "let at_pins = (setup * (edge_after - pin_move) + (1 - setup) * (pin_move - edge_before)) * 1e9",
-        ]
+        lines += [f"    if $search gt {2 * number - 1} and $search lt {2 * number + 2}"]
+        body = [f"set timed_pin = {trial['pins'][0]}", f"set rise_before = {move}", f"set rise_after = {move + 1}"]
+        body += trial_tables(trial["accesses"], preset, trial["pins"])
         lines += indented(body, 3)
         lines += ["    end"]
+    lines += [""] + indented(trial_run(), 2)
+    lines += indented([
+        "",
+        "* time from the first move of the timed pin to the edges around it, at the pins",
+        "let pin_move = -1",
+        "let edge_before = -1",
+        "let edge_after = -1",
+        "meas tran pin_move when v($timed_pin)=$&half cross=1",
+        "meas tran edge_before when v(clk)=$&half rise=$rise_before",
+        "meas tran edge_after when v(clk)=$&half rise=$rise_after",
+        "let failed_measures = failed_measures + (pin_move lt 0) + (edge_before lt 0) + (edge_after lt 0)",
+        "let at_pins = (setup * (edge_after - pin_move) + (1 - setup) * (pin_move - edge_before)) * 1e9",
+    ], 2)
     lines += [
         "",
         "    echo search $search step $step: $&value ns at the source, $&at_pins ns at the pins,"
