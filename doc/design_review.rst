@@ -67,9 +67,11 @@ about it and the run that covers it. Every run named here is part of
      - A split taken from two separate block runs rests on a 0.6 ns
        difference of two 3 ns delays, so 3% of either path is a 15% error.
      - serious
-     - The yield model takes the wordline waveform and the SAE time from one
-       block run started by one clock edge.
-     - ``model_agreement`` (open: the yield model is not built).
+     - The yield model takes the wordline waveform, the precharge release
+       and the SAE time from one read of the macro with bit slice 0 live,
+       started by one clock edge, and integrates the cell current of a DC
+       run of one column over that wordline.
+     - ``model_agreement`` at every corner (the ``yield_model`` bench).
    * - R7
      - The checkerboard would need 17 to 30 CPU minutes, and the whole run
        about 120 minutes on two cores.

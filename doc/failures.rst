@@ -205,3 +205,228 @@ bench's select input. Its mean and sigma were taken over the other 199
 samples (Wordline driver column layout). The cause was not looked into.
 The same bench on the extracted column, which is the one that the rows
 judge, ran all 200 samples to the end in every run since, in CI too.
+
+Yield model's bitline capacitance taken on a slow ramp
+------------------------------------------------------
+
+The first yield model took the bitline capacitance from a ramp of 0.1 V/ns
+on the forced bitline, with the wordline off, and predicted a split of
+540 mV at tt where the transistors of the same read gave 725.5 mV, 25.5%
+low (ngspice on the model's decks with the tt header and the extracted
+column). On that ramp the capacitance read 22 fF near VDDA and up to 30 fF
+between 0.5 and 0.85 V. A read pulls the bitline down at about 3 V/ns, and
+at that rate the read mux, the RBL wire and the amplifier inputs follow the
+bitline only through the mux device's resistance, so they add less than
+their full capacitance. The ramp now falls at the rate at which the
+column's own read current would discharge 20 fF, and the capacitance is
+taken from it. The same read then gave 717.0 mV, 1.2% low, and a ramp of
+0.5 ns gave 2.4% low.
+
+Planted cell fault too weak to be caught
+----------------------------------------
+
+The first form of the circuit fault for the yield model entered the cell
+pull-downs at the access devices' width, 0.2 um, a cell ratio of 1. The
+read SNM, mean minus 3 sigma over 200 samples at ff_hot and VDDA 1.08 V,
+fell from 84.6 mV to 60.8 mV and still met its 50 mV limit. At 0.15 um it
+gave 49.94 mV, a catch by 0.06 mV that any change of the pull-ups would
+undo. The fault now enters the pull-downs at the pull-ups' size, 0.15/0.25
+um, as if the pull-up had been copied and only its type changed, and the
+same run gives 8.1 mV (each ``signoff sim signoff/sokwl.toml read_snm
+--corner ff_hot --samples 200 --at vdda=1.08`` on a patched copy).
+
+Standby stretch
+---------------
+
+The three attempts below aimed the array's standby current at the
+stretch row's 0.5 uA. They were run on copies of the design with their own
+decks, which are not part of the project, and none of them is kept, so the
+row stands unmet at 1.457 uA (``standby`` at ff_hot in the CI run).
+
+Longer pull-ups for standby current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array draws 1.457 uA from VDDA at ff_hot in the ``standby`` bench,
+against 0.5 uA in the stretch row. Operating points of one cell and of one
+slice without its cells (ff, 125 C, 1.32 V, schematic, ngspice) account for
+all of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - each
+     - array
+   * - off pull-down (0.3/0.13)
+     - 2.05 nA a cell
+     - 0.525 uA
+   * - off access device on the precharged bitline (0.2/0.13)
+     - 1.71 nA a cell
+     - 0.438 uA
+   * - off pull-up (0.15/0.25)
+     - 1.12 nA a cell
+     - 0.288 uA
+   * - gate current of the devices that are on
+     - 0.11 nA a cell
+     - 0.028 uA
+   * - slice periphery on VDDA (sense amplifier about 30 nA, column mux and
+       write driver about 13 nA)
+     - 44.7 nA a slice
+     - 0.179 uA
+
+In the kit's models an off NMOS leaks more as its channel gets longer. At
+0.3 um width it draws 2.06 nA at 0.13 um, 5.35 nA at 0.18 um and 10.8 nA at
+0.25 um, and the least current is at 0.2 um width (1.71 nA). A longer
+pull-down therefore raises the figure, and a narrower one saves at most
+0.09 uA while it takes the cell ratio from 1.5 to 1.0. An off PMOS 0.15 um
+wide falls from 1.14 nA at 0.25 um to 0.48 nA at 0.5 um, so the pull-ups
+were lengthened instead.
+
+The read SNM falls with the pull-up, because a weaker pull-up lowers the
+trip point of the inverter that holds against the read disturb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pull-up
+     - standby, ff_hot
+     - read SNM, ff_hot
+     - read SNM, fs_hot
+   * - 0.15/0.25
+     - 1.457 uA
+     - 84.6 mV
+     - 91.4 mV
+   * - 0.15/0.35
+     - 1.353 uA
+     - 69.0 mV
+     - 79.4 mV
+   * - 0.15/0.50
+     - 1.290 uA
+     - 53.7 mV
+     - 66.8 mV
+
+The first row is the CI run. The others come from ``signoff sim
+signoff/sokwl.toml standby --corner ff_hot`` and ``signoff sim
+signoff/sokwl.toml read_snm --corner NAME --samples 200 --at vdda=1.08``
+(mean minus 3 sigma) with the changed bitcell, on the schematic. tt and the
+cold corners were not run with the longer pull-ups. Their read SNM was 156
+to 200 mV in the CI run. The bitcell is not drawn, so its area was not
+measured, and a longer pull-up must still fit the 1.8 um row pitch that the
+drawn driver column follows.
+
+Not kept. A 0.5 um pull-up saves 11% of the current and leaves 3.7 mV of
+read SNM margin at ff_hot. A 0.35 um pull-up saves 7% for 16 mV of margin.
+
+Floating bitlines in standby
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the precharge off while CE is low, the bitlines float and settle where
+the currents into them and out of them balance. A copy of the ``standby``
+deck with PCH_B held high, and no other change, reads 1.245 uA at ff_hot
+(schematic), and the bitlines that it records sit at 0.342 V. The access
+devices of the cells that hold 0 on a bitline, and the column mux and write
+driver below it, pull the bitline down faster than the off precharge devices
+restore it. Most of the 0.21 uA saved comes from those access devices, whose
+drain voltage falls, and from the write path.
+
+Read SNM and read current do not change. The cost is in the control and in
+the first access. PCH_B would have to include CE, and the bitlines must be
+precharged from 0.34 V back to VDDA before the first wordline rises, or a
+cell that holds 1 on a low bitline can flip. That precharge adds to the CE
+setup time or needs a wake-up cycle. The stretch row is defined with the
+bitlines precharged, so this figure is taken in another condition than the
+row's.
+
+Not kept. It saves 15% for a control change and a new timing requirement on
+CE, and it does not measure the row's condition.
+
+Raised cell source in standby
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells of each slice get their own source rail (VSSC), while their NMOS
+bodies stay on the substrate (VSS). An NMOS footer (4/0.13) ties VSSC to VSS
+while the macro is enabled, and diode-connected NMOS devices (0.15/0.13)
+clamp VSSC while the footer is off. In standby VSSC rises until the footer
+and the clamp carry the cells' current, so each off pull-down sees a raised
+source and each access device a negative gate-to-source voltage. The figures
+come from a copy of the ``standby`` deck with the changed slices and the
+footer off, run for 20 us so that VSSC charges up from 0 V. VSSC did not
+move between 10 and 20 us. An operating point from ``.nodeset`` alone put
+every cell at its metastable point (both nodes at 1.03 V), so the deck keeps
+the ``.ic`` of the stored data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clamp
+     - pull-up
+     - corner
+     - VSSC
+     - standby
+   * - one diode
+     - 0.15/0.25
+     - ff_hot
+     - 0.227 V
+     - 0.677 uA
+   * - one diode, 1 um footer
+     - 0.15/0.25
+     - ff_hot
+     - 0.231 V
+     - 0.674 uA
+   * - one diode
+     - 0.15/0.50
+     - ff_hot
+     - 0.208 V
+     - 0.532 uA
+   * - two diodes in series
+     - 0.15/0.25
+     - ff_hot
+     - 0.451 V
+     - 0.549 uA
+   * - two diodes in series
+     - 0.15/0.35
+     - ff_hot
+     - 0.418 V
+     - 0.465 uA
+   * - none
+     - 0.15/0.25
+     - ff_hot
+     - 1.183 V
+     - 0.326 uA, data lost
+   * - one diode
+     - 0.15/0.25
+     - fs_hot
+     - 0.191 V
+     - 0.169 uA
+   * - two diodes in series
+     - 0.15/0.25
+     - fs_hot
+     - 0.330 V
+     - 0.128 uA
+
+Without a clamp VSSC rose to 1.18 V and left 0.14 V across the cells, so
+the clamp is required. The footer's width hardly moves the figure because
+the clamp sets VSSC. The off pull-ups (0.29 uA) and the slice periphery
+(0.18 uA) do not fall with VSSC, which puts a floor of about 0.47 uA under
+this scheme with 0.25 um pull-ups.
+
+While the macro is enabled, the footer carries the read current of the four
+cells of a slice on the open row. In an operating point of four cells
+reading through the footer, each cell draws 9% less than on an ideal source
+(26.5 against 29.0 uA at ss, -40 C, 1.08 V), and VSSC rises by 20 mV, or 48
+mV at ff, 125 C, 1.32 V. ``read_path`` at ss_cold with the footer on in bit
+0 gave a split of 591.9 mV and an access time of 3.1745 ns, against 650.0 mV
+and 3.1741 ns in the CI run. A nominal cell at ff, 125 C, 1.08 V, read with
+its source held 48 mV up, has a read SNM of 136.5 mV against 133.5 mV with
+its source at VSS, so the shared source costs no read margin. With VSSC at
+0.45 V the hold SNM of a nominal cell was at least 236 mV at the supplies
+and temperatures of ff_hot, fs_hot, ss_cold and sf_cold.
+
+Not kept. The scheme needs an enable from CE through one more level
+shifter, a substrate pin on the bitcell, a footer and a clamp in every
+slice, and a wake-up in which VSSC discharges before the first wordline
+rises. The function, power-up and energy rows were not run with it, and
+neither was the standby deck at tt or the cold corners. It is the only one
+of the three attempts that reaches the stretch, at 0.465 uA with two clamp
+diodes and 0.15/0.35 pull-ups, whose read SNM is 69.0 mV at ff_hot and
+79.4 mV at fs_hot.

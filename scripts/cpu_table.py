@@ -16,11 +16,12 @@ def corner_of(run):
 
 
 def run_seconds(folder):
-    """Time from the deck being written to the last line of its log"""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise FileNotFoundError(f"{folder} lacks run.sp or run.log")
-    return log.stat().st_mtime - deck.stat().st_mtime
+    """Time from the deck, or a command bench's command line, being written to the last line of its log"""
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        deck, log = folder / start, folder / end
+        if deck.is_file() and log.is_file():
+            return log.stat().st_mtime - deck.stat().st_mtime
+    raise FileNotFoundError(f"{folder} lacks run.sp and run.log, or command.log.cmd and command.log")
 
 
 def table(spec):

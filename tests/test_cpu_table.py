@@ -18,6 +18,15 @@ def make_run(spec, bench, run, seconds):
     os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
 
 
+def make_command_run(spec, bench, run, seconds):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 model/yield_model.py\n")
+    (folder / "command.log").write_text("log\n")
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
 def table(spec):
     return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True)
 
@@ -32,6 +41,17 @@ def test_sums_runs_by_corner(tmp_path):
     row = next(line for line in result.stdout.splitlines() if line.startswith("| sense_offset"))
     cells = [cell.strip() for cell in row.split("|")[1:-1]]
     assert cells == ["sense_offset", "", "40 (2)", "5 (1)", "", "", "45"]
+
+
+def test_command_bench_counts(tmp_path):
+    print("a command bench's run at tt beside a deck's run")
+    make_command_run(tmp_path, "yield_model", "tt", 240)
+    make_run(tmp_path, "read_snm", "tt_vdda_1.08_sample_1", 2)
+    result = table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    row = next(line for line in result.stdout.splitlines() if line.startswith("| yield_model"))
+    cells = [cell.strip() for cell in row.split("|")[1:-1]]
+    assert cells == ["yield_model", "240 (1)", "", "", "", "", "240"]
 
 
 def test_unknown_corner_fails(tmp_path):
