@@ -114,3 +114,26 @@ test: cells layout unit rules
 
 clean:
 	rm -rf build
+
+# Regenerate the datasheet's results table and plots from signoff out folders,
+# for example those of the last CI run
+MACRO_OUT ?= build/signoff/sokwl
+COLUMN_OUT ?= build/signoff/wl_driver_column
+DATASHEET_RUN ?= signoff run in $(MACRO_OUT)
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py $(MACRO_OUT) $(COLUMN_OUT) --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/datasheet_plots.py $(MACRO_OUT) --run "$(DATASHEET_RUN)"
+
+# Time the decoder path and measure its devices at tt and ss_cold, outside CI
+DECODER_CORNERS := tt ss_cold
+
+.PHONY: decoder
+decoder: $(patsubst %,build/decoder/%.log,$(DECODER_CORNERS))
+
+build/decoder/%.log: benches/decoder_path.sp benches/decoder.toml cells layout
+	@mkdir -p build/decoder
+	signoff sim benches/decoder.toml decoder_path --corner $* -j 1 --out build/decoder/$* > $@.part 2>&1
+	@mv $@.part $@
+	@grep -E '^(clock|row[01]|cg|ion)_' build/decoder/$*/spec/decoder_path/*/run.log
