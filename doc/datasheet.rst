@@ -79,7 +79,7 @@ Bring VDDA up first and VDDP second, and hold CLK and CE low until VDDP is up.
 While VDDP is still at 0 V, every level shifter holds its output inactive, so
 no wordline opens and no bitline is discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
-every input held low by a driver on VDDP. In the CI run on commit c366533 the
+every input held low by a driver on VDDP. In the CI run on commit 368c425 the
 VDDA current, averaged over 10 ns windows, peaked at 27.6 uA (ff_hot) and the
 highest wordline reached 148.9 mV (fs_hot), well below the threshold of the
 access devices. One open row on precharged bitlines would draw several hundred
@@ -238,7 +238,7 @@ Clock and access
 ~~~~~~~~~~~~~~~~
 
 The clock minimums come from the ``clock_timing`` bench of the CI run on
-commit c366533. It reads word 46, writes the opposite of its stored data to
+commit 368c425. It reads word 46, writes the opposite of its stored data to
 word 63 and reads word 63 back at once, and searches down from 8 ns high, 8 ns
 low or a 16 ns cycle at 50% duty, in six geometric steps, to the last passing
 value. The value in parentheses is the first one below that failed. Clock to
@@ -297,7 +297,7 @@ out of the 1.08 V curve and appears only in the 1.32 V one.
    :alt: Clock to Q against VDDP at VDDA 1.08 V and 1.32 V, one curve a corner
 
    Clock to Q against VDDP, from the ``read_path`` grid runs of the CI run on
-   commit c366533 (``scripts/datasheet_plots.py``).
+   commit 368c425 (``scripts/datasheet_plots.py``).
 
 At VDDP 0.8 V the slow corner reads in 3.17 ns at VDDA 1.08 V and in 2.78 ns
 at 1.32 V. The specification's limit of 6 ns holds at VDDP 0.8 V, VDDA
@@ -310,7 +310,7 @@ Energies are the averages over the 64 writes and the 64 reads of the
 ``checkerboard`` bench (a checkerboard written to all 64 words and read back,
 one access per 16 ns cycle), drawn from both rails together. Standby currents
 are taken with CE low and the clock stopped, after the operating point has
-settled. All figures are from the CI run on commit c366533.
+settled. All figures are from the CI run on commit 368c425.
 
 .. list-table:: Energy per access (pJ, both rails)
    :header-rows: 1
@@ -363,8 +363,11 @@ every corner and supply point where it is judged. The netlist column says
 what was simulated. In "schematic, extracted column" every block is
 simulated from its schematic with estimated wire loads, except the wordline
 driver column, which comes from its layout, extracted with capacitance only.
-No figure comes from the yield model yet, and the row ``model_agreement``
-stays open until the model is built.
+The rows of ``model_agreement`` come from the yield model, which is held to
+the transistors' split of its own read. Every other figure of this run is
+equal, digit for digit, to that of the CI run on commit c366533, the last one
+before the whole-macro decks' measurements were written as loops and the
+yield model was added.
 
 .. include:: results_table.rst
 
@@ -376,7 +379,7 @@ Bitcell read margin
 
    Butterfly curves of mismatch sample 1 at ff_hot, VDDA 1.08 V, the corner
    with the smallest read SNM, from the ``read_snm`` bench of the CI run on
-   commit c366533 (``scripts/datasheet_plots.py``). The bench has no
+   commit 368c425 (``scripts/datasheet_plots.py``). The bench has no
    mismatch-free run, so sample 1 is drawn.
 
 The read SNM is the side of the largest square in the smaller lobe. Sample 1
@@ -387,13 +390,56 @@ Read-failure probability
 ------------------------
 
 .. figure:: read_failure.png
-   :alt: Read-failure probability against VDDP and VDDA
+   :alt: log10 of the read-failure probability against VDDP at VDDA 1.08 V and 1.32 V
 
-The read-failure probability comes from the yield model, which takes the
-sense amplifier offset, the bitline slew and the level shifter delay spread
-from the corner runs and extrapolates the probability of a wrong read against
-VDDP and VDDA beyond the simulated samples. Its figures are given here once
-the model is built and checked against the transistors.
+   log10 of the probability that one read of one bit fails, from the yield
+   model in the CI run on commit 368c425 (``scripts/datasheet_plots.py``).
+
+The yield model (Yield model, Equations) integrates the cell current over
+the wordline of one simulated read up to sense enable, and holds the split
+against the sense offset, the cell current's spread and the wordline
+driver's delay spread. Its split is within 2.6% of the transistors' at every
+corner's own supplies. It predicts Gaussian tails far below anything that a
+Monte Carlo run can show, so read its figures as margins rather than as
+failure rates.
+
+.. list-table:: Read margin from the yield model
+   :header-rows: 1
+
+   * - Corner
+     - Split, model (mV)
+     - Margin at own supplies (sigma)
+     - Worst margin over the legal range (sigma)
+     - log10 failure per bit, worst
+   * - tt
+     - 717.0
+     - 25.8
+     - 24.2
+     - -129.1
+   * - ss_cold
+     - 649.3
+     - 17.4
+     - 16.1
+     - -57.6
+   * - ff_hot
+     - 740.4
+     - 33.4
+     - 31.3
+     - -214.6
+   * - sf_cold
+     - 575.8
+     - 18.6
+     - 17.6
+     - -68.9
+   * - fs_hot
+     - 700.1
+     - 25.2
+     - 23.7
+     - -123.6
+
+The worst legal pair is VDDP 0.8 V with VDDA 1.32 V at every corner, where
+the wordline driver is slowest against the array rail. Even there the split
+is more than 16 sigma above the offset.
 
 Wordline driver column
 ----------------------
@@ -403,7 +449,7 @@ Wordline driver column
 
    The drawn wordline driver column, 29.83 um by 30.08 um, with the predecode
    lines on the left and the wordlines leaving on the right
-   (``doc/layout.rst``).
+   (Wordline driver column layout).
 
 Decoder path effort
 -------------------

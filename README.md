@@ -1,6 +1,6 @@
 # sokwl
 
-sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column is also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault.
+sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column is also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault. If you integrate the macro, read the datasheet (`doc/datasheet.rst`), which gives the pins, supplies, timing per corner, energy, standby current, every row's figure at every corner and the decoder's path-effort count. A Python yield model in `model/` predicts the bitline split at sense enable and the read-failure probability over the legal supply range (`doc/yield_model.rst`).
 
 ## Block diagram
 
@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads; no figure comes from a model yet. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
 
 | row | limit | worst figure | at |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of
 | read_energy | at most 4 pJ | 1.353 pJ | tt |
 | write_energy | at most 4 pJ | 1.452 pJ | tt |
 | standby_leakage (stretch) | at most 0.5 uA | 1.457 uA, missed | ff_hot |
-| model_agreement | within 15% | no figure, the yield model is not built | |
+| model_agreement | model split within 15% of the transistors' | +2.55% | ff_hot |
 
 The project's own rows come from the design review.
 
@@ -118,6 +118,20 @@ The schematic figures come from `signoff sim signoff/sokwl.toml read_path --corn
 
 With CE low and the clock stopped, the whole macro draws 2.86 uA from VDDA and 2.13 uA from VDDP at ff_hot (`standby_macro`), against 1.46 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps. The current is averaged over 10 ns windows, because its largest single sample, a sub-nanosecond charge of about 50 fC when the column decoder first wakes, depends on the time step (`doc/failures.rst`).
 
+## Yield model
+
+The `yield_model` bench runs `model/yield_model.py` once at each corner. It simulates one read of the macro from one clock edge at the corner's own supplies and at the four corners of the legal supply range, and a DC sweep and a ramp of one column. It integrates C(V) dV/dt = -I(V_WL(t), V) over that read's own wordline from the precharge release to sense enable, and compares the split with the transistors' split of the same read. 30 mismatch samples each of the cell current, the sense offset and the wordline driver's delay give the random terms of the read margin, which it fits over VDDP and VDDA. The equations, runs and limits are in `doc/yield_model.rst`. The figures come from the model in the CI run on commit 368c425:
+
+| corner | transistors (mV) | model (mV) | error | worst margin over the legal range | log10 failure per bit there |
+|---|---|---|---|---|---|
+| tt | 725.54 | 716.97 | -1.18% | 24.2 sigma | -129.1 |
+| ss_cold | 648.03 | 649.34 | +0.20% | 16.1 sigma | -57.6 |
+| ff_hot | 722.01 | 740.41 | +2.55% | 31.3 sigma | -214.6 |
+| sf_cold | 579.21 | 575.82 | -0.59% | 17.6 sigma | -68.9 |
+| fs_hot | 695.79 | 700.07 | +0.61% | 23.7 sigma | -123.6 |
+
+The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current's spread is the largest random term. The split at sense enable, about 580 to 740 mV, is far above the sense offset, so sense enable could come earlier and still leave a wide margin. `tests/test_yield_model.py` checks the equations against known answers (I t / C for a constant current, a leak on the high side, a late wordline, a ramp's capacitance, a margin of 3 sigma either sign), the choice of the worst in both orders, and that a missing, garbled or wrongly shaped simulation output fails.
+
 ## Driver column layout
 
 The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, VDDP, VDDA, VSS and WL are labelled on metal. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
@@ -138,12 +152,15 @@ In the macro's configuration the column has a layout key, so every macro bench s
 
 ## Verification beyond the rows
 
-Two planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and both do in CI.
+Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and each does in the CI run on commit 368c425.
 
 | fault | slip | caught by |
 |---|---|---|
 | `shifter_pulldowns_narrow` | the control shifter's input pair entered as 0.16 um in place of 1.6 um | `shifters_flip`: at ss_cold with VDDA 1.32 V no sample flips |
+| `cell_pulldowns_weak` | the cell pull-downs entered at the pull-ups' size, 0.15/0.25 um in place of 0.3/0.13 um | `read_snm`: -0.40 mV at fs_hot, mean minus 3 sigma; the yield model's read current at ff_hot falls from 74.1 to 19.2 uA on a patched copy (`doc/yield_model.rst`) |
 | `predecode_lines_too_wide` | the column's predecode lines widened to 0.43 um at their 0.65 um pitch | the wide-metal script (`make rules`): M2.e, 0.22 um against 0.24 um |
+
+The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run gave every row's value unchanged.
 
 `read_path`, the largest share of the whole-macro runs, simulates bit slice 0 with the other three slices replaced by their transistor loads on the shared lines (wordlines, sense enable, precharge and column selects). One run of each form at each corner's own supplies (`signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME`, schematic column, before the column was drawn) gave the same access and split within 2%, at about a third of the CPU.
 
@@ -159,48 +176,46 @@ Two planted faults are patches under `tests/faults/` that signoff applies to a c
 
 ## Simulation cost
 
-All figures in this section come from one run of `.ci/run` on a fresh clone with an empty HOME, on this 8-core machine with nothing else running. The whole `.ci/run` took 3,195 s (53 minutes) of wall time, against a budget of 75 minutes, and `make test` with all its children used 378.6 CPU minutes (375.0 user, 3.6 system, from the shell's `times`). A 2-core machine would need about 190 minutes for the same work, which is over the 120 minutes that CI allows there.
+All figures in this section come from one run of `.ci/run` on a fresh clone of commit 368c425 with an empty HOME, on this 8-core machine with nothing else running. The whole `.ci/run` took 3,238 s (54 minutes) of wall time, against a budget of 75 minutes, and `make test` with all its children used 379.1 CPU minutes (373.5 user, 5.7 system, from the shell's `times`). A 2-core machine would need about 190 minutes for the same work, which is over the 120 minutes that CI allows there. It has not been run on 2 cores.
 
-`.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread, and `signoff run -j 8` keeps eight of them side by side, so a run's seconds are close to its CPU seconds with the machine's memory shared eight ways.
+`.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck, or a command bench's command line, to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread, and `signoff run -j 8` keeps eight of them side by side, so a run's seconds are close to its CPU seconds with the machine's memory shared eight ways.
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | total |
 |---|---|---|---|---|---|---|
-| checkerboard | 2,192 (1) | 2,032 (1) | 2,213 (1) | 1,982 (1) | 2,067 (1) | 10,486 |
-| clock_timing | 496 (1) | 698 (1) | 555 (1) | 515 (1) | 549 (1) | 2,814 |
-| level_shifter | | 533 (200) | | | | 533 |
-| power_up | 262 (1) | 277 (1) | 259 (1) | 260 (1) | 270 (1) | 1,328 |
-| read_path | 447 (7) | 572 (9) | 448 (7) | 456 (7) | 393 (7) | 2,315 |
-| read_snm | 82 (200) | 88 (200) | 88 (200) | 85 (200) | 78 (200) | 420 |
-| sense_offset | 649 (200) | 724 (200) | 608 (200) | 636 (200) | 630 (200) | 3,247 |
-| shifters | | 258 (200) | | | | 258 |
+| checkerboard | 1,951 (1) | 1,812 (1) | 2,005 (1) | 1,860 (1) | 1,873 (1) | 9,501 |
+| clock_timing | 444 (1) | 618 (1) | 510 (1) | 473 (1) | 549 (1) | 2,595 |
+| level_shifter | | 460 (200) | | | | 460 |
+| power_up | 231 (1) | 241 (1) | 221 (1) | 241 (1) | 225 (1) | 1,160 |
+| read_path | 385 (7) | 535 (9) | 404 (7) | 385 (7) | 361 (7) | 2,070 |
+| read_snm | 92 (200) | 88 (200) | 94 (200) | 90 (200) | 95 (200) | 459 |
+| sense_offset | 549 (200) | 702 (200) | 580 (200) | 608 (200) | 558 (200) | 2,997 |
+| shifters | | 233 (200) | | | | 233 |
 | standby | | | 18 (1) | | | 18 |
-| standby_macro | | | 43 (1) | | | 43 |
-| walking | 170 (1) | | | | | 170 |
-| total | 4,299 | 5,182 | 4,232 | 3,934 | 3,987 | 21,633 |
+| standby_macro | | | 37 (1) | | | 37 |
+| walking | 151 (1) | | | | | 151 |
+| yield_model | 223 (1) | 241 (1) | 205 (1) | 206 (1) | 209 (1) | 1,084 |
+| total | 4,026 | 4,930 | 4,075 | 3,864 | 3,871 | 20,765 |
 
-The driver column's own configuration adds 541 s (200 samples of `level_shifter` at ss_cold), and its DRC, LVS and extraction about 11 s. The spec check of the macro took 3,032 s of wall time.
+The driver column's own configuration adds 599 s (200 samples of `level_shifter` at ss_cold), and its DRC, LVS and extraction about 8 s. The spec check of the macro took 2,902 s of wall time and its two circuit faults 211 s. Each `yield_model` run makes 67 ngspice runs of its own (69 at tt): four reads of the macro (five at tt), two column runs (three at tt), one run of 30 cells, and 30 each of the sense offset and the wordline driver.
 
-The checkerboard is half of the CPU and the longest single run. Under this load it took 1,982 to 2,213 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 63% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints in this run, and ngspice's own analysis time (1,975 to 2,204 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
+The checkerboard is nearly half of the CPU and the longest single run. Under this load it took 1,812 to 2,005 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 80% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints, the same counts as before its measurements became loops, and ngspice's own analysis time (1,802 to 1,994 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
 
-Runs outside CI in the same session took the following. The CPU figures are user time from the shell's `time` where the run was timed, and run seconds from `scripts/cpu_table.py` for the timing searches.
+Runs outside CI while the model, its fault, the datasheet and the standby attempts were built took the following, user time from the shell's `time` unless stated. The model's decks were first tried by hand with ngspice at tt (a few runs of 10 to 17 s each, not timed one by one).
 
-| run | what | CPU or run seconds |
+| run | what | CPU seconds |
 |---|---|---|
-| `make crossings JOBS=3` | 20 bench runs, four crossings, 200 samples where a row has them | 6,190 s user (41 min wall) |
-| `make -j5 timing` | input_timing at five corners, 72 transients each | 2,681, 2,786, 2,963, 2,816 and 2,811 s (tt, ss_cold, ff_hot, sf_cold, fs_hot) |
-| `signoff sim ... clock_timing` | tt and ss_cold, before CI | 423 and 604 s wall, one thread |
-| `signoff sim ... read_path --schematic` | ss_cold at -40 and 125 C, with the rows' supply grid (12 runs) | 818 s user |
-| `signoff run signoff/wl_driver_column.toml -j 2` | before CI | 486 s user |
-| `signoff sim ... shifters` | 200 samples at ss_cold, VDDA 1.32 V | 241 s user |
-| `signoff sim ... sense_offset --samples 20` | ss_cold | 76 s user |
+| `signoff sim signoff/sokwl.toml yield_model` | tt and ss_cold | 299 and 243 |
+| the same on a copy with `cell_pulldowns_weak` | ff_hot | 255 |
+| `signoff sim signoff/sokwl.toml read_snm --samples 200 --at vdda=1.08` on patched copies | ff_hot, three forms of the cell fault | about 135 each |
+| `signoff sim signoff/sokwl.toml walking` | tt, before and after the measurement loops | 168 and 177 |
+| `signoff sim benches/decoder.toml decoder_path` | tt, ss_cold, ss_cold at VDDA 1.32 V, and four runs of an earlier form of the deck | 15, 14, 11; 7 to 8 each |
+| standby attempts on copies of the design | 17 runs of `standby`, `read_snm` and `read_path` forms at ff_hot, fs_hot and ss_cold | about 1,520 in all |
 
-The first `make -j5 timing`, stopped at signoff's 30-minute limit, the fault check of `shifter_pulldowns_narrow` on a patched copy (20 samples), and the rerun of the balanced offset case at ss_passives_light were not timed.
-
-Some read_path runs still repeat each other, because signoff runs each locked row at its own conditions. At ss_cold the runs for `read_access` at -40 C, for `bitline_split` at 0.8/1.08 V and for the project rows at the corner's own supplies are the same simulation, and at every corner the grid point 1.32/1.08 V repeats 1.32/1.32 V, since the bench raises VDDA to VDDP there. These are 7 of the 37 read_path runs, about 450 s. Giving the project rows the supply grid of `bitline_split` would remove the five runs at each corner's own supplies, and is left for a later change.
+Some read_path runs still repeat each other, because signoff runs each locked row at its own conditions. At ss_cold the runs for `read_access` at -40 C, for `bitline_split` at 0.8/1.08 V and for the project rows at the corner's own supplies are the same simulation, and at every corner the grid point 1.32/1.08 V repeats 1.32/1.32 V, since the bench raises VDDA to VDDP there. These are 7 of the 37 read_path runs, about 400 s. Giving the project rows the supply grid of `bitline_split` would remove the five runs at each corner's own supplies, and is left for a later change.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that this project is judged by. `.ci/run` installs all of them but signoff and the kit.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Netgen, KLayout with its Python module, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off tool that this project is judged by. `.ci/run` installs all of them but signoff and the kit. `make datasheet` also needs matplotlib, which CI does not use.
 
 | command | what it does |
 |---|---|
@@ -210,6 +225,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | `make rules` | runs the project's LU.b and wide-metal scripts on the drawn column |
 | `make crossings` | each block's shortest bench at the range crossings, outside CI (`doc/crossings.rst`) |
 | `make -j5 timing` | the input setup and hold searches at every corner, outside CI |
+| `make datasheet` | writes the datasheet's results table and plots from signoff out folders (`MACRO_OUT`, `COLUMN_OUT`, and `DATASHEET_RUN` naming the run) |
+| `make decoder` | times the decoder path and measures its devices at tt and ss_cold, outside CI |
 | `make lock` | compares the locked limits with their source, where that is present |
 
 To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output. `signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME` repeats the comparison of the reduced read path with the whole macro.
@@ -218,7 +235,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 `signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml` the drawn column with its DRC, LVS, extraction and its own row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-In the CI run above, `signoff run signoff/wl_driver_column.toml` ended in SIGNOFF PASS and `signoff run signoff/sokwl.toml` in SIGNOFF OPEN, with `model_agreement` the only failing row, open in `signoff/pending` because the yield model is not built. The pending list also names the parts not built yet (the yield model, its planted fault and the datasheet) and the stretch row `standby_leakage`, which is printed and gates nothing.
+In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signoff run signoff/sokwl.toml` ended in SIGNOFF PASS. `signoff/pending` holds only the stretch row `standby_leakage`, which is printed and gates nothing. It is missed at 1.457 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none.
 
 ## Repository
 
@@ -228,8 +245,9 @@ In the CI run above, `signoff run signoff/wl_driver_column.toml` ended in SIGNOF
 | `spice/` | `wl_driver_column`, `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
 | `layout/` | the Magic Tcl script of the driver column and its picture script |
 | `rules/` | the LU.b and wide-metal rule scripts |
-| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`) |
+| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`, `decoder.toml`) |
+| `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
 | `signoff/` | the locked limits, both configurations and the pending list |
-| `doc/` | design review, design failures, layout, rule scripts, range crossings |
-| `scripts/` | netlist and symbol helpers, and `cpu_table.py`, which `.ci/run` uses to print each bench's seconds |
+| `doc/` | datasheet with its generated results table and plots, yield model, design review, design failures, layout, rule scripts, range crossings |
+| `scripts/` | netlist and symbol helpers, `cpu_table.py`, which `.ci/run` uses to print each bench's seconds, and the datasheet's table and plot scripts |
 | `tests/` | unit tests, and under `tests/faults/` the planted faults |
