@@ -73,6 +73,8 @@ xr1c14 VDDA VDDA WL1 VDDA 0 bitcell
 xr1c15 VDDA VDDA WL1 VDDA 0 bitcell
 
 * gate charge of single devices, gates swung over their rail from 0.5 to 1.5 ns
+* The 1 um devices give figures per um, the 0.2 um NMOS is the cell access
+* gate and the 0.22/0.5 um PMOS the shifter's cross-coupled load.
 VGN1 gn1 0 PWL(0 0 0.5n 0 1.5n {vdd})
 XGN1 0 gn1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 VGP1 gp1 0 PWL(0 {vdd} 0.5n {vdd} 1.5n 0)

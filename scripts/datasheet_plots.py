@@ -24,6 +24,16 @@ class PlotError(Exception):
     pass
 
 
+def single_figure(log, pattern, name):
+    """The one value that a log prints under a name"""
+    if not log.is_file():
+        raise PlotError(f"missing {log}")
+    found = pattern.findall(log.read_text())
+    if len(found) != 1:
+        raise PlotError(f"{log}: {len(found)} {name} lines, expected one")
+    return float(found[0])
+
+
 def read_access(spec):
     """Access time of every read_path grid point, by corner and VDDA"""
     folders = sorted((spec / "read_path").glob("*_vdd_*_vdda_*"))
@@ -34,14 +44,9 @@ def read_access(spec):
         match = GRID.match(folder.name)
         if not match or match["corner"] not in CORNERS:
             raise PlotError(f"cannot read the grid point of {folder.name}")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise PlotError(f"missing {log}")
-        found = ACCESS.findall(log.read_text())
-        if len(found) != 1:
-            raise PlotError(f"{log}: {len(found)} access_ns lines, expected one")
+        access = single_figure(folder / "run.log", ACCESS, "access_ns")
         vdd, vdda = float(match["vdd"]), float(match["vdda"])
-        points.setdefault((match["corner"], vdda), []).append((vdd, float(found[0])))
+        points.setdefault((match["corner"], vdda), []).append((vdd, access))
     return points
 
 
@@ -67,12 +72,7 @@ def plot_access(points, run, output):
 
 
 def plot_butterfly(folder, run, output):
-    post = folder / "post.log"
-    if not post.is_file():
-        raise PlotError(f"missing {post}")
-    found = SNM.findall(post.read_text())
-    if len(found) != 1:
-        raise PlotError(f"{post}: {len(found)} snm_mv lines, expected one")
+    snm = single_figure(folder / "post.log", SNM, "snm_mv")
     try:
         forward = butterfly.read_curve(str(folder / butterfly.FILES["forward"]), "q")
         reverse = butterfly.read_curve(str(folder / butterfly.FILES["reverse"]), "qb")
@@ -87,7 +87,7 @@ def plot_butterfly(folder, run, output):
     axes.set_aspect("equal")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"read SNM {float(found[0]):.1f} mV, {folder.name}", fontsize=8)
+    axes.set_title(f"read SNM {snm:.1f} mV, {folder.name}", fontsize=8)
     figure.suptitle(f"read_snm, {run}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

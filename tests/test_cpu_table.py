@@ -9,22 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "cpu_table.py"
 
 
-def make_run(spec, bench, run, seconds):
+def make_run(spec, bench, run, seconds, files=("run.sp", "run.log")):
     folder = spec / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
-    (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
-
-
-def make_command_run(spec, bench, run, seconds):
-    folder = spec / bench / run
-    folder.mkdir(parents=True)
-    (folder / "command.log.cmd").write_text("python3 model/yield_model.py\n")
-    (folder / "command.log").write_text("log\n")
-    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
-    os.utime(folder / "command.log", (1000.0 + seconds, 1000.0 + seconds))
+    start, end = (folder / name for name in files)
+    start.write_text("* deck\n")
+    end.write_text("log\n")
+    os.utime(start, (1000.0, 1000.0))
+    os.utime(end, (1000.0 + seconds, 1000.0 + seconds))
 
 
 def table(spec):
@@ -45,7 +37,7 @@ def test_sums_runs_by_corner(tmp_path):
 
 def test_command_bench_counts(tmp_path):
     print("a command bench's run at tt beside a deck's run")
-    make_command_run(tmp_path, "yield_model", "tt", 240)
+    make_run(tmp_path, "yield_model", "tt", 240, ("command.log.cmd", "command.log"))
     make_run(tmp_path, "read_snm", "tt_vdda_1.08_sample_1", 2)
     result = table(tmp_path)
     assert result.returncode == 0, result.stderr
