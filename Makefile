@@ -13,10 +13,10 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells checkerboard unit lock test clean
+.PHONY: all cells walking checkerboard unit lock test clean
 .DELETE_ON_ERROR:
 
-all: checkerboard
+all: walking
 
 cells: $(NETLISTS)
 
@@ -29,9 +29,15 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	$(PYTHON) scripts/own_subckt.py $* build/xschem/$*.spice > $@
 
-checkerboard: cells
-	signoff sim $(CONFIG) checkerboard --corner tt | tee build/checkerboard_tt.log
-	@grep -E 'bits_correct|access_ns|energy_pj' build/checkerboard_tt.log > /dev/null
+# Run the walking bench at tt, a few minutes, as a first figure; the
+# checkerboard at tt takes about half an hour
+walking checkerboard: cells layout
+	@mkdir -p build
+	signoff sim $(CONFIG) $@ --corner tt --out build/$@_tt > build/$@_tt.log 2>&1 || { tail -20 build/$@_tt.log; exit 1; }
+	@grep -oE '(bits_correct|wrong_selects|access_ns|read_energy_pj|write_energy_pj)=[-0-9.e+]+' build/$@_tt.log | grep -c . | grep -qx 5 \
+	  || { tail -20 build/$@_tt.log; exit 1; }
+	@grep -oE '(bits_correct|wrong_selects|access_ns|read_energy_pj|write_energy_pj)=[-0-9.e+]+' build/$@_tt.log
+	@grep -E '^row ' build/$@_tt.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -418,14 +418,19 @@ def walking():
     lines += run_transient(accesses, preset, select_saves())
     lines += read_checks()
     lines += select_checks()
+    lines += energy_checks(accesses)
     lines += [
         "",
         "* report only when every measure succeeded",
         "echo \"failed_measures = $&failed_measures\"",
         "if failed_measures eq 0",
         "  echo \"preset_cells = $&preset_cells\"",
+        "  let access_ns = access_worst * 1e9",
         "  echo \"bits_correct = $&bits_correct\"",
         "  echo \"wrong_selects = $&wrong_selects\"",
+        "  echo \"access_ns = $&access_ns\"",
+        "  echo \"read_energy_pj = $&read_energy_pj\"",
+        "  echo \"write_energy_pj = $&write_energy_pj\"",
         "end",
         ".endc",
         "",
