@@ -78,30 +78,64 @@ def profile(edge, index, depth):
     steps = []
     for start, end in zip(cuts, cuts[1:]):
         gaps = [gap for first, last, gap in spans if first <= start and last >= end]
-        steps.append((start, end, min(gaps) if gaps else None))
-    return axis, base, outward, steps
+        steps.append((start, end, min(gaps) if gaps else None, base))
+    return axis, outward, steps
 
 
-def stretches(steps, accept):
-    found, current = [], None
-    for start, end, gap in steps:
-        if gap is not None and gap > 0 and accept(gap):
-            if current is None:
-                current = [start, end, gap]
-            else:
-                current[1] = end
-                current[2] = max(current[2], gap)
-        elif current is not None:
-            found.append(tuple(current))
-            current = None
-    if current is not None:
-        found.append(tuple(current))
+def sides(polygon, jog):
+    """Edges that face one way, joined across steps shorter than jog"""
+    found = []
+    for contour in range(polygon.holes() + 1):
+        edges = list(polygon.each_edge(contour))
+        count = len(edges)
+
+        # An edge continues through a short perpendicular step into the next
+        # edge facing the same way, as where a line is drawn in stepped pieces.
+        def joins(k):
+            step, following = edges[(k + 1) % count], edges[(k + 2) % count]
+            same_way = (edges[k].dx() * following.dx() > 0) or (edges[k].dy() * following.dy() > 0)
+            return same_way and step.length() < jog
+
+        starts = [k for k in range(count) if not joins((k - 2) % count)]
+        for start in starts:
+            chain, k = [edges[start]], start
+            while joins(k) and len(chain) < count:
+                k = (k + 2) % count
+                chain.append(edges[k])
+            found.append(chain)
     return found
 
 
+def side_profile(chain, index, depth):
+    steps = []
+    for edge in chain:
+        axis, outward, edge_steps = profile(edge, index, depth)
+        steps += edge_steps
+    steps.sort(key=lambda step: step[0])
+    return axis, outward, steps
+
+
+def stretches(steps, accept):
+    found, current = [], []
+    for step in steps:
+        gap = step[2]
+        if gap is not None and gap > 0 and accept(gap):
+            current.append(step)
+        elif current:
+            found.append(current)
+            current = []
+    if current:
+        found.append(current)
+    return found
+
+
+def extent(stretch):
+    return stretch[-1][1] - stretch[0][0], max(step[2] for step in stretch)
+
+
 def bottleneck(steps, run):
-    for threshold in sorted({gap for _, _, gap in steps if gap}):
-        if any(end - start > run for start, end, _ in stretches(steps, lambda gap: gap <= threshold)):
+    for threshold in sorted({step[2] for step in steps if step[2]}):
+        if any(extent(stretch)[0] > run for stretch in stretches(steps, lambda gap: gap <= threshold)):
             return threshold
     return None
 
@@ -116,24 +150,27 @@ def check_rule(layout, rule, metal, index, ind):
     # keep the parts of lines wider than the rule width
     source = metal - ind if layer_name == "TopMetal2" else metal
     wide = source.sized(-half).sized(half)
-    edges = list(wide.edges().each())
-    print(f"{name}: {layer_name} {layer[0]}/{layer[1]}, {wide.count()} wide parts, {len(edges)} edges", flush=True)
+    chains = [chain for polygon in wide.each() for chain in sides(polygon, space)]
+    print(f"{name}: {layer_name} {layer[0]}/{layer[1]}, {wide.count()} wide parts, {len(chains)} sides", flush=True)
 
-    # measure the space in front of every wide edge
+    # measure the space in front of every side of a wide part
     margin, spots = None, []
-    for edge in edges:
-        axis, base, outward, steps = profile(edge, index, 2 * space)
+    for chain in chains:
+        axis, outward, steps = side_profile(chain, index, 2 * space)
         tightest = bottleneck(steps, run)
         if tightest is not None and (margin is None or tightest - space < margin):
             margin = tightest - space
-        for start, end, gap in stretches(steps, lambda gap: gap < space):
-            if end - start <= run:
+        for stretch in stretches(steps, lambda gap: gap < space):
+            length, gap = extent(stretch)
+            if length <= run:
                 continue
-            if axis == "x":
-                box = db.Box(start, base, end, base + outward * gap)
-            else:
-                box = db.Box(base, start, base + outward * gap, end)
-            spots.append((box, gap, end - start))
+            box = db.Box()
+            for start, end, step_gap, base in stretch:
+                if axis == "x":
+                    box += db.Box(start, base, end, base + outward * step_gap)
+                else:
+                    box += db.Box(base, start, base + outward * step_gap, end)
+            spots.append((box, gap, length))
 
     # merge the spots seen from both sides of one space
     merged = db.Region()

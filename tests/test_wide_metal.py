@@ -199,6 +199,44 @@ def test_stepped_neighbour_is_one_run(tmp_path):
     assert "run of 1.200 um" in violation_lines(result)[0]
 
 
+# A 0.5 um line drawn as three 0.9 um pieces, the middle one 5 nm taller or
+# shorter, faces a narrow line over 2.7 um. No piece runs 1 um alone, so the
+# line is measured as one over the whole run, and its space is the widest gap.
+@pytest.mark.parametrize("name, layer, space", [("m1", METAL1, 0.22), ("m2", (10, 0), 0.24)])
+@pytest.mark.parametrize("middle", [0.005, -0.005])
+@pytest.mark.parametrize("vertical", [False, True])
+def test_line_in_stepped_pieces(tmp_path, name, layer, space, middle, vertical):
+    outer = 0.5 if middle > 0 else 0.5 - middle
+    tops = [outer, outer + middle, outer]
+    shapes = [(layer, (0.9 * k, 0, 0.9 * (k + 1), top)) for k, top in enumerate(tops)]
+    shapes.append((layer, (0, 0.715, 2.7, 0.915)))
+    box = "(0.000, 0.500; 2.700, 0.715)"
+    if vertical:
+        shapes = turned(shapes)
+        box = "(0.500, 0.000; 0.715, 2.700)"
+    result, figures = run(write_gds(tmp_path / "pieces.gds", shapes))
+    assert result.returncode == 1
+    assert figures[f"{name}_e_violations"] == 1
+    assert figures[f"{name}_e_margin_um"] == pytest.approx(0.215 - space, abs=1e-6)
+    assert violation_lines(result) == [
+        f"{name.upper()}.e violation: Metal{name[1]} {layer[0]}/{layer[1]} space 0.215 um (at least {space}) "
+        f"beside a line wider than {0.3 if name == 'm1' else 0.39} um over a run of 2.700 um at {box} um"]
+
+
+# The line and its neighbour step together by just under and exactly the
+# space. Only the smaller step joins the three 0.9 um runs into one.
+@pytest.mark.parametrize("step, fails", [(0.23, True), (0.24, False)])
+def test_step_joins_below_the_space(tmp_path, step, fails):
+    metal2 = (10, 0)
+    shapes = []
+    for k, rise in enumerate([0, step, 0]):
+        shapes.append((metal2, (0.9 * k, 0, 0.9 * (k + 1), 0.5 + rise)))
+        shapes.append((metal2, (0.9 * k, 0.715 + rise, 0.9 * (k + 1), 0.915 + rise)))
+    result, figures = run(write_gds(tmp_path / "step.gds", shapes))
+    assert result.returncode == (1 if fails else 0)
+    assert figures["m2_e_violations"] == (1 if fails else 0)
+
+
 def test_two_wide_lines_count_once(tmp_path):
     shapes = [(METAL1, (0, 0, 5, 0.5)), (METAL1, (0, 0.71, 5, 1.21))]
     result, figures = run(write_gds(tmp_path / "facing.gds", shapes))
