@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# LU.b substrate tie distance
+# LU.b substrate tie distance and LU.d1 tie reach
 import argparse
 import math
 import sys
@@ -17,6 +17,32 @@ PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
 
 LIMIT_UM = 20.0
+REACH_UM = 6.0
+
+# A tie reaches through its own Activ in steps shorter than the Activ space
+# (0.21 um), so the reach never crosses a gap. Take the steps on a grid ten
+# times finer with polygons inside their circles, because on the layout grid
+# the rounding made the front ragged and up to 30 nm short. The reach is then
+# exact along a straight strip and at most 3 nm short off its axis. Where the
+# Activ turns, a step can cut the inner corner, so the reach can run up to
+# 0.04 um (0.41 of a step) too far for each inner corner that it rounds.
+REACH_STEP_UM = 0.1
+REACH_STEP_POINTS = 64
+REACH_SCALE = 10
+
+
+def reach(pplus, cont, step, steps):
+    finer = db.ICplxTrans(REACH_SCALE)
+    area = pplus.transformed(finer)
+    radius = step * REACH_SCALE
+    disk = db.Polygon([db.Point(int(radius * math.cos(2 * math.pi * k / REACH_STEP_POINTS)),
+                                int(radius * math.sin(2 * math.pi * k / REACH_STEP_POINTS)))
+                       for k in range(REACH_STEP_POINTS)])
+    reached = area & cont.transformed(finer)
+    for _ in range(steps):
+        reached = reached.minkowski_sum(disk) & area
+    return reached.merged().transformed(db.ICplxTrans(1.0 / REACH_SCALE)) & pplus
+
 
 # The halo polygon has its vertices on the circle, so its edges fall up to
 # 1.5 nm inside it at 20 um. A point that close to the limit is flagged.
@@ -43,7 +69,7 @@ def farthest(area, ties):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check LU.b on a flattened GDS cell.")
+    parser = argparse.ArgumentParser(description="Check LU.b and LU.d1 on a flattened GDS cell.")
     parser.add_argument("gds")
     parser.add_argument("top")
     arguments = parser.parse_args()
@@ -64,22 +90,33 @@ def main():
         if not layers["digisub"].is_empty():
             raise InputError("DigiSub (60/0) is drawn, and this check does not model it")
 
-        # derive N+ areas and ties in the p-substrate
+        # derive N+ areas and P+ areas in the p-substrate
         substrate_wells = layers["nwell"] + layers["pwell_block"]
         nplus = (layers["activ"] - layers["psd"] - layers["nsd_block"] - substrate_wells).merged()
-        pplus = (layers["activ"] & layers["psd"]) - substrate_wells
-        ties = pplus.merged().overlapping(layers["cont"])
-        uncontacted = pplus.merged().count() - ties.count()
+        pplus = ((layers["activ"] & layers["psd"]) - substrate_wells).merged()
+        contacted = pplus.overlapping(layers["cont"])
+        uncontacted = pplus.count() - contacted.count()
         if nplus.is_empty():
             raise InputError(f"cell {arguments.top} has no N+ Activ outside NWell")
+        step = to_dbu(layout, REACH_STEP_UM, "tie reach step")
+        steps = round(REACH_UM / REACH_STEP_UM)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     print(f"N+ areas outside NWell: {nplus.count()}", flush=True)
-    print(f"contacted substrate ties: {ties.count()}", flush=True)
+    print(f"contacted P+ areas: {contacted.count()}", flush=True)
     if uncontacted:
         print(f"P+ Activ areas without Cont, not counted as ties: {uncontacted}", flush=True)
+
+    # keep the tie Activ within reach of a contact
+    print(f"growing contacts by {REACH_UM} um inside their Activ", flush=True)
+    ties = reach(contacted, layers["cont"], step, steps)
+    far = (contacted - ties).merged()
+    for polygon in far.each():
+        print(f"LU.d1 violation: tie Activ {ACTIV[0]}/{ACTIV[1]} at {box_text(layout, polygon.bbox())}, "
+              f"more than {REACH_UM} um from a contact")
+    print(f"lud1_violations = {far.count()}")
 
     # flag every area when the cell has no tie
     if ties.is_empty():
@@ -109,10 +146,10 @@ def main():
     worst = farthest(nplus, ties) * unit
 
     print(f"lub_nplus_areas = {nplus.count()}")
-    print(f"lub_ties = {ties.count()}")
+    print(f"lub_ties = {contacted.count()}")
     print(f"lub_violations = {violations}")
     print(f"lub_worst_um = {worst:.3f}")
-    return 1 if violations else 0
+    return 1 if violations or not far.is_empty() else 0
 
 
 if __name__ == "__main__":

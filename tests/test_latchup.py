@@ -32,6 +32,13 @@ def tie(x, y, contacted=True):
     return shapes
 
 
+def strip(length, contacts, y=0.0):
+    # a 0.16 um tie strip along x, each contact across its whole width
+    shapes = [(ACTIV, (0, y, length, y + 0.16)), (PSD, (-0.1, y - 0.1, length + 0.1, y + 0.26))]
+    shapes += [(CONT, (x, y, x + 0.16, y + 0.16)) for x in contacts]
+    return shapes
+
+
 def write_gds(path, shapes, top="top", children=()):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -59,8 +66,8 @@ def run(gds, top="top"):
     return result, figures
 
 
-def violation_lines(result):
-    return [line for line in result.stdout.splitlines() if line.startswith("LU.b violation")]
+def violation_lines(result, rule="LU.b"):
+    return [line for line in result.stdout.splitlines() if line.startswith(f"{rule} violation")]
 
 
 @pytest.mark.parametrize("reach, fails", [(19.9, False), (20.1, True)])
@@ -143,6 +150,72 @@ def test_what_counts_as_a_tie(tmp_path, second, worst):
     assert figures["lub_nplus_areas"] == (2 if second == "nsd_instead_of_psd" else 1)
     assert figures["lub_worst_um"] == pytest.approx(worst, abs=TOLERANCE_UM)
     assert result.returncode == (0 if worst < 20 else 1)
+
+
+# A 40 um strip with one contact at its end ties the substrate only up to
+# 6 um from the contact. The N+ area beside its far end is 38 um from the
+# contact, and its far corner 33.05 um from the end of the reach.
+def test_long_strip_with_one_contact(tmp_path):
+    shapes = strip(40.0, [0.0]) + [(ACTIV, (38.16, 1.0, 39.16, 2.0))]
+    result, figures = run(write_gds(tmp_path / "strip.gds", shapes))
+    assert result.returncode == 1
+    assert figures["lub_ties"] == 1
+    assert figures["lub_violations"] == 1
+    assert figures["lub_worst_um"] == pytest.approx(math.hypot(39.16 - 6.16, 2.0 - 0.16), abs=TOLERANCE_UM)
+    assert figures["lud1_violations"] == 1
+    assert violation_lines(result, "LU.d1") == [
+        "LU.d1 violation: tie Activ 1/0 at (6.160, 0.000; 40.000, 0.160) um, more than 6.0 um from a contact"]
+
+
+# The N+ area stays 19 um from the far end of each strip, so LU.b holds, and
+# only the strip that runs past 6 um from its contact breaks LU.d1.
+@pytest.mark.parametrize("reach, far", [(5.99, False), (6.01, True)])
+@pytest.mark.parametrize("from_left", [True, False])
+def test_tie_reach_on_either_side_of_limit(tmp_path, reach, far, from_left):
+    length = 0.16 + reach
+    contact = 0.0 if from_left else reach
+    area = (length + 2, 0, length + 3, 1) if from_left else (-3, 0, -2, 1)
+    result, figures = run(write_gds(tmp_path / "reach.gds", strip(length, [contact]) + [(ACTIV, area)]))
+    assert figures["lud1_violations"] == (1 if far else 0)
+    assert figures["lub_violations"] == 0
+    assert result.returncode == (1 if far else 0)
+    if far:
+        near_end = 6.16 if from_left else 0.0
+        far_end = length if from_left else reach - 6.0
+        assert violation_lines(result, "LU.d1")[0].startswith(
+            f"LU.d1 violation: tie Activ 1/0 at ({min(near_end, far_end):.3f}, 0.000; "
+            f"{max(near_end, far_end):.3f}, 0.160) um")
+
+
+# A contact in the middle reaches 6 um each way, and a longer strip leaves
+# one far part at each end.
+@pytest.mark.parametrize("half, far_parts", [(6.0, 0), (6.2, 2)])
+def test_tie_reach_both_ways(tmp_path, half, far_parts):
+    shapes = strip(2 * half + 0.16, [half]) + [(ACTIV, (0, 2, 1, 3))]
+    result, figures = run(write_gds(tmp_path / "middle.gds", shapes))
+    assert figures["lud1_violations"] == far_parts
+    assert result.returncode == (1 if far_parts else 0)
+
+
+# The strip folds back on itself 0.3 um above, so every point of the return
+# arm is within 0.62 um of the contact in a straight line, but up to 10.5 um
+# away through the Activ. The reach follows the Activ round the fold and ends
+# 0.86 um into the return arm, or up to 0.08 um farther, because each of the
+# two inner corners can be cut by up to 0.04 um.
+def test_tie_reach_follows_the_activ(tmp_path):
+    shapes = [
+        (ACTIV, (0, 0, 5.16, 0.16)), (ACTIV, (5.0, 0, 5.16, 0.62)), (ACTIV, (0, 0.46, 5.16, 0.62)),
+        (PSD, (-0.1, -0.1, 5.26, 0.72)), (CONT, (0, 0, 0.16, 0.16)), (ACTIV, (0, 2, 1, 3)),
+    ]
+    result, figures = run(write_gds(tmp_path / "fold.gds", shapes))
+    assert result.returncode == 1
+    assert figures["lud1_violations"] == 1
+    box = re.search(r"at \((\S+), (\S+); (\S+), (\S+)\) um", violation_lines(result, "LU.d1")[0])
+    corners = [float(value) for value in box.groups()]
+    end = 5.0 - math.sqrt(0.86 ** 2 - 0.16 ** 2)
+    assert corners[:2] == pytest.approx([0.0, 0.46], abs=1e-6)
+    assert end - 0.083 <= corners[2] <= end + TOLERANCE_UM
+    assert corners[3] == pytest.approx(0.62, abs=1e-6)
 
 
 # Each far area below is something other than N+ in the substrate.
