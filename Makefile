@@ -42,14 +42,18 @@ walking checkerboard: cells layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Run both rule scripts on the drawn column, and fail if either fails.
-RULES_GDS := build/layout/wl_driver_column.gds
+# Run both rule scripts on every drawn block, whose GDS top cell has the
+# block's name, and fail if either fails on any block.
+RULE_BLOCKS := wl_driver_column
 
 .PHONY: rules
-rules: $(RULES_GDS)
+rules: $(patsubst %,build/layout/%.gds,$(RULE_BLOCKS))
 	status=0; \
-	$(PYTHON) rules/latchup.py $(RULES_GDS) wl_driver_column || status=1; \
-	$(PYTHON) rules/wide_metal.py $(RULES_GDS) wl_driver_column || status=1; \
+	for block in $(RULE_BLOCKS); do \
+	  echo "rules on $$block"; \
+	  $(PYTHON) rules/latchup.py build/layout/$$block.gds $$block || status=1; \
+	  $(PYTHON) rules/wide_metal.py build/layout/$$block.gds $$block || status=1; \
+	done; \
 	exit $$status
 
 # Draw the driver column in Magic. Magic goes on to its prompt after a
