@@ -15,6 +15,11 @@ FIRST_EDGE = 4.0
 HOLD = 1.0
 RAMP = 0.05
 MAX_STEP = 0.1
+
+# At 0.1 ns KLU stopped on a timestep too small in a clock trial at tt, where
+# four input latches reopened at once. Half the step ran that trial through at
+# 14% more CPU.
+CLOCK_MAX_STEP = 0.05
 BENCH_HIGH = 8.0
 BENCH_LOW = 8.0
 
@@ -23,6 +28,10 @@ TABLES_NOTE = "pin levels a line a pin (we, a0 to a5, d0 to d3), expected cells 
 # clock searches: geometric, from the bench clock down to a value that must fail
 CLOCK_STEPS = 6
 CLOCK_SHORTEST = {"high": 0.1, "low": 0.25, "cycle": 1.0}
+
+# One sequence holds every ordered pair of access kinds, each pair moving to
+# another row and another column with opposite data.
+CLOCK_ACCESSES = [("read", 46, 1), ("read", 0, 0), ("write", 63, 1), ("write", 20, 0), ("read", 39, 1)]
 
 # input searches: linear, between a value that must pass and one that must fail
 INPUT_STEPS = 7
@@ -121,6 +130,46 @@ def check_trial(name, trial, preset):
     return moves
 
 
+def pair_preset(accesses):
+    """Stored words that make every access pair adverse, checked against the sequence"""
+    kinds = [kind for kind, _, _ in accesses]
+    pairs = set(zip(kinds, kinds[1:]))
+    assert pairs == set(itertools.product(("read", "write"), repeat=2)), f"the sequence lacks pairs: {pairs}"
+
+    # find the value every named cell needs just before each access
+    written = {}
+    needed = {}
+
+    def need(cell, access, value):
+        last = [k for k in written.get(cell, []) if k < access]
+        if last:
+            assert accesses[max(last)][2] == value, f"cell {cell} before access {access} is written otherwise"
+        else:
+            assert needed.setdefault(cell, value) == value, f"cell {cell} is needed both ways"
+
+    for access, (kind, word, _) in enumerate(accesses):
+        if kind == "write":
+            written.setdefault((row_of(word), column_of(word)), []).append(access)
+    for access, (kind, word, value) in enumerate(accesses):
+        # a write must change its cell, so a lost write shows at the end
+        need((row_of(word), column_of(word)), access, value if kind == "read" else 1 - value)
+
+    # The next access has opposite data on another row and column. Its column was
+    # split by the previous row's cell with the previous data, and the previous
+    # column reaches its row's cell, half-selected, holding the opposite.
+    for access in range(1, len(accesses)):
+        _, before, value_before = accesses[access - 1]
+        _, word, value = accesses[access]
+        row_before, column_before = row_of(before), column_of(before)
+        row, column = row_of(word), column_of(word)
+        assert row != row_before and column != column_before, f"access {access} stays on a row or column"
+        assert value != value_before, f"access {access} repeats the data"
+        need((row_before, column), access - 1, value_before)
+        need((row, column_before), access, 1 - value_before)
+
+    return {COLUMNS * row + column: value for (row, column), value in needed.items()}
+
+
 def netlist(title, preset):
     lines = [
         f"* {title}",
@@ -185,7 +234,7 @@ def trial_tables(accesses, preset, moved):
     return lines
 
 
-def trial_run():
+def trial_run(max_step=MAX_STEP):
     """Control lines of one trial: pin waveforms, the run, Q after each read and every cell at the end"""
     lines = [
         f"* pin waveforms, a moved pin changing the searched shift after its edge and the rest {HOLD:g} ns after it",
@@ -227,7 +276,7 @@ def trial_run():
         "  end",
         "end",
         f"let stop = ({FIRST_EDGE} + accesses * period) * 1e-9 + 0.1e-9",
-        f"tran 1n $&stop 0 {MAX_STEP}n",
+        f"tran 1n $&stop 0 {max_step}n",
         "let trials = trials + 1",
         "let half = v(vddp)[0] / 2",
         "let half_cell = v(vdda)[0] / 2",
@@ -247,6 +296,9 @@ def trial_run():
         "    else",
         "      let reads_right = reads_right + (qv lt half)",
         "    end",
+        "    if (qv gt half) ne q_expected[read]",
+        "      echo access $&read reads wrong: q0 $&qv V",
+        "    end",
         "  end",
         "  let read = read + 1",
         "end",
@@ -263,6 +315,9 @@ def trial_run():
         "      let cells_right = cells_right + (qv gt half_cell)",
         "    else",
         "      let cells_right = cells_right + (qv lt half_cell)",
+        "    end",
+        f"    if (qv gt half_cell) ne expected[{COLUMNS} * $row + $column]",
+        "      echo row $row column $column wrong at the end: q $&qv V",
         "    end",
         "  end",
         "end",
@@ -291,10 +346,8 @@ def control_start(persistent):
 
 
 def clock_timing():
-    # word 46 (row 11, column 2) read as 1, then word 63 (row 15, column 3),
-    # preset to 1, written with 0 and read at once
-    accesses = [("read", 46, 1), ("write", 63, 0), ("read", 63, 0)]
-    preset = slice_preset({46: 1, 63: 1})
+    accesses = CLOCK_ACCESSES
+    preset = slice_preset(pair_preset(accesses))
     searches = ["high", "low", "cycle"]
 
     lines = netlist("sokwl minimum clock high, low and cycle times", preset)
@@ -357,7 +410,7 @@ def clock_timing():
         f"      * pins move {HOLD:g} ns after an edge, or at mid-cycle when the cycle is shorter than {2 * HOLD:g} ns",
         f"      let shift = {HOLD} - (period lt {2 * HOLD}) * ({HOLD} - period / 2)",
     ]
-    lines += [""] + indented(trial_run(), 3)
+    lines += [""] + indented(trial_run(CLOCK_MAX_STEP), 3)
     lines += [
         "      echo search $search step $step: high $&high ns, low $&low ns,"
         " reads right $&reads_right, cells right $&cells_right, passed $&passed",
