@@ -430,3 +430,72 @@ neither was the standby deck at tt or the cold corners. It is the only one
 of the three attempts that reaches the stretch, at 0.465 uA with two clamp
 diodes and 0.15/0.35 pull-ups, whose read SNM is 69.0 mV at ff_hot and
 79.4 mV at fs_hot.
+
+Clock minimums missed back-to-back reads
+----------------------------------------
+
+The clock minimums were first searched with one sequence: a read of word 46,
+a write of the opposite data to word 63 and a read of word 63 at once. It
+never ran two reads back to back. A read of opposite data on another row
+and column right after a read needs more time to precharge than any access
+in that sequence, because the bitlines and the sense nodes still lean to the
+previous read. Below that time the failure can destroy data: the next
+wordline opens on bitlines left near 0 V, and cells of the open row that
+were never addressed flip.
+
+``clock_timing`` now runs one sequence of five accesses: read word 46 (1),
+read word 0 (0), write 1 to word 63, write 0 to word 20, read word 39 (1).
+It holds every ordered pair of access kinds, and each access moves to
+another row and another column with the opposite data of the one before.
+The words beside each pair are preset so that the split left on the new
+column by the old row works against the second access, and the cell of the
+new row on the old column holds the data that the old column's bitlines
+would flip. Every cell of the live slice is still
+checked at the end of each trial. The minimums rose as below (``signoff sim
+signoff/sokwl.toml clock_timing --corner NAME``, schematic, against the CI
+run of commit 368c425 with the old sequence). The failing value is the
+first one below the minimum that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - min CLK high, old and new (fails at)
+     - min CLK low, old and new (fails at)
+     - min cycle, old and new (fails at)
+   * - tt
+     - 0.30, 0.30 (0.28)
+     - 2.57, 3.19 (3.02)
+     - 5.42, 6.44 (6.17)
+   * - ss_cold
+     - 1.10, 1.10 (1.03)
+     - 5.48, 5.78 (5.48)
+     - 10.83, 11.31 (10.83)
+
+At both corners the first failure of the low time and of the cycle is the
+read of word 0 right after the read of word 46, which returns the old data.
+A short high time loses both writes, and the written words keep their old
+data. At tt with a 2.18 ns low phase and an 8 ns high phase, the read of word
+0 failed and words 0, 1, 2 and 23 lost their data at the end of the trial.
+Words 1, 2 and 23 were never addressed. Every row still holds its limit at
+these two corners (6.4, 6.4 and 12.8 ns), and the other three corners were
+not run with the new sequence.
+
+Clock trial stopped with "timestep too small"
+---------------------------------------------
+
+With the new sequence and a maximum step of 0.1 ns, the 8 ns cycle trial of
+``clock_timing`` at tt stopped at 26.418 ns with "timestep too small" at
+``xsokwl.xcontrol.clki_b``. In the step before, the latches of A0, A1, A3
+and A5 reopened for the write of word 20 and flipped together. signoff
+gives a row no value when any transient of its run stops, even if the deck
+runs the trial again. The same trial alone, run by ngspice on the deck that
+signoff wrote, stopped at the same time with ``itl4=50``, and ran through
+with a maximum step of 0.09 or 0.05 ns, with ``reltol=1e-4``, with
+``trtol=1`` or with the Sparse solver. Halving the step cost the trial 14%
+more CPU (41 against 36 s), against 100% for ``reltol=1e-4`` and 73% for
+``trtol=1``. ``clock_timing`` now runs with a maximum step of 0.05 ns and
+``input_timing`` keeps 0.1 ns. With the new sequence and step, the bench took
+834 CPU-s at tt and 979 at ss_cold, one run at a time beside other
+simulations. In the CI run of commit 368c425, with every core busy, the old
+sequence took 444 and 618 s of wall time.
