@@ -3,17 +3,18 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-generator="scripts/make_symbol.py bitcell BL BLB WL VDDA VSS --outputs BL BLB"
+generator="scripts/make_symbol.py bitcell BL BLB WL VDDA VSSA VSS --outputs BL BLB"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 90 {}
+B 4 -60 -10 60 110 {}
 B 5 77.5 7.5 82.5 12.5 {name=BL dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=BLB dir=out}
 B 5 -82.5 7.5 -77.5 12.5 {name=WL dir=in}
 B 5 77.5 47.5 82.5 52.5 {name=VDDA dir=inout}
-B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
+B 5 77.5 67.5 82.5 72.5 {name=VSSA dir=inout}
+B 5 77.5 87.5 82.5 92.5 {name=VSS dir=inout}
 L 4 -80 10 -60 10 {}
 T {WL} -55 5 0 0 0.15 0.15 {}
 L 4 60 10 80 10 {}
@@ -23,6 +24,8 @@ T {BLB} 55 25 0 1 0.15 0.15 {}
 L 4 60 50 80 50 {}
 T {VDDA} 55 45 0 1 0.15 0.15 {}
 L 4 60 70 80 70 {}
-T {VSS} 55 65 0 1 0.15 0.15 {}
-T {@symname} 0 95 0 0 0.2 0.2 {hcenter=true}
+T {VSSA} 55 65 0 1 0.15 0.15 {}
+L 4 60 90 80 90 {}
+T {VSS} 55 85 0 1 0.15 0.15 {}
+T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}

@@ -1,3 +1,61 @@
+Bitcell and array layout
+========================
+
+The bitcell is the 6T cell of the schematic drawn once, dense under the kit's
+logic rules, by the short Magic Tcl script ``layout/bitcell.tcl``. Its pitch
+is 3.27 um along the wordline by 1.16 um along the bitline, and 1.16 um is the
+row pitch of everything that stands beside the array. The array tiles the cell
+16 by 16 with rows and columns mirrored in pairs, between a tie row below the
+first row and another above the last.
+
+Cell outline
+------------
+
+The cell's outline runs from x = 0 to 3.27 um and from y = 0 to 1.16 um.
+Shapes that neighbours share reach across it: the BL, BLB, VSSA and VDDA
+contacts sit on the top and bottom edges, and the wordline contacts and the
+VSSA lines on the left and right edges, so a mirrored neighbour lands on the
+same shapes.
+
+Two contacted poly pitches, 2 x (0.16 + 2 x 0.11 + 0.13) = 1.02 um, would set
+the height. The pull-up's gate is 0.12 um longer than the pull-down's, and each
+0.15 um pull-up widens to 0.30 um for its contacts 0.07 um away from its gate,
+which brings the height to 1.16 um. The width is set by the well: the NMOS
+strip at each edge must lie 0.31 um outside the well (NW.d) and the PMOS
+0.31 um inside it (NW.c), twice over, and the gate contacts of the cross
+couple sit in the gaps that this leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Net
+     - Layer
+     - Place in the cell (um)
+   * - WL
+     - Metal2
+     - horizontal line at y = 0.47 to 0.69, centred on the row
+   * - BL, BLB
+     - Metal3
+     - vertical lines centred at x = 0.42 and 2.85
+   * - VDDA
+     - Metal3
+     - vertical line centred at x = 1.635
+   * - VSSA
+     - Metal3
+     - vertical lines centred on the left and right edges, x = 0 and 3.27
+   * - VSS
+     - substrate
+     - tied only in the array's tie rows
+   * - Q, QB
+     - Metal1
+     - labelled at (0.60, 0.57) and (2.67, 0.59)
+
+Because the wordline sits at the middle of the row, a mirrored row has it at
+the same height. In the array, whose lower left corner is that of the bottom
+tie row, wordline r lies at y = 1.16 (r + 1.5) um on Metal2 and leaves the
+array's left edge there, where the driver column meets it.
+
 Wordline driver column layout
 =============================
 

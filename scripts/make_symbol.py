@@ -2,7 +2,7 @@
 """Box symbol for an xschem leaf"""
 import argparse
 
-SUPPLIES = {"VDD", "VDDA", "VDDP", "VSS"}
+SUPPLIES = {"VDD", "VDDA", "VDDP", "VSS", "VSSA"}
 
 
 def pin_direction(name, outputs):
