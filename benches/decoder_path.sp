@@ -39,38 +39,38 @@ xcol P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3
 
 * rows 0 and 1, 16 bitcells each with bitlines at VDDA. The other
 * wordlines stay low and carry no load.
-xr0c0 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c1 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c2 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c3 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c4 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c5 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c6 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c7 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c8 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c9 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c10 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c11 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c12 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c13 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c14 VDDA VDDA WL0 VDDA 0 bitcell
-xr0c15 VDDA VDDA WL0 VDDA 0 bitcell
-xr1c0 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c1 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c2 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c3 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c4 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c5 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c6 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c7 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c8 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c9 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c10 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c11 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c12 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c13 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c14 VDDA VDDA WL1 VDDA 0 bitcell
-xr1c15 VDDA VDDA WL1 VDDA 0 bitcell
+xr0c0 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c1 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c2 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c3 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c4 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c5 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c6 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c7 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c8 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c9 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c10 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c11 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c12 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c13 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c14 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr0c15 VDDA VDDA WL0 VDDA 0 0 bitcell
+xr1c0 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c1 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c2 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c3 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c4 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c5 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c6 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c7 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c8 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c9 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c10 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c11 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c12 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c13 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c14 VDDA VDDA WL1 VDDA 0 0 bitcell
+xr1c15 VDDA VDDA WL1 VDDA 0 0 bitcell
 
 * gate charge of single devices, gates swung over their rail from 0.5 to 1.5 ns
 * The 1 um devices give figures per um, the 0.2 um NMOS is the cell access

@@ -23,22 +23,22 @@ xcol P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3
 + VDDP VDDA 0 wl_driver_column
 
 * row 0 of 16 bitcells, bitlines at VDDA
-xcell0 VDDA VDDA WL0 VDDA 0 bitcell
-xcell1 VDDA VDDA WL0 VDDA 0 bitcell
-xcell2 VDDA VDDA WL0 VDDA 0 bitcell
-xcell3 VDDA VDDA WL0 VDDA 0 bitcell
-xcell4 VDDA VDDA WL0 VDDA 0 bitcell
-xcell5 VDDA VDDA WL0 VDDA 0 bitcell
-xcell6 VDDA VDDA WL0 VDDA 0 bitcell
-xcell7 VDDA VDDA WL0 VDDA 0 bitcell
-xcell8 VDDA VDDA WL0 VDDA 0 bitcell
-xcell9 VDDA VDDA WL0 VDDA 0 bitcell
-xcell10 VDDA VDDA WL0 VDDA 0 bitcell
-xcell11 VDDA VDDA WL0 VDDA 0 bitcell
-xcell12 VDDA VDDA WL0 VDDA 0 bitcell
-xcell13 VDDA VDDA WL0 VDDA 0 bitcell
-xcell14 VDDA VDDA WL0 VDDA 0 bitcell
-xcell15 VDDA VDDA WL0 VDDA 0 bitcell
+xcell0 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell1 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell2 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell3 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell4 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell5 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell6 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell7 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell8 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell9 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell10 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell11 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell12 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell13 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell14 VDDA VDDA WL0 VDDA 0 0 bitcell
+xcell15 VDDA VDDA WL0 VDDA 0 0 bitcell
 
 * stored data, alternating along the row
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdda}

@@ -2,7 +2,7 @@
 
 * cell in the read condition
 vvdda vdda 0 {vdda}
-xcell vdda vdda vdda vdda 0 bitcell
+xcell vdda vdda vdda vdda 0 0 bitcell
 
 * storage node forcing, one side at a time
 * The idle side hangs on 1 Tohm instead of being removed, so that both curves come from

@@ -54,96 +54,112 @@ C {lab_pin.sym} 880 30 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 720 10 2 0 {name=l38 lab=WLR}
 C {lab_pin.sym} 880 50 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 880 70 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 880 90 0 0 {name=lsub0 lab=VSS}
 C {bitcell.sym} 1000 0 0 0 {name=xcell1}
 C {lab_pin.sym} 1080 10 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 1080 30 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 920 10 2 0 {name=l43 lab=WLR}
 C {lab_pin.sym} 1080 50 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1080 70 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1080 90 0 0 {name=lsub1 lab=VSS}
 C {bitcell.sym} 1200 0 0 0 {name=xcell2}
 C {lab_pin.sym} 1280 10 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1280 30 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1120 10 2 0 {name=l48 lab=WLR}
 C {lab_pin.sym} 1280 50 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1280 70 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 1280 90 0 0 {name=lsub2 lab=VSS}
 C {bitcell.sym} 1400 0 0 0 {name=xcell3}
 C {lab_pin.sym} 1480 10 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1480 30 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1320 10 2 0 {name=l53 lab=WLR}
 C {lab_pin.sym} 1480 50 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1480 70 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1480 90 0 0 {name=lsub3 lab=VSS}
 C {bitcell.sym} 800 150 0 0 {name=xcell4}
 C {lab_pin.sym} 880 160 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 880 180 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 720 160 2 0 {name=l58 lab=WLR}
 C {lab_pin.sym} 880 200 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 880 220 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 880 240 0 0 {name=lsub4 lab=VSS}
 C {bitcell.sym} 1000 150 0 0 {name=xcell5}
 C {lab_pin.sym} 1080 160 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1080 180 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 920 160 2 0 {name=l63 lab=WLR}
 C {lab_pin.sym} 1080 200 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1080 220 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1080 240 0 0 {name=lsub5 lab=VSS}
 C {bitcell.sym} 1200 150 0 0 {name=xcell6}
 C {lab_pin.sym} 1280 160 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1280 180 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1120 160 2 0 {name=l68 lab=WLR}
 C {lab_pin.sym} 1280 200 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1280 220 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1280 240 0 0 {name=lsub6 lab=VSS}
 C {bitcell.sym} 1400 150 0 0 {name=xcell7}
 C {lab_pin.sym} 1480 160 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1480 180 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 1320 160 2 0 {name=l73 lab=WLR}
 C {lab_pin.sym} 1480 200 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 1480 220 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1480 240 0 0 {name=lsub7 lab=VSS}
 C {bitcell.sym} 800 300 0 0 {name=xcell8}
 C {lab_pin.sym} 880 310 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 880 330 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 720 310 2 0 {name=l78 lab=WLR}
 C {lab_pin.sym} 880 350 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 880 370 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 880 390 0 0 {name=lsub8 lab=VSS}
 C {bitcell.sym} 1000 300 0 0 {name=xcell9}
 C {lab_pin.sym} 1080 310 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1080 330 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 920 310 2 0 {name=l83 lab=WLR}
 C {lab_pin.sym} 1080 350 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1080 370 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 1080 390 0 0 {name=lsub9 lab=VSS}
 C {bitcell.sym} 1200 300 0 0 {name=xcell10}
 C {lab_pin.sym} 1280 310 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1280 330 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1120 310 2 0 {name=l88 lab=WLR}
 C {lab_pin.sym} 1280 350 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1280 370 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1280 390 0 0 {name=lsub10 lab=VSS}
 C {bitcell.sym} 1400 300 0 0 {name=xcell11}
 C {lab_pin.sym} 1480 310 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1480 330 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1320 310 2 0 {name=l93 lab=WLR}
 C {lab_pin.sym} 1480 350 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 1480 370 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1480 390 0 0 {name=lsub11 lab=VSS}
 C {bitcell.sym} 800 450 0 0 {name=xcell12}
 C {lab_pin.sym} 880 460 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 880 480 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 720 460 2 0 {name=l98 lab=WLR}
 C {lab_pin.sym} 880 500 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 880 520 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 880 540 0 0 {name=lsub12 lab=VSS}
 C {bitcell.sym} 1000 450 0 0 {name=xcell13}
 C {lab_pin.sym} 1080 460 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 1080 480 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 920 460 2 0 {name=l103 lab=WLR}
 C {lab_pin.sym} 1080 500 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 1080 520 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 1080 540 0 0 {name=lsub13 lab=VSS}
 C {bitcell.sym} 1200 450 0 0 {name=xcell14}
 C {lab_pin.sym} 1280 460 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1280 480 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1120 460 2 0 {name=l108 lab=WLR}
 C {lab_pin.sym} 1280 500 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1280 520 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 1280 540 0 0 {name=lsub14 lab=VSS}
 C {bitcell.sym} 1400 450 0 0 {name=xcell15}
 C {lab_pin.sym} 1480 460 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1480 480 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 1320 460 2 0 {name=l113 lab=WLR}
 C {lab_pin.sym} 1480 500 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 1480 520 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1480 540 0 0 {name=lsub15 lab=VSS}
 T {Sixteen bitcells load WLR like a row. Their supply and bitlines are tied to VSS, so the replica row} 800 -90 0 0 0.15 0.15 {}
 T {draws no read current (16 live cells would take about 11 pJ an access at tt). Load within 2% of a live row.} 800 -65 0 0 0.15 0.15 {}
 C {inv_x1.sym} 0 800 0 0 {name=xclkd1}

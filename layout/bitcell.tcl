@@ -121,7 +121,7 @@ proc tile {} {
 }
 
 # The tie row lies below y = 0 and is turned over above the top row
-proc ties {} {
+proc ties {{bitlines yes}} {
     global width ties_height
 
     # Tie the substrate beside the well and the well under its VDDA line. The
@@ -148,8 +148,10 @@ proc ties {} {
     mirror via2 -0.10 -1.06 0.10 -0.86
     mirror m3 -0.10 -1.105 0.10 0
 
-    # Carry the bitlines to the edge
-    mirror m3 0.32 [expr {-$ties_height}] 0.52 0
+    # Carry the bitlines to the edge of the array
+    if {$bitlines eq "yes"} {
+        mirror m3 0.32 [expr {-$ties_height}] 0.52 0
+    }
 }
 
 # Draw the tile and the tie row that the array places
@@ -164,13 +166,14 @@ ties
 save $target/bitcell_ties.mag
 
 # Draw the lone cell between two tie rows, so that its substrate and well are
-# tied as in the array
+# tied as in the array. Its bitlines end at the cell, so that they carry only
+# the cell's own wire.
 load bitcell -silent
 tile
-ties
+ties no
 set offset [list $width $height]
 set turned 1
-ties
+ties no
 port BL m3 0.42 $wordline_y
 port BLB m3 [expr {$width - 0.42}] $wordline_y
 port VDDA m3 [expr {$width / 2}] $wordline_y

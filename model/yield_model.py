@@ -19,7 +19,7 @@ DELAY_STEP = 20e-12
 
 def column(corner, vdda):
     """Cell current tables and bitline capacitance of one column at one VDDA."""
-    rows = "\n".join(f"xr{row} bl blb 0 vdda 0 bitcell\n"
+    rows = "\n".join(f"xr{row} bl blb 0 vdda 0 0 bitcell\n"
                      f".nodeset v(xr{row}.q)={{vdda}} v(xr{row}.qb)=0" for row in range(1, 16))
     values, folder = corner.run("column.sp", f"column_{vdda}", vdda=vdda,
                                 files={"column_rows.spice": rows + "\n"})
@@ -76,7 +76,7 @@ def cell_spread(corner, vdda):
     """Relative spread of the read current over SAMPLES cells of one run."""
     cells, measure = [], []
     for k in range(SAMPLES):
-        cells += [f"vbl{k} bl{k} 0 {{vdda}}", f"xc{k} bl{k} vdda vdda vdda 0 bitcell",
+        cells += [f"vbl{k} bl{k} 0 {{vdda}}", f"xc{k} bl{k} vdda vdda vdda 0 0 bitcell",
                   f".nodeset v(xc{k}.q)=0 v(xc{k}.qb)={{vdda}}"]
         measure += [f"let current = -i(vbl{k})", f'echo "cell_current_{k} = $&current"']
     values, folder = corner.run("cell.sp", "cells", vdda=vdda, seed=1,

@@ -11,7 +11,7 @@ vblb blb 0 {vdda}
 vwl wl 0 0
 
 * row 0 reads 0 on BL, rows 1 to 15 hold 1 and leak into BLB
-xr0 bl blb wl vdda 0 bitcell
+xr0 bl blb wl vdda 0 0 bitcell
 .include column_rows.spice
 
 * precharge off, column selected for read, amplifier idle

@@ -18,22 +18,22 @@ xcol p0_0 0 0 0 p1_0 0 0 0
 + vddp vdda 0 wl_driver_column
 
 * wordline 0 drives the access gates of 16 cells
-xcell0 vdda vdda wl0 vdda 0 bitcell
-xcell1 vdda vdda wl0 vdda 0 bitcell
-xcell2 vdda vdda wl0 vdda 0 bitcell
-xcell3 vdda vdda wl0 vdda 0 bitcell
-xcell4 vdda vdda wl0 vdda 0 bitcell
-xcell5 vdda vdda wl0 vdda 0 bitcell
-xcell6 vdda vdda wl0 vdda 0 bitcell
-xcell7 vdda vdda wl0 vdda 0 bitcell
-xcell8 vdda vdda wl0 vdda 0 bitcell
-xcell9 vdda vdda wl0 vdda 0 bitcell
-xcell10 vdda vdda wl0 vdda 0 bitcell
-xcell11 vdda vdda wl0 vdda 0 bitcell
-xcell12 vdda vdda wl0 vdda 0 bitcell
-xcell13 vdda vdda wl0 vdda 0 bitcell
-xcell14 vdda vdda wl0 vdda 0 bitcell
-xcell15 vdda vdda wl0 vdda 0 bitcell
+xcell0 vdda vdda wl0 vdda 0 0 bitcell
+xcell1 vdda vdda wl0 vdda 0 0 bitcell
+xcell2 vdda vdda wl0 vdda 0 0 bitcell
+xcell3 vdda vdda wl0 vdda 0 0 bitcell
+xcell4 vdda vdda wl0 vdda 0 0 bitcell
+xcell5 vdda vdda wl0 vdda 0 0 bitcell
+xcell6 vdda vdda wl0 vdda 0 0 bitcell
+xcell7 vdda vdda wl0 vdda 0 0 bitcell
+xcell8 vdda vdda wl0 vdda 0 0 bitcell
+xcell9 vdda vdda wl0 vdda 0 0 bitcell
+xcell10 vdda vdda wl0 vdda 0 0 bitcell
+xcell11 vdda vdda wl0 vdda 0 0 bitcell
+xcell12 vdda vdda wl0 vdda 0 0 bitcell
+xcell13 vdda vdda wl0 vdda 0 0 bitcell
+xcell14 vdda vdda wl0 vdda 0 0 bitcell
+xcell15 vdda vdda wl0 vdda 0 0 bitcell
 
 .control
 set num_threads=1
