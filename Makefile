@@ -8,6 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sokwl.toml
 
 COLUMN_CONFIG := signoff/wl_driver_column.toml
+CELL_CONFIG := signoff/bitcell.toml
+ARRAY_CONFIG := signoff/bit_array.toml
 JOBS ?= $(shell nproc)
 
 SCHEMATICS := $(wildcard cells/*.sch)
@@ -42,35 +44,44 @@ walking checkerboard: cells layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Run both rule scripts on the drawn column, and fail if either fails.
-RULES_GDS := build/layout/wl_driver_column.gds
+# Run both rule scripts on every drawn block, and fail if any fails.
+DRAWN := wl_driver_column bitcell bit_array
 
 .PHONY: rules
-rules: $(RULES_GDS)
+rules: layout
 	status=0; \
-	$(PYTHON) rules/latchup.py $(RULES_GDS) wl_driver_column || status=1; \
-	$(PYTHON) rules/wide_metal.py $(RULES_GDS) wl_driver_column || status=1; \
+	for cell in $(DRAWN); do \
+	  $(PYTHON) rules/latchup.py build/layout/$$cell.gds $$cell || status=1; \
+	  $(PYTHON) rules/wide_metal.py build/layout/$$cell.gds $$cell || status=1; \
+	done; \
 	exit $$status
 
-# Draw the driver column in Magic. Magic goes on to its prompt after a
-# script error, so the recipe reads no input and checks the script's last line.
+# Draw the driver column, the bitcell and the array in Magic. Magic goes on
+# to its prompt after a script error, so the recipe reads no input and checks
+# the script's last line. The array places the cell's tile and tie row, which
+# the bitcell's script saves beside its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := build/layout/wl_driver_column.gds
+LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/wl_driver_column.tcl
+build/layout/bit_array.gds: build/layout/bitcell.gds
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wl_driver_column.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q '^wrote $@' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^wrote $@' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 	@echo "wrote $@"
 
-# Render the layout picture that the documentation shows
-layout-png: doc/wl_driver_column.png
+# Render the layout pictures that the documentation shows
+layout-png: doc/wl_driver_column.png doc/bitcell.png
 
-doc/wl_driver_column.png: $(LAYOUT_GDS) layout/wl_driver_column_png.py
+doc/wl_driver_column.png: build/layout/wl_driver_column.gds layout/wl_driver_column_png.py
 	klayout -zz -r layout/wl_driver_column_png.py
+
+doc/bitcell.png: build/layout/bitcell.gds layout/bitcell_png.py
+	klayout -zz -r layout/bitcell_png.py
 
 # Run each block's shortest bench once at the range crossings, outside CI.
 # The shifter benches take the lowest VDDA there, not the 1.32 V of their rows.
@@ -108,13 +119,17 @@ build/timing/%.log: benches/input_timing.sp benches/timing.toml cells layout
 lock:
 	signoff lock
 
-# Run both configurations, the drawn column first because it is short, and
-# report the first failure only after both have run.
+# Run every configuration, the drawn blocks first because they are short,
+# and report the first failure only after all have run.
 test: cells layout unit rules
 	signoff validate $(CONFIG)
 	signoff validate $(COLUMN_CONFIG)
+	signoff validate $(CELL_CONFIG)
+	signoff validate $(ARRAY_CONFIG)
 	status=0; \
 	signoff run -j $(JOBS) $(COLUMN_CONFIG) || status=1; \
+	signoff run -j $(JOBS) $(CELL_CONFIG) || status=1; \
+	signoff run -j $(JOBS) $(ARRAY_CONFIG) || status=1; \
 	signoff run -j $(JOBS) $(CONFIG) || status=1; \
 	exit $$status
 

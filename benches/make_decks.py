@@ -48,6 +48,11 @@ def pin_waveform(values):
     return f"pwl({text})"
 
 
+def array_cell(row, slice_, column, array="xsokwl.xarray"):
+    """Path of a bitcell of the array; each bit owns four adjacent columns"""
+    return f"{array}.xr{row}c{COLUMNS * slice_ + column}"
+
+
 def preset_lines(preset):
     lines = []
     for (row, slice_, column), value in sorted(preset.items()):
@@ -624,6 +629,68 @@ def standby():
     return lines
 
 
+def array_standby():
+    wordlines = " ".join(f"wl{r}" for r in range(ROWS))
+    bitlines = " ".join(f"bl{c}" for c in range(SLICES * COLUMNS))
+    complements = " ".join(f"blb{c}" for c in range(SLICES * COLUMNS))
+    lines = [
+        "* bit array standby current",
+        "",
+        "* supplies; the precharge that holds the bitlines and the controls have their own sources",
+        "vvdda vdda 0 {vdda}",
+        "vbitlines vdda_bitlines 0 {vdda}",
+        "vcontrol vdda_control 0 {vdda}",
+        "vvssa vssa 0 0",
+        "",
+        f"xarray {wordlines}",
+        f"+ {bitlines}",
+        f"+ {complements}",
+        "+ vdda vssa 0 bit_array",
+        "",
+        "* every wordline held low",
+    ]
+    lines += [f"xdrive_wl{r} wl{r} 0 vdda_control 0 sg13g2_buf_2" for r in range(ROWS)]
+    lines += ["", "* precharge on, so the bitlines sit at VDDA", "xdrive_pch pch_b 0 vdda_control 0 sg13g2_buf_2"]
+    lines += [f"xpch{c} bl{c} blb{c} pch_b vdda_bitlines precharge" for c in range(SLICES * COLUMNS)]
+
+    # checkerboard state, so both halves of every column leak
+    lines += ["", "* stored checkerboard"]
+    for (row, slice_, column), value in sorted(checkerboard_preset().items()):
+        node = array_cell(row, slice_, column, "xarray")
+        high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
+        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdda) i(vbitlines) v(vdda) " + " ".join(f"v(wl{r})" for r in range(ROWS)),
+        "tran 1n 40n",
+        "",
+        "* average over the last half, after the operating point has settled",
+        "let leak_cells = 1",
+        "let leak_bitlines = 1",
+        "meas tran leak_cells avg i(vvdda) from=20n to=40n",
+        "meas tran leak_bitlines avg i(vbitlines) from=20n to=40n",
+        "let wl_top = -1",
+        "let wordlines = " + " + ".join(f"(v(wl{r}) gt 0.1 * v(vdda))" for r in range(ROWS)),
+        "meas tran wl_top max wordlines from=0n to=40n",
+        "if wl_top eq 0 and leak_cells lt 0 and leak_bitlines lt 0",
+        "  let cells_ua = -1e6 * leak_cells",
+        "  let bitlines_ua = -1e6 * leak_bitlines",
+        "  let array_leakage_ua = cells_ua + bitlines_ua",
+        "  echo \"cells_ua = $&cells_ua\"",
+        "  echo \"bitlines_ua = $&bitlines_ua\"",
+        "  echo \"array_leakage_ua = $&array_leakage_ua\"",
+        "else",
+        "  echo standby: a wordline rose or a current was not measured",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
 def standby_macro():
     lines = deck_header("sokwl whole-macro standby current", "vdda")
     lines += ["", "* pins held low, CE low and the clock stopped"]
@@ -748,6 +815,7 @@ DECKS = {
     "read_path": read_path,
     "read_path_every_bit": read_path_every_bit,
     "standby": standby,
+    "array_standby": array_standby,
     "standby_macro": standby_macro,
     "power_up": power_up,
 }

@@ -24,3 +24,11 @@ def test_committed_decks_are_current(tmp_path, generator):
         assert deck.read_text() == (BENCHES / deck.name).read_text(), f"{deck.name} differs from its generator"
     for deck in written:
         deck.unlink()
+
+
+def test_array_netlist_is_current():
+    print("comparing spice/bit_array.spice with its generator")
+    root = BENCHES.parent
+    sys.path.insert(0, str(root / "scripts"))
+    import make_bit_array
+    assert make_bit_array.netlist() == (root / "spice" / "bit_array.spice").read_text()
