@@ -48,9 +48,10 @@ def pin_waveform(values):
     return f"pwl({text})"
 
 
-def array_cell(row, slice_, column, array="xsokwl.xarray"):
-    """Path of a bitcell of the array; each bit owns four adjacent columns"""
-    return f"{array}.xr{row}c{COLUMNS * slice_ + column}"
+def cell_node(row, column, node, array="xsokwl.xarray"):
+    """Storage node of the array's cell in the extracted netlist, where signoff
+    names xr0c0/q as xr0c0_q. Loops pass {$row} and {$column} for the numbers."""
+    return f"{array}.xr{row}c{column}_{node}"
 
 
 def preset_lines(preset):
@@ -636,7 +637,7 @@ def array_standby():
     lines = [
         "* bit array standby current",
         "",
-        "* supplies; the precharge that holds the bitlines and the controls have their own sources",
+        "* supplies; the buffers that hold the bitlines and the controls have their own sources",
         "vvdda vdda 0 {vdda}",
         "vbitlines vdda_bitlines 0 {vdda}",
         "vcontrol vdda_control 0 {vdda}",
@@ -650,33 +651,72 @@ def array_standby():
         "* every wordline held low",
     ]
     lines += [f"xdrive_wl{r} wl{r} 0 vdda_control 0 sg13g2_buf_2" for r in range(ROWS)]
-    lines += ["", "* precharge on, so the bitlines sit at VDDA", "xdrive_pch pch_b 0 vdda_control 0 sg13g2_buf_2"]
-    lines += [f"xpch{c} bl{c} blb{c} pch_b vdda_bitlines precharge" for c in range(SLICES * COLUMNS)]
+    lines += ["", "* every bitline held at VDDA, as by the precharge, through a 0 V source that",
+              "* counts its current apart from the buffer's own leakage"]
+    for c in range(SLICES * COLUMNS):
+        for line in (f"bl{c}", f"blb{c}"):
+            lines += [f"xdrive_{line} {line}_drive vdda_bitlines vdda_bitlines 0 sg13g2_buf_2",
+                      f"vcount_{line} {line}_drive {line} 0"]
 
     # checkerboard state, so both halves of every column leak
+    preset = checkerboard_preset()
     lines += ["", "* stored checkerboard"]
-    for (row, slice_, column), value in sorted(checkerboard_preset().items()):
-        node = array_cell(row, slice_, column, "xarray")
+    for (row, slice_, column), value in sorted(preset.items()):
+        where = (row, COLUMNS * slice_ + column)
         high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
-        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+        lines.append(f".ic v({cell_node(*where, 'q', 'xarray')})={high} v({cell_node(*where, 'qb', 'xarray')})={low}")
+    columns = SLICES * COLUMNS
+    expected = [preset[(row, c // COLUMNS, c % COLUMNS)] for row in range(ROWS) for c in range(columns)]
+    node = cell_node("{$row}", "{$column}", "q", "xarray")
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save i(vvdda) i(vbitlines) v(vdda) " + " ".join(f"v(wl{r})" for r in range(ROWS)),
+        "save i(vvdda) v(vdda) " + " ".join(f"v(wl{r})" for r in range(ROWS)),
+        "save " + " ".join(f"i(vcount_bl{c}) i(vcount_blb{c})" for c in range(SLICES * COLUMNS)),
+        f"foreach row {number_list(ROWS)}",
+        f"  foreach column {number_list(columns)}",
+        f"    save v({node})",
+        "  end",
+        "end",
         "tran 1n 40n",
+        "",
+        "* cells still holding their data at the end, a line a row",
+    ]
+    lines += compose("stored", expected, COLUMNS, columns)
+    lines += [
+        "let half_cell = v(vdda)[0] / 2",
+        "let held_cells = 0",
+        "let failed_measures = 0",
+        f"foreach row {number_list(ROWS)}",
+        f"  foreach column {number_list(columns)}",
+        "    let qv = -1",
+        f"    meas tran qv find v({node}) at=40n",
+        "    let failed_measures = failed_measures + (qv lt -0.5)",
+        f"    let index = {columns} * $row + $column",
+        "    if stored[index]",
+        "      let held_cells = held_cells + (qv gt half_cell)",
+        "    else",
+        "      let held_cells = held_cells + (qv lt half_cell)",
+        "    end",
+        "  end",
+        "end",
+        "if failed_measures eq 0",
+        "  echo \"held_cells = $&held_cells\"",
+        "end",
         "",
         "* average over the last half, after the operating point has settled",
         "let leak_cells = 1",
-        "let leak_bitlines = 1",
+        "let leak_bitlines = -1",
         "meas tran leak_cells avg i(vvdda) from=20n to=40n",
-        "meas tran leak_bitlines avg i(vbitlines) from=20n to=40n",
+        "let bitline_current = " + " + ".join(f"i(vcount_bl{c}) + i(vcount_blb{c})" for c in range(SLICES * COLUMNS)),
+        "meas tran leak_bitlines avg bitline_current from=20n to=40n",
         "let wl_top = -1",
         "let wordlines = " + " + ".join(f"(v(wl{r}) gt 0.1 * v(vdda))" for r in range(ROWS)),
         "meas tran wl_top max wordlines from=0n to=40n",
-        "if wl_top eq 0 and leak_cells lt 0 and leak_bitlines lt 0",
+        "if wl_top eq 0 and leak_cells lt 0 and leak_bitlines gt 0",
         "  let cells_ua = -1e6 * leak_cells",
-        "  let bitlines_ua = -1e6 * leak_bitlines",
+        "  let bitlines_ua = 1e6 * leak_bitlines",
         "  let array_leakage_ua = cells_ua + bitlines_ua",
         "  echo \"cells_ua = $&cells_ua\"",
         "  echo \"bitlines_ua = $&bitlines_ua\"",
