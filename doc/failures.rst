@@ -430,3 +430,48 @@ neither was the standby deck at tt or the cold corners. It is the only one
 of the three attempts that reaches the stretch, at 0.465 uA with two clamp
 diodes and 0.15/0.35 pull-ups, whose read SNM is 69.0 mV at ff_hot and
 79.4 mV at fs_hot.
+
+Magic carried pSD into the bitcell's NMOS strip
+-----------------------------------------------
+
+The first lone bitcell between two tie rows failed the kit's deck on pSD.d and
+pSD.j at the pull-down gates. Magic writes pSD by growing each P+ area and
+then closing gaps under 0.37 um. The substrate tie of the tie row ended
+0.345 um of pSD gap from the pull-up's pSD, so Magic filled the gap, and the
+fill ran down the side of the NMOS strip to 0.05 um from it. The substrate
+tie now ends 0.39 um of pSD gap from the pull-ups, and the cell and the array
+pass (``signoff run signoff/bitcell.toml``, ``signoff run
+signoff/bit_array.toml``).
+
+The lone bitcell failed the latch-up rules and had no substrate port
+--------------------------------------------------------------------
+
+The bare tile failed LU.a and LU.b in the kit's deck, since a cell ties
+neither its well nor the substrate, and LVS reported the VSS port without a
+label, since VSS is only the substrate under the NMOS. Drawing a tie into
+every cell would have grown it, and a label on the substrate would not have
+been a port on metal. The lone cell's GDS is now the tile between two tie
+rows of the array's own design, so it is checked and extracted with its
+substrate and well tied as in the array (Layout, Bitcell and array layout).
+
+Probes built in a loop missed the extracted array
+-------------------------------------------------
+
+The array's standby deck first read every storage node in a ``.control``
+loop as ``v(xarray.xr{$row}c{$column}.q)``, and ngspice found none of the
+256 vectors on the extracted array. signoff renames hierarchical paths that
+it can read in the deck to the extracted netlist's flat names (xr0c0/q
+becomes xr0c0_q), but a name that the loop builds is not in the deck's text.
+The deck generator now writes every path to an array cell in the flat form,
+through one helper (``cell_node`` in ``benches/make_decks.py``), so ``.ic``
+lines and loops reach the same nodes. Such decks need the array's extraction:
+with ``--schematic`` they reach no cell.
+
+The bitline buffers' own leakage was counted as the array's
+-----------------------------------------------------------
+
+With the bitlines held by kit buffers on a source of their own, the array's
+standby figure at ff_hot rose from 1.279 to 2.097 uA, because the source also
+fed the 32 buffers' internal leakage. Each bitline now reaches its buffer
+through a 0 V source, and the bench adds only those currents to the cells'
+VDDA current (1.276 uA).

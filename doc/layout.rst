@@ -56,6 +56,189 @@ the same height. In the array, whose lower left corner is that of the bottom
 tie row, wordline r lies at y = 1.16 (r + 1.5) um on Metal2 and leaves the
 array's left edge there, where the driver column meets it.
 
+Inside the cell
+---------------
+
+.. image:: bitcell.png
+   :alt: The bitcell's wells, Activ, pSD, gate poly, contacts and Metal1
+
+The left half holds MPG1, MPD1 and MPU1, and the right half is the left half
+turned by 180 degrees about the cell's centre, so MPG2, MPD2 and MPU2 match
+their twins shape for shape. Each NMOS strip runs along the bitline at the
+cell's edge: the bitline contact, the access gate, the storage node contact,
+the pull-down gate and the VSSA contact. The pull-up stands in the well at
+the middle, on the same gate line as its pull-down. Each gate line leaves its
+pull-up towards the other half, passes the end of the other pull-up's drain
+0.07 um away, and is contacted in the gap between the other NMOS strip and
+the well, where Metal1 of the other storage node reaches it. The wordline poly
+of each access device is contacted on the cell's left or right edge, which a
+mirrored neighbour shares, and a Metal1 strap lifts it to the Metal2
+wordline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Device
+     - W/L (um)
+     - Drawn
+   * - MPG1, MPG2
+     - 0.20/0.13
+     - NMOS strip narrowed from 0.30 um, 0.07 um from the gate on both sides
+   * - MPD1, MPD2
+     - 0.30/0.13
+     - full strip width
+   * - MPU1, MPU2
+     - 0.15/0.25
+     - 0.30 um at the contacts, 0.15 um for 0.07 um either side of the gate
+
+The schematic gives each device the junction areas and perimeters of this
+drawing. A diffusion that two mirrored rows share (BL, BLB, VSSA, VDDA) counts
+half to each cell, and the storage node's NMOS diffusion is split evenly
+between the access device and the pull-down. The extracted array gives the
+same figures.
+
+The array
+---------
+
+``layout/bit_array.tcl`` places the tile that ``layout/bitcell.tcl`` saves
+(``bitcell_tile``) 16 times in each of 16 rows. Row r is turned upside down
+when r is odd, and column c is mirrored when c is odd, so the BL, BLB, VDDA
+and VSSA contacts of two rows and the wordline contacts and VSSA lines of two
+columns are shared. Instance xr{r}c{c} is the cell of row r and column c, as
+in ``spice/bit_array.spice``, so the extracted storage nodes are named after
+them (xr0c0_q). Column c lies between x = 3.27 c and 3.27 (c + 1) um and row r
+between y = 1.16 (r + 1) and 1.16 (r + 2) um.
+
+A tie row 1.16 um high ends every column below row 0 and, turned over, above
+row 15 (``bitcell_ties``). It holds a substrate tie on each side of the well,
+0.39 um of pSD gap from the pull-ups, and a well tie under the VDDA line.
+Metal2 bars across the tie row join every VDDA line to the well ties and every
+VSSA line to the others. The substrate (VSS) is tied nowhere else, and the
+cells' NMOS sources stay on VSSA, apart from it, so that the array's source
+can later be raised for retention without a redraw. The array is
+52.32 um wide and 20.88 um high, and its farthest N+ Activ lies 9.6 um from a
+substrate tie, against the 20 um of LU.b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Layer
+     - Place in the array
+   * - WL0 to WL15
+     - Metal2
+     - left edge, y = 1.16 (r + 1.5) um
+   * - BL0 to BL15, BLB0 to BLB15
+     - Metal3
+     - bottom edge, at x = 3.27 c + 0.42 and 3.27 c + 2.85 um for even c,
+       mirrored for odd c
+   * - VDDA, VSSA
+     - Metal2
+     - bars of the bottom tie row at the left edge, y = 0.51 to 0.71 and
+       0.10 to 0.30 um
+   * - VSS
+     - Metal1
+     - substrate tie of the bottom tie row at the left edge
+
+The lone cell
+-------------
+
+A cell alone has no tie of its own, so the kit's deck finds its well and its
+NMOS outside the reach of a tie (LU.a and LU.b), and its substrate, the VSS
+port, carries no label. The GDS of the lone cell (``bitcell``) is therefore
+the tile between two tie rows of one column, drawn flat. LVS then finds VSS
+where the array has it, on the substrate ties, and VSSA joined by the tie
+rows' bar. The bitlines end at the cell, unlike the array's, so the lone
+cell's extraction carries only its own bitline wire.
+
+Verification of the cell and the array
+--------------------------------------
+
+The checks below come from ``signoff run signoff/bitcell.toml`` and
+``signoff run signoff/bit_array.toml``, and the rule scripts from
+``make rules``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC, cell and array
+     - 0 errors in the kit's KLayout deck, main and maximal rule sets. The
+       density and antenna rules were not run.
+   * - LVS, cell
+     - 6 devices and 6 ports match the schematic
+   * - LVS, array
+     - 1,536 devices and 51 ports match ``spice/bit_array.spice``
+   * - LU.b and wide-metal spacing
+     - both hold in the project's rule scripts; no line is wide enough for
+       the wide-metal rules to apply
+   * - Planted fault
+     - ``vssa_contact_missing`` (the pull-downs' VSSA contact left out of
+       the tile) fails LVS of the array
+
+The read static noise margin of the extracted cell, at VDDA 1.08 V, mean
+minus 3 sigma of 200 samples (``cell_read_snm``, limit 50 mV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Extracted cell (mV)
+     - Schematic before the drawing (mV)
+     - Difference (mV)
+   * - tt
+     - 154.7
+     - 156.4
+     - -1.7
+   * - ss_cold
+     - 200.1
+     - 200.2
+     - -0.1
+   * - ff_hot
+     - 81.0
+     - 84.6
+     - -3.6
+   * - sf_cold
+     - 198.1
+     - 199.0
+     - -0.9
+   * - fs_hot
+     - 88.2
+     - 91.4
+     - -3.2
+
+The schematic figures are those of the macro's CI run in the README. The
+drawn cell has larger drain junctions on its storage nodes (the pull-up's
+contact widening), which the schematic before the drawing left out.
+
+The array's standby bench holds every wordline low through kit buffers, holds
+every bitline at VDDA through a kit buffer and a 0 V source that counts its
+current, and stores a checkerboard with ``.ic`` on the extracted storage
+nodes. It averages the current over the last 20 ns of a 40 ns transient. At
+ff_hot the cells draw 0.838 uA from VDDA and 0.438 uA from the bitlines,
+1.276 uA in all against the stretch limit of 0.5 uA, which stays missed. The
+macro's standby bench gave 1.457 uA from the four bit slices' VDDA, which also
+feeds the precharge, the column muxes and the sense amplifiers. Every one of
+the 256 cells still holds its data at the end of the run at tt, ss_cold and
+ff_hot (``array_hold``), which also shows that the ``.ic`` lines and the
+probes reach the extracted storage nodes.
+
+Rebuilding the cell and the array
+---------------------------------
+
+``make layout`` draws ``build/layout/bitcell.gds`` and then
+``build/layout/bit_array.gds``, with the tile and tie row saved as ``.mag``
+files beside them. ``make layout-png`` renders ``doc/bitcell.png`` from the
+lone cell's GDS. Every shape of the tile is set at the top of
+``layout/bitcell.tcl``'s ``tile`` procedure in um, and the right half follows
+from the left, so you change a device on one side only. The array's script
+repeats the pitch (3.27 by 1.16 um), which you must keep equal to the cell's.
+
 Wordline driver column layout
 =============================
 
@@ -314,10 +497,11 @@ stopped with 'timestep too small' at the node xbuf0.net1, so its mean and
 sigma are taken over the other 199. The macro's own run, with the estimated
 predecode-line loads that the schematic held then, gave 0.515 ns. The wordline
 fall on the extracted column is 1.465 ns nominal and 1.57 ns at mean plus 3
-sigma, against 1.247 ns nominal on the schematic. The bitcells of the bench
-are simulated from their schematic, since they have no layout yet. For this
-reason ``signoff run`` still fails the row, with the figure as met on the
-schematic.
+sigma, against 1.247 ns nominal on the schematic. In these runs the bitcells
+of the bench were simulated from their schematic, since they had no layout
+yet, and ``signoff run`` failed the row with the figure as met on the
+schematic. The bench now simulates the extracted cell (Bitcell and array
+layout).
 
 Rebuilding
 ----------

@@ -1,6 +1,6 @@
 # sokwl
 
-sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column is also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault. If you integrate the macro, read the datasheet (`doc/datasheet.rst`), which gives the pins, supplies, timing per corner, energy, standby current, every row's figure at every corner and the decoder's path-effort count. A Python yield model in `model/` predicts the bitline split at sense enable and the read-failure probability over the legal supply range (`doc/yield_model.rst`).
+sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column, the bitcell and the 16 x 16 array are also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault. If you integrate the macro, read the datasheet (`doc/datasheet.rst`), which gives the pins, supplies, timing per corner, energy, standby current, every row's figure at every corner and the decoder's path-effort count. A Python yield model in `model/` predicts the bitline split at sense enable and the read-failure probability over the legal supply range (`doc/yield_model.rst`).
 
 ## Block diagram
 
@@ -150,6 +150,25 @@ The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_colu
 
 In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
 
+## Bitcell and array layout
+
+The 6T cell is drawn by `layout/bitcell.tcl`, dense under the kit's logic rules, at a pitch of 3.27 um along the wordline by 1.16 um along the bitline. The array, `layout/bit_array.tcl`, tiles it 16 x 16 with rows and columns mirrored in pairs, between two tie rows that tie the substrate (VSS) and the well and join the VDDA and VSSA lines. The cells' NMOS sources are their own net, VSSA, apart from the substrate. The wordline runs in Metal2 at the middle of each row, at y = 1.16 (r + 1.5) um from the array's lower edge, and leaves the left edge there. The driver column is still drawn at the 1.8 um pitch of the plan, so it cannot yet abut the array (Design review, R17); it is to be redrawn at 1.16 um. `doc/layout.rst` describes the cell, the array, the lone cell's tie rows and every port.
+
+![bitcell](doc/bitcell.png)
+
+| figure | value | from |
+|---|---|---|
+| cell pitch, array size | 3.27 um by 1.16 um; 52.32 um by 20.88 um with the tie rows | `layout/bitcell.tcl`, `layout/bit_array.tcl` |
+| DRC | 0 errors in the kit's KLayout deck, cell and array; density and antenna rules not run | `signoff run signoff/bitcell.toml`, `signoff run signoff/bit_array.toml` |
+| LVS | cell: 6 devices, 6 ports; array: 1,536 devices, 51 ports | same |
+| LU.b, wide-metal spacing | 0 violations; worst N+ to tie distance 9.6 um in the array | `make rules` |
+| cell_read_snm, extracted cell | 81.0 mV at ff_hot, mean minus 3 sigma of 200 samples at VDDA 1.08 V, against 50 mV (84.6 mV on the schematic before the drawing) | `signoff run signoff/bitcell.toml` |
+| cell_write, cell_write_time | every one of 200 samples writes 0 and then 1; 0.085 ns mean plus 3 sigma from the wordline at half VDDA to Q crossing QB, against 0.42 ns; sf_cold, 0.8/1.32 V | `signoff sim` of the `cell_write` bench with 200 samples on the extracted cell, while the rows sat in the cell's configuration |
+| array_standby_leakage (stretch) | 1.276 uA at ff_hot (0.838 uA from VDDA, 0.438 uA from the bitlines), missed against 0.5 uA | `signoff run signoff/bit_array.toml` |
+| array_hold | 256 of 256 cells keep their checkerboard at tt, ss_cold and ff_hot | same |
+
+Every bench that holds a lone bitcell now simulates its extraction: the macro's configuration, the driver column's and the cell's own give the bitcell its layout key. The figures in Results above come from the CI run on commit 368c425, before the cell was drawn. The `cell_write` rows sit in `signoff/sokwl.toml`, because the column periphery that drives the write is not drawn, and a row of a configuration of kind analog must hold on drawn blocks only.
+
 ## Verification beyond the rows
 
 Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and each does in the CI run on commit 368c425.
@@ -159,6 +178,7 @@ Three planted faults are patches under `tests/faults/` that signoff applies to a
 | `shifter_pulldowns_narrow` | the control shifter's input pair entered as 0.16 um in place of 1.6 um | `shifters_flip`: at ss_cold with VDDA 1.32 V no sample flips |
 | `cell_pulldowns_weak` | the cell pull-downs entered at the pull-ups' size, 0.15/0.25 um in place of 0.3/0.13 um | `read_snm`: -0.40 mV at fs_hot, mean minus 3 sigma; the yield model's read current at ff_hot falls from 74.1 to 19.2 uA on a patched copy (`doc/yield_model.rst`) |
 | `predecode_lines_too_wide` | the column's predecode lines widened to 0.43 um at their 0.65 um pitch | the wide-metal script (`make rules`): M2.e, 0.22 um against 0.24 um |
+| `vssa_contact_missing` | the contact on the pull-downs' shared VSSA source left out of the bitcell | LVS of the array (`signoff run signoff/bit_array.toml`) |
 
 The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run gave every row's value unchanged.
 
@@ -220,9 +240,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the checkerboard at tt through `signoff sim`, printing bits correct, access time and energy |
-| `make test` | what CI runs: the leaf netlists, the column layout, the unit tests, the rule scripts, `signoff validate` on both configurations, then `signoff run` on the driver column and on the macro |
-| `make layout` | draws the driver column in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png`) |
-| `make rules` | runs the project's LU.b and wide-metal scripts on the drawn column |
+| `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the driver column, the bitcell, the array and the macro |
+| `make layout` | draws the driver column, the bitcell and the array in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png` and `doc/bitcell.png`) |
+| `make rules` | runs the project's LU.b and wide-metal scripts on every drawn block |
 | `make crossings` | each block's shortest bench at the range crossings, outside CI (`doc/crossings.rst`) |
 | `make -j5 timing` | the input setup and hold searches at every corner, outside CI |
 | `make datasheet` | writes the datasheet's results table and plots from signoff out folders (`MACRO_OUT`, `COLUMN_OUT`, and `DATASHEET_RUN` naming the run) |
@@ -233,7 +253,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 ## Sign-off
 
-`signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml` the drawn column with its DRC, LVS, extraction and its own row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
+`signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
 In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signoff run signoff/sokwl.toml` ended in SIGNOFF PASS. `signoff/pending` holds only the stretch row `standby_leakage`, which is printed and gates nothing. It is missed at 1.457 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none.
 
@@ -242,8 +262,8 @@ In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signo
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols (`scripts/make_symbol.py` generates the symbols) |
-| `spice/` | `wl_driver_column`, `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
-| `layout/` | the Magic Tcl script of the driver column and its picture script |
+| `spice/` | `wl_driver_column`, `bit_array` (written by `scripts/make_bit_array.py`), `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
+| `layout/` | the Magic Tcl scripts of the driver column, the bitcell and the array, and their picture scripts |
 | `rules/` | the LU.b and wide-metal rule scripts |
 | `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`, `decoder.toml`) |
 | `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
