@@ -57,9 +57,9 @@ def cell_node(row, column, node, array="xsokwl.xarray"):
 def preset_lines(preset):
     lines = []
     for (row, slice_, column), value in sorted(preset.items()):
-        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        where = (row, COLUMNS * slice_ + column)
         high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
-        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+        lines.append(f".ic v({cell_node(*where, 'q')})={high} v({cell_node(*where, 'qb')})={low}")
     return lines
 
 
@@ -89,15 +89,14 @@ def preset_slices(preset):
 
 
 def cell_loop(slices, body):
-    """Control lines running body over every cell, by row, slice and column"""
+    """Control lines running body over every cell, by row and array column"""
     return (
         [
             f"foreach row {number_list(ROWS)}",
-            f"  foreach slice {number_list(slices)}",
-            f"    foreach column {number_list(COLUMNS)}",
+            f"  foreach column {number_list(slices * COLUMNS)}",
         ]
-        + ["      " + line for line in body]
-        + ["    end", "  end", "end"]
+        + ["    " + line for line in body]
+        + ["  end", "end"]
     )
 
 
@@ -117,9 +116,9 @@ def preset_check(preset):
     ]
     lines += cell_loop(slices, [
         "let qv = -1",
-        f"meas tran qv find v(xsokwl.xslice{{$slice}}.xr{{$row}}c{{$column}}.q) at={sample:.3f}n",
+        f"meas tran qv find v({cell_node('{$row}', '{$column}', 'q')}) at={sample:.3f}n",
         "let failed_measures = failed_measures + (qv lt -0.5)",
-        f"let index = {slices * COLUMNS} * $row + {COLUMNS} * $slice + $column",
+        f"let index = {slices * COLUMNS} * $row + $column",
         "if preset[index]",
         "  let preset_cells = preset_cells + (qv gt half_cell)",
         "else",
@@ -130,7 +129,7 @@ def preset_check(preset):
 
 
 def preset_saves(preset):
-    return cell_loop(preset_slices(preset), ["save v(xsokwl.xslice{$slice}.xr{$row}c{$column}.q)"])
+    return cell_loop(preset_slices(preset), [f"save v({cell_node('{$row}', '{$column}', 'q')})"])
 
 
 def deck_header(title, vcell, top="sokwl", bits=4):
@@ -445,7 +444,8 @@ def walking():
     return lines
 
 
-def read_path(slices=1):
+def read_path():
+    slices = SLICES
     # same column, rows 15 and 11, so each read follows a full swing of the other data
     word_zero, word_one = 63, 47
     accesses = [
@@ -468,13 +468,10 @@ def read_path(slices=1):
     column = column_of(word_zero)
     bitlines = []
     for slice_ in range(slices):
-        bitlines += [f"v(xsokwl.xslice{slice_}.bl{column})", f"v(xsokwl.xslice{slice_}.blb{column})"]
+        line = COLUMNS * slice_ + column
+        bitlines += [f"v(xsokwl.bl{line})", f"v(xsokwl.blb{line})"]
 
-    if slices == 1:
-        title, top = "sokwl read path, bit 0 live", "sokwl_bit0"
-    else:
-        title, top = "sokwl read path, every bit live", "sokwl"
-    lines = deck_header(title, "max(vdda, vdd)", top)
+    lines = deck_header("sokwl read path", "max(vdda, vdd)")
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
     lines += run_transient(accesses, preset, ["v(xsokwl.sae)"] + bitlines)
@@ -494,18 +491,22 @@ def read_path(slices=1):
         "  meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td=$&sense_from",
         "  let failed_measures = failed_measures + (tsae lt 0)",
         "  if tsae gt 0",
-        f"    foreach slice {number_list(slices)}",
-        "      let sign = 2 * (floor(access_data[access] / 2^$slice) % 2) - 1",
-        "      let vbl = -1",
-        "      let vblb = -1",
-        f"      meas tran vbl find v(xsokwl.xslice{{$slice}}.bl{column}) at=$&tsae",
-        f"      meas tran vblb find v(xsokwl.xslice{{$slice}}.blb{column}) at=$&tsae",
-        "      let failed_measures = failed_measures + (vbl lt -0.5) + (vblb lt -0.5)",
-        "      let split = sign * (vbl - vblb)",
-        "      if split lt split_worst",
-        "        let split_worst = split",
-        "      end",
-        "    end",
+    ] + [
+        line
+        for slice_ in range(slices)
+        for line in (
+            f"    let sign = 2 * (floor(access_data[access] / 2^{slice_}) % 2) - 1",
+            "    let vbl = -1",
+            "    let vblb = -1",
+            f"    meas tran vbl find v(xsokwl.bl{COLUMNS * slice_ + column}) at=$&tsae",
+            f"    meas tran vblb find v(xsokwl.blb{COLUMNS * slice_ + column}) at=$&tsae",
+            "    let failed_measures = failed_measures + (vbl lt -0.5) + (vblb lt -0.5)",
+            "    let split = sign * (vbl - vblb)",
+            "    if split lt split_worst",
+            "      let split_worst = split",
+            "    end",
+        )
+    ] + [
         "  end",
         "end",
     ])
@@ -548,10 +549,6 @@ def read_path(slices=1):
     return lines
 
 
-def read_path_every_bit():
-    return read_path(SLICES)
-
-
 def checkerboard_preset():
     return {
         (row, slice_, column): checkerboard_bit(row, column)
@@ -588,11 +585,16 @@ def standby():
         "xdrive_sae sae 0 vdda_control 0 sg13g2_buf_2",
         "xdrive_saeb sae_b vdda_control vdda_control 0 sg13g2_buf_2",
         "",
-        "* bit slices",
+        "* array, its sources on the substrate as in the macro, and the bit slices",
+        f"xarray {wordlines}",
+        "+ " + " ".join(f"bl{c}" for c in range(SLICES * COLUMNS)),
+        "+ " + " ".join(f"blb{c}" for c in range(SLICES * COLUMNS)),
+        "+ vdda 0 0 bit_array",
     ]
     for slice_ in range(SLICES):
+        bitlines = " ".join(f"bl{COLUMNS * slice_ + c} blb{COLUMNS * slice_ + c}" for c in range(COLUMNS))
         lines += [
-            f"xslice{slice_} {wordlines}",
+            f"xslice{slice_} {bitlines}",
             f"+ pch_b csr_b csr_b csr_b csr_b csw csw csw csw dw dw sae sae_b q{slice_} vddp vdda 0 bit_slice",
             f"xload{slice_} qload{slice_} q{slice_} vddp 0 sg13g2_inv_1",
         ]
@@ -601,9 +603,9 @@ def standby():
     preset = checkerboard_preset()
     lines += ["", "* stored checkerboard"]
     for (row, slice_, column), value in sorted(preset.items()):
-        node = f"xslice{slice_}.xr{row}c{column}"
+        where = (row, COLUMNS * slice_ + column)
         high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
-        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+        lines.append(f".ic v({cell_node(*where, 'q', 'xarray')})={high} v({cell_node(*where, 'qb', 'xarray')})={low}")
     lines += [
         "",
         ".control",
@@ -797,9 +799,9 @@ def power_up():
     # and draw crowbar current; a 10 mV start tilts each toward the checkerboard.
     lines += ["", "* cell start tilt"]
     for (row, slice_, column), value in sorted(checkerboard_preset().items()):
-        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        where = (row, COLUMNS * slice_ + column)
         high, low = ("10m", "0") if value else ("0", "10m")
-        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+        lines.append(f".ic v({cell_node(*where, 'q')})={high} v({cell_node(*where, 'qb')})={low}")
     wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
     lines += [
         "",
@@ -853,7 +855,6 @@ DECKS = {
     "checkerboard": checkerboard,
     "walking": walking,
     "read_path": read_path,
-    "read_path_every_bit": read_path_every_bit,
     "standby": standby,
     "array_standby": array_standby,
     "standby_macro": standby_macro,

@@ -4,7 +4,7 @@ import argparse
 import itertools
 from pathlib import Path
 
-from make_decks import checkerboard_bit, column_of, compose, number_list, row_of
+from make_decks import SLICES, cell_node, checkerboard_bit, column_of, compose, number_list, row_of
 
 ROWS = 16
 COLUMNS = 4
@@ -28,7 +28,7 @@ CLOCK_SHORTEST = {"high": 0.1, "low": 0.25, "cycle": 1.0}
 INPUT_STEPS = 7
 INPUT_RANGE = {"setup": (4.0, -1.0), "hold": (2.0, -3.0)}
 
-# Each input trial moves one pin group; its words lie in the live slice, and every
+# Each input trial moves one pin group; its words lie in bit slice 0, and every
 # early or late capture of that group changes a read or a stored cell.
 INPUT_TRIALS = {
     "row": {
@@ -55,7 +55,7 @@ INPUT_TRIALS = {
 
 
 def slice_preset(words):
-    """Checkerboard in the live slice, with the given words set apart"""
+    """Checkerboard in bit slice 0, with the given words set apart"""
     preset = {(row, column): checkerboard_bit(row, column) for row in range(ROWS) for column in range(COLUMNS)}
     for word, value in words.items():
         preset[(row_of(word), column_of(word))] = value
@@ -133,9 +133,9 @@ def netlist(title, preset):
         "vvdda vdda 0 {vdda}",
         "vdrive vdrive 0 {vdd}",
         "",
-        "* macro, bit slice 0 live",
-        ".include $ROOT/spice/sokwl_bit0.spice",
-        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl_bit0",
+        "* macro; every trial reads and writes bit slice 0",
+        ".include $ROOT/spice/sokwl.spice",
+        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl",
         "",
         "* output loads",
     ]
@@ -153,11 +153,14 @@ def netlist(title, preset):
     for pin in PINS:
         lines.append(f"v{pin} {pin}_in 0 pwl(0 0 1n 0)")
         lines.append(f"xdrive_{pin} {pin} {pin}_in vdrive 0 sg13g2_buf_2")
-    lines += ["", "* stored data of the live slice"]
-    for (row, column), value in sorted(preset.items()):
-        node = f"xsokwl.xslice0.xr{row}c{column}"
+    lines += ["", "* stored data of bit slice 0, and a checkerboard in the other slices"]
+    stored = dict(preset)
+    for row in range(ROWS):
+        for column in range(COLUMNS, SLICES * COLUMNS):
+            stored[(row, column)] = checkerboard_bit(row, column % COLUMNS)
+    for (row, column), value in sorted(stored.items()):
         high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
-        lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+        lines.append(f".ic v({cell_node(row, column, 'q')})={high} v({cell_node(row, column, 'qb')})={low}")
     return lines
 
 
@@ -223,7 +226,7 @@ def trial_run():
         "save v(clk) v(vddp) v(vdda) v(q0) v(a0) v(a2) v(d0) v(we)",
         f"foreach row {number_list(ROWS)}",
         f"  foreach column {number_list(COLUMNS)}",
-        "    save v(xsokwl.xslice0.xr{$row}c{$column}.q)",
+        f"    save v({cell_node('{$row}', '{$column}', 'q')})",
         "  end",
         "end",
         f"let stop = ({FIRST_EDGE} + accesses * period) * 1e-9 + 0.1e-9",
@@ -251,13 +254,13 @@ def trial_run():
         "  let read = read + 1",
         "end",
         "",
-        "* every cell of the live slice at the end",
+        "* every cell of bit slice 0 at the end",
         "let cells_right = 0",
         "let sample = stop - 0.05e-9",
         f"foreach row {number_list(ROWS)}",
         f"  foreach column {number_list(COLUMNS)}",
         "    let qv = -1",
-        "    meas tran qv find v(xsokwl.xslice0.xr{$row}c{$column}.q) at=$&sample",
+        f"    meas tran qv find v({cell_node('{$row}', '{$column}', 'q')}) at=$&sample",
         "    let missed = missed + (qv lt -0.5)",
         f"    if expected[{COLUMNS} * $row + $column]",
         "      let cells_right = cells_right + (qv gt half_cell)",

@@ -36,14 +36,18 @@ def column(corner, vdda):
     return bitline, bitline_bar, capacitance
 
 
+def cell_node(row, column, node):
+    """Storage node of an array cell in the extracted netlist, where xr0c0/q is xr0c0_q"""
+    return f"xsokwl.xarray.xr{row}c{column}_{node}"
+
+
 def access(corner, vdd, vdda):
     """One read from one clock edge: wordline, precharge, sense enable and the split."""
-    data = "\n".join(f".ic v(xsokwl.xslice0.xr{row}c{col}.q)={{vdda}} "
-                     f"v(xsokwl.xslice0.xr{row}c{col}.qb)=0"
-                     for row in range(16) for col in range(4) if (row, col) != (0, 0))
+    data = "\n".join(f".ic v({cell_node(row, col, 'q')})={{vdda}} v({cell_node(row, col, 'qb')})=0"
+                     for row in range(16) for col in range(16) if (row, col) != (0, 0))
     values, folder = corner.run("access.sp", f"access_{vdd}_{vdda}", vdd=vdd, vdda=vdda,
                                 files={"column_data.spice": data + "\n"},
-                                hierarchy="spice/sokwl_bit0.spice")
+                                hierarchy="spice/sokwl.spice")
     vdd_run, vdda_run, t_sae, split_mv, delay_ns = need(
         values, ["vdd_run", "vdda_run", "t_sae_ns", "split_mv", "shifter_delay_ns"], folder)
     if abs(vdd_run - vdd) > 1e-6 or abs(vdda_run - vdda) > 1e-6:
