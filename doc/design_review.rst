@@ -142,11 +142,11 @@ about it and the run that covers it. Every run named here is part of
        repeating another run's conditions, and the tt checkerboard came
        within a minute of its limit.
      - serious
-     - KLU. read_path runs bit slice 0 with slices 1 to 3 as transistor
-       loads on the shared lines (``spice/sokwl_bit0.spice``), within 2% of
-       the whole macro in access and split at every corner
-       (``benches/compare.toml``, outside CI), at about a third of the
-       CPU. The grid of the locked ``bitline_split`` row still pairs VDDP
+     - KLU. read_path ran bit slice 0 with slices 1 to 3 as transistor
+       loads on the shared lines, within 2% of the whole macro in access
+       and split at every corner, at about a third of the CPU. Since the
+       array is drawn, read_path holds the whole extracted array and so the
+       whole macro, at 125 CPU-s a run at ss_cold against 49 before. The grid of the locked ``bitline_split`` row still pairs VDDP
        1.32 V with VDDA 1.08 V, which the bench raises to the legal
        1.32/1.32 V, so that point repeats another. The checkerboard keeps
        the whole macro.

@@ -475,3 +475,21 @@ standby figure at ff_hot rose from 1.279 to 2.097 uA, because the source also
 fed the 32 buffers' internal leakage. Each bitline now reaches its buffer
 through a 0 V source, and the bench adds only those currents to the cells'
 VDDA current (1.276 uA).
+
+Idle wordlines on the drawn array add up past the select check
+--------------------------------------------------------------
+
+With the extracted array in the macro, ``walking`` at tt read all 16 bits
+but counted one wrong select. The check adds
+the 15 wordlines that are not addressed and flags their sum above 10% of
+VDDA. When the precharge restores the 16 bitlines that the open row pulled
+low, every idle wordline rises by 8.0 mV through the bitlines' coupling to
+it, 0.09 fF for each bitline in each cell, which the schematic array did not
+have. The 15 rises add up to 97 to 120.4 mV in the eight accesses, against
+120 mV at VDDA 1.2 V (``signoff sim`` of a copy of the walking deck that
+measured each wordline). About half
+of the coupling is the Metal2 landing of the bitline's via stack, 0.23 um
+from the wordline. A narrower wordline and a squarer landing lowered the
+coupling by only 6% in the extracted cell, and were not kept. The rows
+``walking_selects`` and ``selects_checkerboard`` are open (``signoff/pending``)
+until the idle wordlines are held harder or the coupling falls.

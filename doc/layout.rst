@@ -228,6 +228,41 @@ the 256 cells still holds its data at the end of the run at tt, ss_cold and
 ff_hot (``array_hold``), which also shows that the ``.ic`` lines and the
 probes reach the extracted storage nodes.
 
+The capacitance of one extracted bitline was measured by ramping BL0 of the
+array from VDDA to 0 V in 1 ns through a 0 V source, with every wordline low
+and every other bitline at VDDA, and dividing the mean current by the slope.
+The estimate it replaces is the plan's: the drain junctions of 16 cells as
+the schematic gave them before the drawing, and 40 um of wire at 0.15 fF/um,
+measured the same way. These runs were made outside CI with ``signoff sim``
+on a scratch configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Extracted array (fF)
+     - Plan's estimate (fF)
+     - Ratio
+   * - tt
+     - 10.96
+     - 8.55
+     - 1.28
+   * - ss_cold
+     - 11.03
+     - 8.59
+     - 1.28
+   * - ff_hot
+     - 10.90
+     - 8.51
+     - 1.28
+
+The bitline's wire is 8.4 fF of the extracted figure, about 0.4 fF/um,
+because each Metal3 bitline runs 0.22 um from a VSSA line and its via
+landings stand 0.23 um from every wordline. Each bitline couples 0.09 fF to
+the wordline of each cell it crosses, and a wordline carries 17.3 fF of wire,
+against the plan's 10.5 fF (70 um at 0.15 fF/um).
+
 Rebuilding the cell and the array
 ---------------------------------
 

@@ -50,7 +50,7 @@ Each corner's timing is in the table below, in ns at the macro pins, with every 
 
 The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge, so the low phase needs more time than the high phase at every corner. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
 
-Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of the live slice is checked at the end of each trial, so a write taken early or late also fails.
+Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of bit slice 0 is checked at the end of each trial, so a write taken early or late also fails.
 
 | corner | setup A2 | setup A0 | setup D | setup WE | hold A2 | hold A0 | hold D | hold WE |
 |---|---|---|---|---|---|---|---|---|
@@ -169,6 +169,22 @@ The 6T cell is drawn by `layout/bitcell.tcl`, dense under the kit's logic rules,
 
 Every bench that holds a lone bitcell now simulates its extraction: the macro's configuration, the driver column's and the cell's own give the bitcell its layout key. The figures in Results above come from the CI run on commit 368c425, before the cell was drawn. The `cell_write` rows sit in `signoff/sokwl.toml`, because the column periphery that drives the write is not drawn, and a row of a configuration of kind analog must hold on drawn blocks only.
 
+### The macro on the extracted array
+
+The macro now instantiates the extracted array (`spice/sokwl.spice`, VSSA tied to VSS inside the macro), and each bit slice holds only the periphery of its four columns, with BL and BLB ports. The bitlines carry the array's own wire; the column mux keeps its estimate of 5 um of stub. `read_path`, `clock_timing` and `input_timing` now simulate the whole macro (Simulation cost). Every deck reaches a cell of the array through the extracted netlist's flat names (xsokwl.xarray.xr0c0_q), which one helper in each generator writes (`cell_node`), so the whole-macro decks need the array's layout and reach no cell with `--schematic`. The figures below are from `signoff sim` runs outside CI on this branch, each alone on the machine.
+
+| run | before: schematic array, reduced read path | after: extracted array | CPU seconds, before and after |
+|---|---|---|---|
+| read_path, ss_cold, -40 C, 0.8/1.08 V | access 3.174 ns, split 650.0 mV | access 3.155 ns, split 453.1 mV | 49 and 125 (one run) |
+| read_path, ss_cold, -40 C, smallest split over the supply grid | 642.7 mV at 1.08/1.08 V | 366.9 mV at 0.8/1.32 V | 388 and 900 (seven runs) |
+| bitline capacitance, tt | 8.55 fF (plan's estimate) | 10.96 fF | |
+| walking, tt | 16 bits, no wrong select (CI run) | 16 bits, 1 wrong select; access 1.176 ns, read 1.466 pJ, write 1.607 pJ | 151 (CI) and 179 |
+| read_snm, ff_hot, 200 samples | 84.6 mV (CI run) | 81.0 mV | 94 (CI) and 160 |
+| yield_model, tt | split 725.5 mV, model -1.18% (CI run) | split 574.4 mV, model -9.33% | 223 (CI) and 423 |
+| yield_model, ss_cold | split 648.0 mV, model +0.20% (CI run) | split 498.0 mV, model -10.45% | 241 (CI) and 403 |
+
+The split falls by about 30% because the extracted bitline carries 28% more capacitance than the plan's estimate and the schematic cells carried less wire still (1.8 um a cell); it stays far above 100 mV. The one wrong select of `walking` is the sum of 15 idle wordlines, each lifted 8 mV when the precharge restores the bitlines through their coupling to the wordlines (Design failures). The yield model's cell current and bitline capacitance still come from a column of 16 lone cells, not from the array, and its error moved by about 10 points at both corners run; it stays inside the limit of 15%. A column cut from the drawn array in that deck is the likely remedy, and was not tried.
+
 ## Verification beyond the rows
 
 Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and each does in the CI run on commit 368c425.
@@ -182,7 +198,7 @@ Three planted faults are patches under `tests/faults/` that signoff applies to a
 
 The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run gave every row's value unchanged.
 
-`read_path`, the largest share of the whole-macro runs, simulates bit slice 0 with the other three slices replaced by their transistor loads on the shared lines (wordlines, sense enable, precharge and column selects). One run of each form at each corner's own supplies (`signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME`, schematic column, before the column was drawn) gave the same access and split within 2%, at about a third of the CPU.
+`read_path`, the largest share of the whole-macro runs, used to simulate bit slice 0 with the other three slices replaced by their transistor loads on the shared lines, at about a third of the whole macro's CPU. It now holds the whole extracted array and every bit slice, the whole macro, because the loads it saved were mostly the 192 cells of the other slices. `clock_timing` and `input_timing` do the same. The table above comes from the reduced form.
 
 | corner | access, one slice (ns) | access, every slice (ns) | split, one slice (mV) | split, every slice (mV) |
 |---|---|---|---|---|
@@ -249,7 +265,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | `make decoder` | times the decoder path and measures its devices at tt and ss_cold, outside CI |
 | `make lock` | compares the locked limits with their source, where that is present |
 
-To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output. `signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME` repeats the comparison of the reduced read path with the whole macro.
+To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output.
 
 ## Sign-off
 
@@ -262,10 +278,10 @@ In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signo
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols (`scripts/make_symbol.py` generates the symbols) |
-| `spice/` | `wl_driver_column`, `bit_array` (written by `scripts/make_bit_array.py`), `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
+| `spice/` | `wl_driver_column`, `bit_array` (written by `scripts/make_bit_array.py`), `bit_slice`, `control` and the top level `sokwl` |
 | `layout/` | the Magic Tcl scripts of the driver column, the bitcell and the array, and their picture scripts |
 | `rules/` | the LU.b and wide-metal rule scripts |
-| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`, `decoder.toml`) |
+| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`crossings.toml`, `timing.toml`, `decoder.toml`) |
 | `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
 | `signoff/` | the locked limits, both configurations and the pending list |
 | `doc/` | datasheet with its generated results table and plots, yield model, design review, design failures, layout, rule scripts, range crossings |
