@@ -182,6 +182,8 @@ The macro now instantiates the extracted array (`spice/sokwl.spice`, VSSA tied t
 | read_snm, ff_hot, 200 samples | 84.6 mV (CI run) | 81.0 mV | 94 (CI) and 160 |
 | yield_model, tt | split 725.5 mV, model -1.18% (CI run) | split 574.4 mV, model -9.33% | 223 (CI) and 423 |
 | yield_model, ss_cold | split 648.0 mV, model +0.20% (CI run) | split 498.0 mV, model -10.45% | 241 (CI) and 403 |
+| clock_timing, tt | min high 0.30, low 2.57, cycle 5.42 ns (CI run) | min high 0.30, low 2.07, cycle 5.42 ns | 444 (CI) and 1,447 |
+| column_wl_rise, ss_cold, VDDA 1.32 V, 200 samples | 0.511 ns, schematic bitcells on the wordline (CI run) | 0.539 ns, extracted bitcells | 599 (CI) and 430 |
 
 The split falls by about 30% because the extracted bitline carries 28% more capacitance than the plan's estimate and the schematic cells carried less wire still (1.8 um a cell); it stays far above 100 mV. The one wrong select of `walking` is the sum of 15 idle wordlines, each lifted 8 mV when the precharge restores the bitlines through their coupling to the wordlines (Design failures). The yield model's cell current and bitline capacitance still come from a column of 16 lone cells, not from the array, and its error moved by about 10 points at both corners run; it stays inside the limit of 15%. A column cut from the drawn array in that deck is the likely remedy, and was not tried.
 
@@ -235,6 +237,20 @@ All figures in this section come from one run of `.ci/run` on a fresh clone of c
 The driver column's own configuration adds 599 s (200 samples of `level_shifter` at ss_cold), and its DRC, LVS and extraction about 8 s. The spec check of the macro took 2,902 s of wall time and its two circuit faults 211 s. Each `yield_model` run makes 67 ngspice runs of its own (69 at tt): four reads of the macro (five at tt), two column runs (three at tt), one run of 30 cells, and 30 each of the sense offset and the wordline driver.
 
 The checkerboard is nearly half of the CPU and the longest single run. Under this load it took 1,812 to 2,005 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 80% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints, the same counts as before its measurements became loops, and ngspice's own analysis time (1,802 to 1,994 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
+
+Drawing the cell and the array adds to CI the following, from the runs above and from whole runs of the two new configurations on this machine (`signoff run -j 2`, 357 s and 24 s of wall time). They have not been tried in a whole `.ci/run`.
+
+| item | CPU seconds added | from |
+|---|---|---|
+| `signoff run signoff/bitcell.toml` | 664 (1,000 runs of read_snm, DRC, LVS) | its whole run |
+| `signoff run signoff/bit_array.toml` | 43 | its whole run |
+| `cell_write` in the macro, 200 samples at sf_cold | about 700 | the same bench in the cell's configuration |
+| read_path, 37 runs holding the whole array | about 2,700 (125 against 49 s a run) | ss_cold, -40 C |
+| clock_timing, 5 corners | about 5,900 (3.3 times the 2,595 s of CI) | tt |
+| yield_model, 5 corners | about 900 | tt and ss_cold |
+| total | about 10,900, or 180 CPU minutes | |
+
+With the 379 CPU minutes of the last CI run this comes to about 560 CPU minutes, which at the last run's use of the eight cores would take about 80 minutes of wall time, over the budget of 75. The savings within reach are the read_path runs that repeat each other (7 of 37, now about 900 s), fewer or narrower steps in the three clock searches of `clock_timing`, and a shorter `cell_write` with fewer wordline-load cells.
 
 Runs outside CI while the model, its fault, the datasheet and the standby attempts were built took the following, user time from the shell's `time` unless stated. The model's decks were first tried by hand with ngspice at tt (a few runs of 10 to 17 s each, not timed one by one).
 
