@@ -487,7 +487,9 @@ low, every idle wordline rises by 8.0 mV through the bitlines' coupling to
 it, 0.09 fF for each bitline in each cell, which the schematic array did not
 have. The 15 rises add up to 97 to 120.4 mV in the eight accesses, against
 120 mV at VDDA 1.2 V (``signoff sim`` of a copy of the walking deck that
-measured each wordline). About half
+measured each wordline). The same deck gave 6 wrong selects at ff_hot (up to
+153.7 mV against 132 mV) and none at ss_cold (up to 97.8 mV against
+108 mV). About half
 of the coupling is the Metal2 landing of the bitline's via stack, 0.23 um
 from the wordline. A narrower wordline and a squarer landing lowered the
 coupling by only 6% in the extracted cell, and were not kept. The rows

@@ -179,6 +179,7 @@ The macro now instantiates the extracted array (`spice/sokwl.spice`, VSSA tied t
 | read_path, ss_cold, -40 C, smallest split over the supply grid | 642.7 mV at 1.08/1.08 V | 366.9 mV at 0.8/1.32 V | 388 and 900 (seven runs) |
 | bitline capacitance, tt | 8.55 fF (plan's estimate) | 10.96 fF | |
 | walking, tt | 16 bits, no wrong select (CI run) | 16 bits, 1 wrong select; access 1.176 ns, read 1.466 pJ, write 1.607 pJ | 151 (CI) and 179 |
+| walking, ss_cold and ff_hot | not run in CI | 16 bits each; 0 and 6 wrong selects | 151 and 170 |
 | read_snm, ff_hot, 200 samples | 84.6 mV (CI run) | 81.0 mV | 94 (CI) and 160 |
 | yield_model, tt | split 725.5 mV, model -1.18% (CI run) | split 574.4 mV, model -9.33% | 223 (CI) and 423 |
 | yield_model, ss_cold | split 648.0 mV, model +0.20% (CI run) | split 498.0 mV, model -10.45% | 241 (CI) and 403 |
