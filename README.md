@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Since then the bitcell and the array are drawn and simulated from their extraction (Bitcell and array layout), which that run did not cover. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
 
 | row | limit | worst figure | at |
 |---|---|---|---|
@@ -148,7 +148,7 @@ The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_colu
 | wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules` (CI) |
 | column_wl_rise, extracted column | 0.511 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml` (CI), ss_cold, VDDA 1.32 V |
 
-In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
+In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. In the CI run above the bitcells of the column's own bench were simulated from their schematic; they are now the drawn cell's extraction (Bitcell and array layout).
 
 ## Bitcell and array layout
 
