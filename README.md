@@ -1,6 +1,6 @@
 # sokwl
 
-sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column is also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault. If you integrate the macro, read the datasheet (`doc/datasheet.rst`), which gives the pins, supplies, timing per corner, energy, standby current, every row's figure at every corner and the decoder's path-effort count. A Python yield model in `model/` predicts the bitline split at sense enable and the read-failure probability over the legal supply range (`doc/yield_model.rst`).
+sokwl is a 64-word by 4-bit synchronous SRAM macro for the IHP SG13G2 process, made for a low-voltage microcontroller. Its periphery runs from the logic rail VDDP (0.8 to 1.32 V) and its bitcell array from the array rail VDDA (1.08 to 1.32 V), so reads and writes keep working when the logic rail is scaled down. VDDP must never exceed VDDA. Every device is an sg13_lv MOS transistor. The leaf cells are xschem schematics in `cells/`, the levels above them are SPICE subcircuits in `spice/`, and the wordline driver column, the bitcell and the 16 x 16 array are also drawn, in `layout/`. The macro has no synthesized logic, so it has no logic bench, flow or logic fault. If you integrate the macro, read the datasheet (`doc/datasheet.rst`), which gives the pins, supplies, timing per corner, energy, standby current, every row's figure at every corner and the decoder's path-effort count. A Python yield model in `model/` predicts the bitline split at sense enable and the read-failure probability over the legal supply range (`doc/yield_model.rst`).
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ Each corner's timing is in the table below, in ns at the macro pins, with every 
 
 The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge, so the low phase needs more time than the high phase at every corner. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
 
-Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of the live slice is checked at the end of each trial, so a write taken early or late also fails.
+Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of bit slice 0 is checked at the end of each trial, so a write taken early or late also fails.
 
 | corner | setup A2 | setup A0 | setup D | setup WE | hold A2 | hold A0 | hold D | hold WE |
 |---|---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Since then the bitcell and the array are drawn and simulated from their extraction (Bitcell and array layout), which that run did not cover. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
 
 | row | limit | worst figure | at |
 |---|---|---|---|
@@ -148,7 +148,45 @@ The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_colu
 | wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules` (CI) |
 | column_wl_rise, extracted column | 0.511 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml` (CI), ss_cold, VDDA 1.32 V |
 
-In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
+In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. In the CI run above the bitcells of the column's own bench were simulated from their schematic; they are now the drawn cell's extraction (Bitcell and array layout).
+
+## Bitcell and array layout
+
+The 6T cell is drawn by `layout/bitcell.tcl`, dense under the kit's logic rules, at a pitch of 3.27 um along the wordline by 1.16 um along the bitline. The array, `layout/bit_array.tcl`, tiles it 16 x 16 with rows and columns mirrored in pairs, between two tie rows that tie the substrate (VSS) and the well and join the VDDA and VSSA lines. The cells' NMOS sources are their own net, VSSA, apart from the substrate. The wordline runs in Metal2 at the middle of each row, at y = 1.16 (r + 1.5) um from the array's lower edge, and leaves the left edge there. The driver column is still drawn at the 1.8 um pitch of the plan, so it cannot yet abut the array (Design review, R17); it is to be redrawn at 1.16 um. `doc/layout.rst` describes the cell, the array, the lone cell's tie rows and every port.
+
+![bitcell](doc/bitcell.png)
+
+| figure | value | from |
+|---|---|---|
+| cell pitch, array size | 3.27 um by 1.16 um; 52.32 um by 20.88 um with the tie rows | `layout/bitcell.tcl`, `layout/bit_array.tcl` |
+| DRC | 0 errors in the kit's KLayout deck, cell and array; density and antenna rules not run | `signoff run signoff/bitcell.toml`, `signoff run signoff/bit_array.toml` |
+| LVS | cell: 6 devices, 6 ports; array: 1,536 devices, 51 ports | same |
+| LU.b, wide-metal spacing | 0 violations; worst N+ to tie distance 9.6 um in the array | `make rules` |
+| cell_read_snm, extracted cell | 81.0 mV at ff_hot, mean minus 3 sigma of 200 samples at VDDA 1.08 V, against 50 mV (84.6 mV on the schematic before the drawing) | `signoff run signoff/bitcell.toml` |
+| cell_write, cell_write_time | every one of 200 samples writes 0 and then 1; 0.085 ns mean plus 3 sigma from the wordline at half VDDA to Q crossing QB, against 0.42 ns; sf_cold, 0.8/1.32 V | `signoff sim` of the `cell_write` bench with 200 samples on the extracted cell, while the rows sat in the cell's configuration |
+| array_standby_leakage (stretch) | 1.276 uA at ff_hot (0.838 uA from VDDA, 0.438 uA from the bitlines), missed against 0.5 uA | `signoff run signoff/bit_array.toml` |
+| array_hold | 256 of 256 cells keep their checkerboard at tt, ss_cold and ff_hot | same |
+
+Every bench that holds a lone bitcell now simulates its extraction: the macro's configuration, the driver column's and the cell's own give the bitcell its layout key. The figures in Results above come from the CI run on commit 368c425, before the cell was drawn. The `cell_write` rows sit in `signoff/sokwl.toml`, because the column periphery that drives the write is not drawn, and a row of a configuration of kind analog must hold on drawn blocks only.
+
+### The macro on the extracted array
+
+The macro now instantiates the extracted array (`spice/sokwl.spice`, VSSA tied to VSS inside the macro), and each bit slice holds only the periphery of its four columns, with BL and BLB ports. The bitlines carry the array's own wire; the column mux keeps its estimate of 5 um of stub. `read_path`, `clock_timing` and `input_timing` now simulate the whole macro (Simulation cost). Every deck reaches a cell of the array through the extracted netlist's flat names (xsokwl.xarray.xr0c0_q), which one helper in each generator writes (`cell_node`), so the whole-macro decks need the array's layout and reach no cell with `--schematic`. The figures below are from `signoff sim` runs outside CI on this branch, each alone on the machine.
+
+| run | before: schematic array, reduced read path | after: extracted array | CPU seconds, before and after |
+|---|---|---|---|
+| read_path, ss_cold, -40 C, 0.8/1.08 V | access 3.174 ns, split 650.0 mV | access 3.155 ns, split 453.1 mV | 49 and 125 (one run) |
+| read_path, ss_cold, -40 C, smallest split over the supply grid | 642.7 mV at 1.08/1.08 V | 366.9 mV at 0.8/1.32 V | 388 and 900 (seven runs) |
+| bitline capacitance, tt | 8.55 fF (plan's estimate) | 10.96 fF | |
+| walking, tt | 16 bits, no wrong select (CI run) | 16 bits, 1 wrong select; access 1.176 ns, read 1.466 pJ, write 1.607 pJ | 151 (CI) and 179 |
+| walking, ss_cold and ff_hot | not run in CI | 16 bits each; 0 and 6 wrong selects | 151 and 170 |
+| read_snm, ff_hot, 200 samples | 84.6 mV (CI run) | 81.0 mV | 94 (CI) and 160 |
+| yield_model, tt | split 725.5 mV, model -1.18% (CI run) | split 574.4 mV, model -9.33% | 223 (CI) and 423 |
+| yield_model, ss_cold | split 648.0 mV, model +0.20% (CI run) | split 498.0 mV, model -10.45% | 241 (CI) and 403 |
+| clock_timing, tt | min high 0.30, low 2.57, cycle 5.42 ns (CI run) | min high 0.30, low 2.07, cycle 5.42 ns | 444 (CI) and 1,447 |
+| column_wl_rise, ss_cold, VDDA 1.32 V, 200 samples | 0.511 ns, schematic bitcells on the wordline (CI run) | 0.539 ns, extracted bitcells | 599 (CI) and 430 |
+
+The split falls by about 30% because the extracted bitline carries 28% more capacitance than the plan's estimate and the schematic cells carried less wire still (1.8 um a cell); it stays far above 100 mV. The one wrong select of `walking` is the sum of 15 idle wordlines, each lifted 8 mV when the precharge restores the bitlines through their coupling to the wordlines (Design failures). The yield model's cell current and bitline capacitance still come from a column of 16 lone cells, not from the array, and its error moved by about 10 points at both corners run; it stays inside the limit of 15%. A column cut from the drawn array in that deck is the likely remedy, and was not tried.
 
 ## Verification beyond the rows
 
@@ -159,10 +197,11 @@ Three planted faults are patches under `tests/faults/` that signoff applies to a
 | `shifter_pulldowns_narrow` | the control shifter's input pair entered as 0.16 um in place of 1.6 um | `shifters_flip`: at ss_cold with VDDA 1.32 V no sample flips |
 | `cell_pulldowns_weak` | the cell pull-downs entered at the pull-ups' size, 0.15/0.25 um in place of 0.3/0.13 um | `read_snm`: -0.40 mV at fs_hot, mean minus 3 sigma; the yield model's read current at ff_hot falls from 74.1 to 19.2 uA on a patched copy (`doc/yield_model.rst`) |
 | `predecode_lines_too_wide` | the column's predecode lines widened to 0.43 um at their 0.65 um pitch | the wide-metal script (`make rules`): M2.e, 0.22 um against 0.24 um |
+| `vssa_contact_missing` | the contact on the pull-downs' shared VSSA source left out of the bitcell | LVS of the array (`signoff run signoff/bit_array.toml`) |
 
 The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run gave every row's value unchanged.
 
-`read_path`, the largest share of the whole-macro runs, simulates bit slice 0 with the other three slices replaced by their transistor loads on the shared lines (wordlines, sense enable, precharge and column selects). One run of each form at each corner's own supplies (`signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME`, schematic column, before the column was drawn) gave the same access and split within 2%, at about a third of the CPU.
+`read_path`, the largest share of the whole-macro runs, used to simulate bit slice 0 with the other three slices replaced by their transistor loads on the shared lines, at about a third of the whole macro's CPU. It now holds the whole extracted array and every bit slice, the whole macro, because the loads it saved were mostly the 192 cells of the other slices. `clock_timing` and `input_timing` do the same. The table above comes from the reduced form.
 
 | corner | access, one slice (ns) | access, every slice (ns) | split, one slice (mV) | split, every slice (mV) |
 |---|---|---|---|---|
@@ -200,6 +239,20 @@ The driver column's own configuration adds 599 s (200 samples of `level_shifter`
 
 The checkerboard is nearly half of the CPU and the longest single run. Under this load it took 1,812 to 2,005 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 80% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints, the same counts as before its measurements became loops, and ngspice's own analysis time (1,802 to 1,994 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
 
+Drawing the cell and the array adds to CI the following, from the runs above and from whole runs of the two new configurations on this machine (`signoff run -j 2`, 357 s and 24 s of wall time). They have not been tried in a whole `.ci/run`.
+
+| item | CPU seconds added | from |
+|---|---|---|
+| `signoff run signoff/bitcell.toml` | 664 (1,000 runs of read_snm, DRC, LVS) | its whole run |
+| `signoff run signoff/bit_array.toml` | 43 | its whole run |
+| `cell_write` in the macro, 200 samples at sf_cold | about 700 | the same bench in the cell's configuration |
+| read_path, 37 runs holding the whole array | about 2,700 (125 against 49 s a run) | ss_cold, -40 C |
+| clock_timing, 5 corners | about 5,900 (3.3 times the 2,595 s of CI) | tt |
+| yield_model, 5 corners | about 900 | tt and ss_cold |
+| total | about 10,900, or 180 CPU minutes | |
+
+With the 379 CPU minutes of the last CI run this comes to about 560 CPU minutes, which at the last run's use of the eight cores would take about 80 minutes of wall time, over the budget of 75. The savings within reach are the read_path runs that repeat each other (7 of 37, now about 900 s), fewer or narrower steps in the three clock searches of `clock_timing`, and a shorter `cell_write` with fewer wordline-load cells.
+
 Runs outside CI while the model, its fault, the datasheet and the standby attempts were built took the following, user time from the shell's `time` unless stated. The model's decks were first tried by hand with ngspice at tt (a few runs of 10 to 17 s each, not timed one by one).
 
 | run | what | CPU seconds |
@@ -220,20 +273,20 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the checkerboard at tt through `signoff sim`, printing bits correct, access time and energy |
-| `make test` | what CI runs: the leaf netlists, the column layout, the unit tests, the rule scripts, `signoff validate` on both configurations, then `signoff run` on the driver column and on the macro |
-| `make layout` | draws the driver column in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png`) |
-| `make rules` | runs the project's LU.b and wide-metal scripts on the drawn column |
+| `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the driver column, the bitcell, the array and the macro |
+| `make layout` | draws the driver column, the bitcell and the array in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png` and `doc/bitcell.png`) |
+| `make rules` | runs the project's LU.b and wide-metal scripts on every drawn block |
 | `make crossings` | each block's shortest bench at the range crossings, outside CI (`doc/crossings.rst`) |
 | `make -j5 timing` | the input setup and hold searches at every corner, outside CI |
 | `make datasheet` | writes the datasheet's results table and plots from signoff out folders (`MACRO_OUT`, `COLUMN_OUT`, and `DATASHEET_RUN` naming the run) |
 | `make decoder` | times the decoder path and measures its devices at tt and ss_cold, outside CI |
 | `make lock` | compares the locked limits with their source, where that is present |
 
-To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output. `signoff sim benches/compare.toml read_path_every_bit read_path_bit0 --corner NAME` repeats the comparison of the reduced read path with the whole macro.
+To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corner NAME`. The whole-macro decks are written by `benches/make_decks.py` and the timing decks by `benches/make_timing_decks.py`. Edit a generator and run it again, rather than editing a deck; a unit test fails when a committed deck differs from its generator's output.
 
 ## Sign-off
 
-`signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml` the drawn column with its DRC, LVS, extraction and its own row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
+`signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
 In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signoff run signoff/sokwl.toml` ended in SIGNOFF PASS. `signoff/pending` holds only the stretch row `standby_leakage`, which is printed and gates nothing. It is missed at 1.457 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none.
 
@@ -242,10 +295,10 @@ In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signo
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols (`scripts/make_symbol.py` generates the symbols) |
-| `spice/` | `wl_driver_column`, `bit_slice`, `control`, the top level `sokwl`, and `sokwl_bit0` with `slice_load` for the reduced read path |
-| `layout/` | the Magic Tcl script of the driver column and its picture script |
+| `spice/` | `wl_driver_column`, `bit_array` (written by `scripts/make_bit_array.py`), `bit_slice`, `control` and the top level `sokwl` |
+| `layout/` | the Magic Tcl scripts of the driver column, the bitcell and the array, and their picture scripts |
 | `rules/` | the LU.b and wide-metal rule scripts |
-| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`compare.toml`, `crossings.toml`, `timing.toml`, `decoder.toml`) |
+| `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`crossings.toml`, `timing.toml`, `decoder.toml`) |
 | `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
 | `signoff/` | the locked limits, both configurations and the pending list |
 | `doc/` | datasheet with its generated results table and plots, yield model, design review, design failures, layout, rule scripts, range crossings |
