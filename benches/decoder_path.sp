@@ -26,7 +26,7 @@ xclk_gate clk VDDP clki_b VDDP 0 nand2_x1
 xclk_drive clki_b clki VDDP 0 inv_x4
 xenable clk VDDP clkd en VDDP 0 aoi21_x4
 xwrite_gate 0 clki wclk_b VDDP 0 nand2_x1
-xsense clki VDDP sae sae_b clkd VDDP VDDA 0 sense_chain
+xsense clki VDDP sae sae_b clkd hold VDDP VDDA 0 sense_chain
 CW_CLKI clki 0 {0.15f*40*cwire}
 
 * row predecoders, P0 with its enable high and P1 gated by the clock
@@ -35,7 +35,11 @@ xpre1 a4l a5l clki P1_0 P1_1 P1_2 P1_3 VDDP 0 predecoder
 
 xcol P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDDP VDDA 0 wl_driver_column
++ hold VDDP VDDA 0 wl_driver_column
+
+* shifter hold, low while VDDP is up
+xhold hold VDDP VDDA 0 hold_detector
+CW_HOLD hold 0 {0.15f*40*cwire}
 
 * rows 0 and 1, 16 bitcells each with bitlines at VDDA. The other
 * wordlines stay low and carry no load.

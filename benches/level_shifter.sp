@@ -20,7 +20,11 @@ xbuf7 P1_3 0 VDDP 0 sg13g2_buf_2
 
 xcol P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDDP VDDA 0 wl_driver_column
++ HOLD VDDP VDDA 0 wl_driver_column
+
+* shifter hold from the macro's detector, low while VDDP is up
+xhold HOLD VDDP VDDA 0 hold_detector
+CW_HOLD HOLD 0 {0.15f*40*cwire}
 
 * row 0 of 16 bitcells, bitlines at VDDA
 xcell0 VDDA VDDA WL0 VDDA 0 bitcell

@@ -18,6 +18,14 @@ TRAN_STEP = 1.0
 MAX_STEP = 0.1
 POWER_UP_WINDOW = 10
 
+# supply loss in ns: VDDP falls this long after a CLK edge, stays at 0 V, comes
+# back with CLK low, and the cells are probed once it has settled
+LOSS_AFTER_EDGE = 3.0
+LOSS_FALL = 10.0
+LOSS_OFF = 100.0
+LOSS_RETURN = 50.0
+LOSS_SETTLE = 50.0
+
 
 def row_of(word):
     return word >> 2
@@ -29,6 +37,16 @@ def column_of(word):
 
 def checkerboard_bit(row, column):
     return (row + column) & 1
+
+
+def cell_path(row, slice_, column, top="xsokwl"):
+    """Instance path of one bitcell; rows, slices and columns may be ngspice variables"""
+    prefix = f"{top}." if top else ""
+    return f"{prefix}xslice{slice_}.xr{row}c{column}"
+
+
+def cell_loop_path():
+    return cell_path("{$row}", "{$slice}", "{$column}")
 
 
 def edge(access):
@@ -51,7 +69,7 @@ def pin_waveform(values):
 def preset_lines(preset):
     lines = []
     for (row, slice_, column), value in sorted(preset.items()):
-        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        node = cell_path(row, slice_, column)
         high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
         lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
     return lines
@@ -111,7 +129,7 @@ def preset_check(preset):
     ]
     lines += cell_loop(slices, [
         "let qv = -1",
-        f"meas tran qv find v(xsokwl.xslice{{$slice}}.xr{{$row}}c{{$column}}.q) at={sample:.3f}n",
+        f"meas tran qv find v({cell_loop_path()}.q) at={sample:.3f}n",
         "let failed_measures = failed_measures + (qv lt -0.5)",
         f"let index = {slices * COLUMNS} * $row + {COLUMNS} * $slice + $column",
         "if preset[index]",
@@ -124,7 +142,7 @@ def preset_check(preset):
 
 
 def preset_saves(preset):
-    return cell_loop(preset_slices(preset), ["save v(xsokwl.xslice{$slice}.xr{$row}c{$column}.q)"])
+    return cell_loop(preset_slices(preset), [f"save v({cell_loop_path()}.q)"])
 
 
 def deck_header(title, vcell, top="sokwl", bits=4):
@@ -571,8 +589,9 @@ def standby():
         "",
         "* idle predecode lines hold every wordline low",
         "xdrive_p0 p_idle 0 vddp 0 sg13g2_buf_2",
+        "xhold hold vddp vdda_drivers 0 hold_detector",
         "xdrivers " + " ".join(["p_idle"] * 8),
-        f"+ {wordlines} vddp vdda_drivers 0 wl_driver_column",
+        f"+ {wordlines} hold vddp vdda_drivers 0 wl_driver_column",
         "",
         "* precharge on, selects and sense enable off",
         "xdrive_pch pch_b 0 vdda_control 0 sg13g2_buf_2",
@@ -595,7 +614,7 @@ def standby():
     preset = checkerboard_preset()
     lines += ["", "* stored checkerboard"]
     for (row, slice_, column), value in sorted(preset.items()):
-        node = f"xslice{slice_}.xr{row}c{column}"
+        node = cell_path(row, slice_, column, top=None)
         high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
         lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
     lines += [
@@ -625,7 +644,7 @@ def standby():
 
 
 def standby_macro():
-    lines = deck_header("sokwl whole-macro standby current", "vdda")
+    lines = deck_header("sokwl whole-macro standby current", "max(vdda, vdd)")
     lines += ["", "* pins held low, CE low and the clock stopped"]
     for pin in ["clk", "ce", "we"] + [f"a{b}" for b in range(6)] + [f"d{b}" for b in range(4)]:
         lines.append(f"xdrive_{pin} {pin} 0 vdrive 0 sg13g2_buf_2")
@@ -690,7 +709,7 @@ def power_up():
     # and draw crowbar current; a 10 mV start tilts each toward the checkerboard.
     lines += ["", "* cell start tilt"]
     for (row, slice_, column), value in sorted(checkerboard_preset().items()):
-        node = f"xsokwl.xslice{slice_}.xr{row}c{column}"
+        node = cell_path(row, slice_, column)
         high, low = ("10m", "0") if value else ("0", "10m")
         lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
     wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
@@ -742,6 +761,162 @@ def power_up():
     return lines
 
 
+def supply_loss():
+    read_word, write_word = 63, 46
+
+    # times in ns of each access's edge, VDDP fall, return and cell probe
+    edges, falls, returns, probes = [], [], [], []
+    edge_ns = FIRST_EDGE
+    for _ in range(2):
+        edges.append(edge_ns)
+        falls.append(edge_ns + LOSS_AFTER_EDGE)
+        returns.append(falls[-1] + LOSS_FALL + LOSS_OFF)
+        probes.append(returns[-1] + LOSS_RETURN + LOSS_SETTLE)
+        edge_ns = probes[-1] + LOSS_SETTLE
+    read_edge, write_edge = edges
+    pins_move = returns[0] + LOSS_RETURN + LOSS_SETTLE / 2
+    end = probes[1] + 1.0
+
+    # VDDP drops during each access and comes back with CLK low
+    points = [(0.0, "{vdd}")]
+    for fall, back in zip(falls, returns):
+        points += [(fall, "{vdd}"), (fall + LOSS_FALL, "0"), (back, "0"), (back + LOSS_RETURN, "{vdd}")]
+    vddp = " ".join(f"{t:.3f}n {v}" for t, v in points)
+
+    preset = checkerboard_preset()
+    written = 1 - checkerboard_bit(row_of(write_word), column_of(write_word))
+    after_write = dict(preset)
+    for slice_ in range(SLICES):
+        after_write[(row_of(write_word), slice_, column_of(write_word))] = written
+
+    lines = [
+        "* sokwl supply loss during a read and during a write",
+        "",
+        ".param vcell={vdda}",
+        "",
+        "* supplies",
+        "vvdda vdda 0 {vcell}",
+        f"vvddp vddp 0 pwl({vddp})",
+        "",
+        "* macro",
+        ".include $ROOT/spice/sokwl.spice",
+        "xsokwl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vddp vdda 0 sokwl",
+        "",
+        "* output loads",
+    ]
+    for bit in range(4):
+        lines += [f"xload{bit} qload{bit} q{bit} vddp 0 sg13g2_inv_1", f"cwire_q{bit} q{bit} 0 {{0.15f*50*cwire}}"]
+
+    # The pins come from logic on VDDP, so they collapse with it.
+    high = PERIOD / 2 - RAMP
+    clock = []
+    for edge_ns in (read_edge, write_edge):
+        start = edge_ns - RAMP / 2
+        clock += [(start, "0"), (start + RAMP, "{vdd}"), (start + RAMP + high, "{vdd}"), (start + 2 * RAMP + high, "0")]
+    clock_text = " ".join(f"{t:.3f}n {v}" for t, v in [(0.0, "0")] + clock)
+    lines += [
+        "",
+        "* pin drivers on VDDP, so the pins collapse with it; the pins move to the write while VDDP is back",
+        f"vclk clk_in 0 pwl({clock_text})",
+        "xdrive_clk clk clk_in vddp 0 sg13g2_buf_2",
+        "vce ce_in 0 {vdd}",
+        "xdrive_ce ce ce_in vddp 0 sg13g2_buf_2",
+    ]
+    pins = {"we": (0, 1)}
+    for bit in range(6):
+        pins[f"a{bit}"] = ((read_word >> bit) & 1, (write_word >> bit) & 1)
+    for bit in range(4):
+        pins[f"d{bit}"] = (0, written)
+    for pin, (before, after) in pins.items():
+        levels = ["0", "{vdd}"]
+        if before == after:
+            source = levels[before]
+        else:
+            source = (f"pwl(0 {levels[before]} {pins_move:.3f}n {levels[before]} "
+                      f"{pins_move + RAMP:.3f}n {levels[after]})")
+        lines.append(f"v{pin} {pin}_in 0 {source}")
+        lines.append(f"xdrive_{pin} {pin} {pin}_in vddp 0 sg13g2_buf_2")
+    lines += [""] + preset_lines(preset)
+
+    wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
+    lines += ["", ".control", "set num_threads=1"]
+    lines += saves(wordlines + ["v(xsokwl.hold)"]) + preset_saves(preset)
+    lines += [
+        f"tran {TRAN_STEP}n {end:.3f}n 0 {MAX_STEP}n",
+        "echo simulation cost of two accesses and two supply losses",
+        "rusage totiter traniter tranpoints time",
+        "let failed_measures = 0",
+        "let va = v(vdda)[0]",
+        "let low = 0.1 * va",
+        "let half_cell = va / 2",
+        "",
+        "* highest wordline at each time point",
+        f"let wordline_top = {wordlines[0]}",
+        f"foreach row {' '.join(str(r) for r in range(1, ROWS))}",
+        "  let wordline_top = max(wordline_top, v(xsokwl.wl{$row}))",
+        "end",
+        "",
+        "* from the start of each VDDP fall until every wordline stays below 10% of VDDA",
+        "let fall_worst = 0",
+        "let open_worst = 0",
+    ]
+    for fall, back in zip(falls, returns):
+        lines += [
+            "let top_at_fall = -1",
+            "let top_before_return = -1",
+            f"meas tran top_at_fall find wordline_top at={fall:.3f}n",
+            f"meas tran top_before_return max wordline_top from={back - 10:.3f}n to={back:.3f}n",
+            "let failed_measures = failed_measures + (top_at_fall lt -0.5) + (top_before_return lt -0.5)",
+            "let open_worst = max(open_worst, top_before_return)",
+            "if top_at_fall gt low",
+            "  let closed = -1",
+            f"  meas tran closed when wordline_top=$&low fall=last from={fall:.3f}n to={back:.3f}n",
+            "  let failed_measures = failed_measures + (closed lt 0)",
+            f"  let fall_worst = max(fall_worst, closed - {fall:.3f}e-9)",
+            "else",
+            "  echo supply_loss: no wordline was open when VDDP began to fall",
+            "  let failed_measures = failed_measures + 1",
+            "end",
+        ]
+
+    # cells after each return, the written word holding its new data at the second
+    slices = preset_slices(preset)
+    lines += ["", "* cells holding their data after each return, one row a line"]
+    lines += compose("before_write", [preset[key] for key in sorted(preset)], COLUMNS, slices * COLUMNS)
+    lines += compose("after_write", [after_write[key] for key in sorted(after_write)], COLUMNS, slices * COLUMNS)
+    lines.append("let intact_worst = 256")
+    for name, probe in (("before_write", probes[0]), ("after_write", probes[1])):
+        lines.append("let intact = 0")
+        lines += cell_loop(slices, [
+            "let qv = -1",
+            f"meas tran qv find v({cell_loop_path()}.q) at={probe:.3f}n",
+            "let failed_measures = failed_measures + (qv lt -0.5)",
+            f"let index = {slices * COLUMNS} * $row + {COLUMNS} * $slice + $column",
+            f"if {name}[index]",
+            "  let intact = intact + (qv gt half_cell)",
+            "else",
+            "  let intact = intact + (qv lt half_cell)",
+            "end",
+        ])
+        lines.append("let intact_worst = min(intact_worst, intact)")
+    lines += [
+        "",
+        "* report only when every measure succeeded",
+        "echo \"failed_measures = $&failed_measures\"",
+        "if failed_measures eq 0",
+        "  let wl_fall_ns = 1e9 * fall_worst",
+        "  let wl_open_mv = 1e3 * open_worst",
+        "  echo \"wl_fall_ns = $&wl_fall_ns\"",
+        "  echo \"wl_open_mv = $&wl_open_mv\"",
+        "  echo \"cells_intact = $&intact_worst\"",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
 DECKS = {
     "checkerboard": checkerboard,
     "walking": walking,
@@ -750,6 +925,7 @@ DECKS = {
     "standby": standby,
     "standby_macro": standby_macro,
     "power_up": power_up,
+    "supply_loss": supply_loss,
 }
 
 

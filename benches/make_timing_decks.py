@@ -4,7 +4,7 @@ import argparse
 import itertools
 from pathlib import Path
 
-from make_decks import checkerboard_bit, column_of, compose, number_list, row_of
+from make_decks import cell_path, checkerboard_bit, column_of, compose, number_list, row_of
 
 ROWS = 16
 COLUMNS = 4
@@ -155,7 +155,7 @@ def netlist(title, preset):
         lines.append(f"xdrive_{pin} {pin} {pin}_in vdrive 0 sg13g2_buf_2")
     lines += ["", "* stored data of the live slice"]
     for (row, column), value in sorted(preset.items()):
-        node = f"xsokwl.xslice0.xr{row}c{column}"
+        node = cell_path(row, 0, column)
         high, low = ("{vdda}", "0") if value else ("0", "{vdda}")
         lines.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
     return lines
@@ -223,7 +223,7 @@ def trial_run():
         "save v(clk) v(vddp) v(vdda) v(q0) v(a0) v(a2) v(d0) v(we)",
         f"foreach row {number_list(ROWS)}",
         f"  foreach column {number_list(COLUMNS)}",
-        "    save v(xsokwl.xslice0.xr{$row}c{$column}.q)",
+        f"    save v({cell_path('{$row}', 0, '{$column}')}.q)",
         "  end",
         "end",
         f"let stop = ({FIRST_EDGE} + accesses * period) * 1e-9 + 0.1e-9",
@@ -257,7 +257,7 @@ def trial_run():
         f"foreach row {number_list(ROWS)}",
         f"  foreach column {number_list(COLUMNS)}",
         "    let qv = -1",
-        "    meas tran qv find v(xsokwl.xslice0.xr{$row}c{$column}.q) at=$&sample",
+        f"    meas tran qv find v({cell_path('{$row}', 0, '{$column}')}.q) at=$&sample",
         "    let missed = missed + (qv lt -0.5)",
         f"    if expected[{COLUMNS} * $row + $column]",
         "      let cells_right = cells_right + (qv gt half_cell)",

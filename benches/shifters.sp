@@ -7,10 +7,14 @@ vvdda vdda 0 {vdda}
 * input edges at 1, 5 and 9 ns
 vstep step 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 9n 0 9.05n {vdd})
 
+* shifter hold from the macro's detector, low while VDDP is up
+xhold hold vddp vdda 0 hold_detector
+cw_hold hold 0 {0.15f*40*cwire}
+
 * precharge enable: EN from the latch enable, BUSY from its inverter
 xdrive_en en step vddp 0 sg13g2_buf_2
 xbusy en busy vddp 0 inv_x1
-xpch_shift busy en pch_a pch_ab vddp vdda 0 level_shifter
+xpch_shift busy en pch_a pch_ab hold vdda 0 level_shifter
 xpch_drive pch_ab pch_b vdda 0 inv_x4
 
 * precharge gates of the four slices and the line's wire
@@ -29,14 +33,18 @@ xcol_inv0 col0 col0_b vddp 0 inv_x1
 xcol_inv1 col1 col1_b vddp 0 inv_x1
 xcol_inv2 col2 col2_b vddp 0 inv_x1
 xcol_inv3 col3 col3_b vddp 0 inv_x1
-xcsr_shift0 col0 col0_b csr_a0 csr_ab0 vddp vdda 0 level_shifter
-xcsr_shift1 col1 col1_b csr_a1 csr_ab1 vddp vdda 0 level_shifter
-xcsr_shift2 col2 col2_b csr_a2 csr_ab2 vddp vdda 0 level_shifter
-xcsr_shift3 col3 col3_b csr_a3 csr_ab3 vddp vdda 0 level_shifter
-xcsr_drive0 csr_a0 csr_b0 vdda 0 inv_x4
-xcsr_drive1 csr_a1 csr_b1 vdda 0 inv_x4
-xcsr_drive2 csr_a2 csr_b2 vdda 0 inv_x4
-xcsr_drive3 csr_a3 csr_b3 vdda 0 inv_x4
+xcsr_shift0 col0 col0_b csr_a0 csr_ab0 hold vdda 0 level_shifter
+xcsr_shift1 col1 col1_b csr_a1 csr_ab1 hold vdda 0 level_shifter
+xcsr_shift2 col2 col2_b csr_a2 csr_ab2 hold vdda 0 level_shifter
+xcsr_shift3 col3 col3_b csr_a3 csr_ab3 hold vdda 0 level_shifter
+xcsr_invert0 csr_ab0 csr_n0 vdda 0 inv_x1
+xcsr_invert1 csr_ab1 csr_n1 vdda 0 inv_x1
+xcsr_invert2 csr_ab2 csr_n2 vdda 0 inv_x1
+xcsr_invert3 csr_ab3 csr_n3 vdda 0 inv_x1
+xcsr_drive0 csr_n0 csr_b0 vdda 0 inv_x4
+xcsr_drive1 csr_n1 csr_b1 vdda 0 inv_x4
+xcsr_drive2 csr_n2 csr_b2 vdda 0 inv_x4
+xcsr_drive3 csr_n3 csr_b3 vdda 0 inv_x4
 
 * write column selects also load COL
 xcsw_gate0 col0 0 csw_n0 vddp 0 nand2_x1
@@ -71,8 +79,9 @@ cw_csr_b3 csr_b3 0 {0.15f*70*cwire}
 * so the sense-enable gate's other input is tied low.
 xdrive_rd rd step vddp 0 sg13g2_buf_2
 xrdinv rd rdn vddp 0 inv_x1
-xrdls rd rdn rda rdab vddp vdda 0 level_shifter
-xgate 0 rda saen vdda 0 nand2_x1
+xrdls rd rdn rda rdab hold vdda 0 level_shifter
+xrdbuf rdab rdg vdda 0 inv_x1
+xgate 0 rdg saen vdda 0 nand2_x1
 
 .control
 set num_threads=1

@@ -24,30 +24,24 @@ C {lab_pin.sym} 220 70 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=INB}
 C {lab_pin.sym} 220 100 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 130 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNL l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=l17 lab=OUT}
 C {lab_pin.sym} 480 100 0 0 {name=l18 lab=HOLD}
 C {lab_pin.sym} 520 100 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 520 130 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPH l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=VDDA}
-C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=VDDP}
-C {lab_pin.sym} 820 -100 0 0 {name=l23 lab=VDDA}
-C {lab_pin.sym} 820 -70 0 0 {name=l24 lab=HOLD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l25 lab=HOLD}
-C {lab_pin.sym} 780 100 0 0 {name=l26 lab=VDDP}
-C {lab_pin.sym} 820 100 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 130 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNHB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l21 lab=OUTB}
+C {lab_pin.sym} 780 100 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 820 100 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 820 130 0 0 {name=l24 lab=VSS}
 T {PU 0.22/0.5: pull-down 5x stronger at sf_cold 0.8/1.32 V, W*L 0.11 um2} -330 -180 0 0 0.15 0.15 {}
 T {PD 1.6/0.13: W*L 0.21 um2; short L gives most current at equal area} -330 170 0 0 0.15 0.15 {}
-T {MNL 0.15/8: holds OUT low while VDDP is down at power-up} 400 170 0 0 0.15 0.15 {}
-T {HOLD is VDDA only while VDDP is absent, so MNL draws nothing once VDDP is up} 400 190 0 0 0.15 0.15 {}
-T {MPH 0.15/4 weak: at VDDA - VDDP = 0.52 V it passes tens of nA against MNH} 700 -180 0 0 0.15 0.15 {}
+T {MNH 1.0/0.13: resets a latched OUT while HOLD is high; 20x the PU current at sf_cold, VDDA 1.32 V} 400 170 0 0 0.15 0.15 {}
+T {MNHB: off twin of MNH on OUTB, so both outputs carry the same load} 400 190 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -250 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -230 0 0 {name=p2 lab=INB}
 C {opin.sym} 400 -250 0 0 {name=p3 lab=OUT}
 C {opin.sym} 400 -230 0 0 {name=p4 lab=OUTB}
-C {iopin.sym} 400 -210 0 0 {name=p5 lab=VDDP}
+C {ipin.sym} -400 -210 0 0 {name=p5 lab=HOLD}
 C {iopin.sym} 400 -190 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} 400 -170 0 0 {name=p7 lab=VSS}

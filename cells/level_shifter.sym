@@ -3,32 +3,32 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-generator="scripts/make_symbol.py level_shifter IN INB OUT OUTB VDDP VDDA VSS --outputs OUT OUTB"
+generator="scripts/make_symbol.py level_shifter IN INB OUT OUTB HOLD VDDA VSS --outputs OUT OUTB"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {}
+B 4 -60 -10 60 90 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=IN dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=INB dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=OUT dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=OUTB dir=out}
-B 5 77.5 47.5 82.5 52.5 {name=VDDP dir=inout}
-B 5 77.5 67.5 82.5 72.5 {name=VDDA dir=inout}
-B 5 77.5 87.5 82.5 92.5 {name=VSS dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=HOLD dir=in}
+B 5 77.5 47.5 82.5 52.5 {name=VDDA dir=inout}
+B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
 L 4 -80 10 -60 10 {}
 T {IN} -55 5 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
 T {INB} -55 25 0 0 0.15 0.15 {}
+L 4 -80 50 -60 50 {}
+T {HOLD} -55 45 0 0 0.15 0.15 {}
 L 4 60 10 80 10 {}
 T {OUT} 55 5 0 1 0.15 0.15 {}
 L 4 60 30 80 30 {}
 T {OUTB} 55 25 0 1 0.15 0.15 {}
 L 4 60 50 80 50 {}
-T {VDDP} 55 45 0 1 0.15 0.15 {}
+T {VDDA} 55 45 0 1 0.15 0.15 {}
 L 4 60 70 80 70 {}
-T {VDDA} 55 65 0 1 0.15 0.15 {}
-L 4 60 90 80 90 {}
-T {VSS} 55 85 0 1 0.15 0.15 {}
-T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 55 65 0 1 0.15 0.15 {}
+T {@symname} 0 95 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}

@@ -59,21 +59,28 @@ C {lab_pin.sym} 520 70 0 0 {name=l41 lab=WL}
 C {lab_pin.sym} 480 100 0 0 {name=l42 lab=OUTB}
 C {lab_pin.sym} 520 100 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 130 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNL l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l45 lab=OUT}
-C {lab_pin.sym} 180 250 0 0 {name=l46 lab=VDDA}
+C {lab_pin.sym} 180 250 0 0 {name=l46 lab=HOLD}
 C {lab_pin.sym} 220 250 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 280 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNHB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=OUTB}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 430 0 0 {name=l52 lab=VSS}
 T {NAND2 on VDDP: P 0.8, N 0.8 in series; drives MNR, off the select path} -700 -200 0 0 0.15 0.15 {}
 T {P1 on top: the select edge finds SETS already at VSS} -700 320 0 0 0.15 0.15 {}
 T {PU 0.22/0.5 as in level_shifter} -330 -180 0 0 0.15 0.15 {}
 T {MNS 3.0/0.13 in series: same current as MNR at sf_cold 0.8/1.32 V} -330 320 0 0 0.15 0.15 {}
 T {MNR 1.6/0.13 as the level_shifter pull-down} 100 170 0 0 0.15 0.15 {}
-T {MNL 0.15/8 always on: WL stays low while VDDP is down at power-up} 100 320 0 0 0.15 0.15 {}
+T {MNH 1.0/0.13 as in level_shifter: resets OUT, so WL falls, while HOLD is high} 100 320 0 0 0.15 0.15 {}
+T {MNHB: off twin of MNH on OUTB} -100 470 0 0 0.15 0.15 {}
 T {WL inverter 2.4/1.5 for the 37 fF wordline: OUTB to WL at 90% in 0.2 ns at ss, 1.32 V, -40 C} 420 -180 0 0 0.15 0.15 {}
 C {ipin.sym} -800 -300 0 0 {name=p1 lab=P0}
 C {ipin.sym} -800 -280 0 0 {name=p2 lab=P1}
 C {opin.sym} 800 -300 0 0 {name=p3 lab=WL}
+C {ipin.sym} -800 -260 0 0 {name=p7 lab=HOLD}
 C {iopin.sym} 800 -280 0 0 {name=p4 lab=VDDP}
 C {iopin.sym} 800 -260 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} 800 -240 0 0 {name=p6 lab=VSS}

@@ -3,7 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-generator="scripts/make_symbol.py row_driver P0 P1 WL VDDP VDDA VSS --outputs WL"
+generator="scripts/make_symbol.py row_driver P0 P1 WL HOLD VDDP VDDA VSS --outputs WL"
 }
 V {}
 S {}
@@ -12,6 +12,7 @@ B 4 -60 -10 60 90 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=P0 dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=P1 dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=WL dir=out}
+B 5 -82.5 47.5 -77.5 52.5 {name=HOLD dir=in}
 B 5 77.5 27.5 82.5 32.5 {name=VDDP dir=inout}
 B 5 77.5 47.5 82.5 52.5 {name=VDDA dir=inout}
 B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
@@ -19,6 +20,8 @@ L 4 -80 10 -60 10 {}
 T {P0} -55 5 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
 T {P1} -55 25 0 0 0.15 0.15 {}
+L 4 -80 50 -60 50 {}
+T {HOLD} -55 45 0 0 0.15 0.15 {}
 L 4 60 10 80 10 {}
 T {WL} 55 5 0 1 0.15 0.15 {}
 L 4 60 30 80 30 {}

@@ -18,6 +18,7 @@ T {Replica predecode: address tied to line 3, enabled by CLK like the gated pred
 C {row_driver.sym} 400 0 0 0 {name=xrow}
 C {lab_pin.sym} 320 10 2 0 {name=l10 lab=VDDP}
 C {lab_pin.sym} 320 30 2 0 {name=l11 lab=P1R}
+C {lab_pin.sym} 320 50 2 0 {name=l191 lab=HOLD}
 C {lab_pin.sym} 480 10 0 0 {name=l12 lab=WLR}
 C {lab_pin.sym} 480 30 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 480 50 0 0 {name=l14 lab=VDDA}
@@ -25,6 +26,7 @@ C {lab_pin.sym} 480 70 0 0 {name=l15 lab=VSS}
 C {row_driver.sym} 400 150 0 0 {name=xrowload1}
 C {lab_pin.sym} 320 160 2 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 320 180 2 0 {name=l17 lab=P1R}
+C {lab_pin.sym} 320 200 2 0 {name=l192 lab=HOLD}
 C {lab_pin.sym} 480 160 0 0 {name=l18 lab=WLD1}
 C {lab_pin.sym} 480 180 0 0 {name=l19 lab=VDDP}
 C {lab_pin.sym} 480 200 0 0 {name=l20 lab=VDDA}
@@ -32,6 +34,7 @@ C {lab_pin.sym} 480 220 0 0 {name=l21 lab=VSS}
 C {row_driver.sym} 400 300 0 0 {name=xrowload2}
 C {lab_pin.sym} 320 310 2 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 320 330 2 0 {name=l23 lab=P1R}
+C {lab_pin.sym} 320 350 2 0 {name=l193 lab=HOLD}
 C {lab_pin.sym} 480 310 0 0 {name=l24 lab=WLD2}
 C {lab_pin.sym} 480 330 0 0 {name=l25 lab=VDDP}
 C {lab_pin.sym} 480 350 0 0 {name=l26 lab=VDDA}
@@ -39,6 +42,7 @@ C {lab_pin.sym} 480 370 0 0 {name=l27 lab=VSS}
 C {row_driver.sym} 400 450 0 0 {name=xrowload3}
 C {lab_pin.sym} 320 460 2 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 320 480 2 0 {name=l29 lab=P1R}
+C {lab_pin.sym} 320 500 2 0 {name=l194 lab=HOLD}
 C {lab_pin.sym} 480 460 0 0 {name=l30 lab=WLD3}
 C {lab_pin.sym} 480 480 0 0 {name=l31 lab=VDDP}
 C {lab_pin.sym} 480 500 0 0 {name=l32 lab=VDDA}
@@ -164,11 +168,17 @@ C {lab_pin.sym} 80 1050 0 0 {name=l127 lab=VSS}
 C {level_shifter.sym} 200 1000 0 0 {name=xrdls}
 C {lab_pin.sym} 120 1010 2 0 {name=l128 lab=RD}
 C {lab_pin.sym} 120 1030 2 0 {name=l129 lab=RDN}
+C {lab_pin.sym} 120 1050 2 0 {name=l195 lab=HOLD}
 C {lab_pin.sym} 280 1010 0 0 {name=l130 lab=RDA}
 C {lab_pin.sym} 280 1030 0 0 {name=l131 lab=RDAB}
-C {lab_pin.sym} 280 1050 0 0 {name=l132 lab=VDDP}
-C {lab_pin.sym} 280 1070 0 0 {name=l133 lab=VDDA}
-C {lab_pin.sym} 280 1090 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 280 1050 0 0 {name=l132 lab=VDDA}
+C {lab_pin.sym} 280 1070 0 0 {name=l133 lab=VSS}
+C {inv_x1.sym} 400 1000 0 0 {name=xrdbuf}
+C {lab_pin.sym} 320 1010 2 0 {name=l196 lab=RDAB}
+C {lab_pin.sym} 480 1010 0 0 {name=l197 lab=RDG}
+C {lab_pin.sym} 480 1030 0 0 {name=l198 lab=VDDA}
+C {lab_pin.sym} 480 1050 0 0 {name=l199 lab=VSS}
+T {The gate is taken from RDAB, so the shifter's load sits on its inactive side at power-up} 120 1110 0 0 0.15 0.15 {}
 C {inv_x1.sym} 0 1300 0 0 {name=xdly1}
 C {lab_pin.sym} -80 1310 2 0 {name=l134 lab=WLR}
 C {lab_pin.sym} 80 1310 0 0 {name=l135 lab=D1}
@@ -191,7 +201,7 @@ C {lab_pin.sym} 680 1330 0 0 {name=l148 lab=VDDA}
 C {lab_pin.sym} 680 1350 0 0 {name=l149 lab=VSS}
 C {nand2_x1.sym} 0 1500 0 0 {name=xgate}
 C {lab_pin.sym} -80 1510 2 0 {name=l150 lab=DLY}
-C {lab_pin.sym} -80 1530 2 0 {name=l151 lab=RDA}
+C {lab_pin.sym} -80 1530 2 0 {name=l151 lab=RDG}
 C {lab_pin.sym} 80 1510 0 0 {name=l152 lab=SAEN}
 C {lab_pin.sym} 80 1530 0 0 {name=l153 lab=VDDA}
 C {lab_pin.sym} 80 1550 0 0 {name=l154 lab=VSS}
@@ -215,6 +225,7 @@ C {ipin.sym} -400 -280 0 0 {name=p2 lab=RD}
 C {opin.sym} -200 -300 0 0 {name=p3 lab=SAE}
 C {opin.sym} -200 -280 0 0 {name=p4 lab=SAE_B}
 C {opin.sym} -200 -260 0 0 {name=p5 lab=CLKD}
+C {ipin.sym} -400 -260 0 0 {name=p9 lab=HOLD}
 C {iopin.sym} -200 -240 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -200 -200 0 0 {name=p8 lab=VSS}

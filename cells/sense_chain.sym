@@ -3,7 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-generator="scripts/make_symbol.py sense_chain CLK RD SAE SAE_B CLKD VDDP VDDA VSS --outputs SAE SAE_B CLKD"
+generator="scripts/make_symbol.py sense_chain CLK RD SAE SAE_B CLKD HOLD VDDP VDDA VSS --outputs SAE SAE_B CLKD"
 }
 V {}
 S {}
@@ -14,6 +14,7 @@ B 5 -82.5 27.5 -77.5 32.5 {name=RD dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=SAE dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=SAE_B dir=out}
 B 5 77.5 47.5 82.5 52.5 {name=CLKD dir=out}
+B 5 -82.5 47.5 -77.5 52.5 {name=HOLD dir=in}
 B 5 77.5 67.5 82.5 72.5 {name=VDDP dir=inout}
 B 5 77.5 87.5 82.5 92.5 {name=VDDA dir=inout}
 B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
@@ -21,6 +22,8 @@ L 4 -80 10 -60 10 {}
 T {CLK} -55 5 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
 T {RD} -55 25 0 0 0.15 0.15 {}
+L 4 -80 50 -60 50 {}
+T {HOLD} -55 45 0 0 0.15 0.15 {}
 L 4 60 10 80 10 {}
 T {SAE} 55 5 0 1 0.15 0.15 {}
 L 4 60 30 80 30 {}

@@ -3,7 +3,10 @@
 .subckt control CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3
 + PCH_B CSR_B0 CSR_B1 CSR_B2 CSR_B3 CSW0 CSW1 CSW2 CSW3
-+ DW0 DW1 DW2 DW3 DWB0 DWB1 DWB2 DWB3 SAE SAE_B VDDP VDDA VSS
++ DW0 DW1 DW2 DW3 DWB0 DWB1 DWB2 DWB3 SAE SAE_B HOLD VDDP VDDA VSS
+
+* shifter hold, high while VDDP is absent
+xhold HOLD VDDP VDDA VSS hold_detector
 
 * clock buffer and CE gating
 xclk_gate CLK CE CLKI_B VDDP VSS nand2_x1
@@ -39,22 +42,29 @@ xcolumn A0L A1L VDDP COL0 COL1 COL2 COL3 VDDP VSS predecoder
 * PCH_B is taken from OUTB through one inverter, because the shifter pulls
 * OUTB down through its NMOS, so the precharge turns off without waiting for
 * the shifter's weak PMOS.
-xpch_shift BUSY EN PCH_A PCH_AB VDDP VDDA VSS level_shifter
+xpch_shift BUSY EN PCH_A PCH_AB HOLD VDDA VSS level_shifter
 xpch_drive PCH_AB PCH_B VDDA VSS inv_x4
 
-* read column selects, high (deselected) at power-up
+* read column selects, high (deselected) while HOLD is high
+* CSR_B is taken from OUTB through two inverters. The load then sits on the
+* side that HOLD keeps high, and its gate coupling to VDDA helps the hold
+* while VDDA ramps.
 xcol_inv0 COL0 COL0_B VDDP VSS inv_x1
 xcol_inv1 COL1 COL1_B VDDP VSS inv_x1
 xcol_inv2 COL2 COL2_B VDDP VSS inv_x1
 xcol_inv3 COL3 COL3_B VDDP VSS inv_x1
-xcsr_shift0 COL0 COL0_B CSR_A0 CSR_AB0 VDDP VDDA VSS level_shifter
-xcsr_shift1 COL1 COL1_B CSR_A1 CSR_AB1 VDDP VDDA VSS level_shifter
-xcsr_shift2 COL2 COL2_B CSR_A2 CSR_AB2 VDDP VDDA VSS level_shifter
-xcsr_shift3 COL3 COL3_B CSR_A3 CSR_AB3 VDDP VDDA VSS level_shifter
-xcsr_drive0 CSR_A0 CSR_B0 VDDA VSS inv_x4
-xcsr_drive1 CSR_A1 CSR_B1 VDDA VSS inv_x4
-xcsr_drive2 CSR_A2 CSR_B2 VDDA VSS inv_x4
-xcsr_drive3 CSR_A3 CSR_B3 VDDA VSS inv_x4
+xcsr_shift0 COL0 COL0_B CSR_A0 CSR_AB0 HOLD VDDA VSS level_shifter
+xcsr_shift1 COL1 COL1_B CSR_A1 CSR_AB1 HOLD VDDA VSS level_shifter
+xcsr_shift2 COL2 COL2_B CSR_A2 CSR_AB2 HOLD VDDA VSS level_shifter
+xcsr_shift3 COL3 COL3_B CSR_A3 CSR_AB3 HOLD VDDA VSS level_shifter
+xcsr_invert0 CSR_AB0 CSR_N0 VDDA VSS inv_x1
+xcsr_invert1 CSR_AB1 CSR_N1 VDDA VSS inv_x1
+xcsr_invert2 CSR_AB2 CSR_N2 VDDA VSS inv_x1
+xcsr_invert3 CSR_AB3 CSR_N3 VDDA VSS inv_x1
+xcsr_drive0 CSR_N0 CSR_B0 VDDA VSS inv_x4
+xcsr_drive1 CSR_N1 CSR_B1 VDDA VSS inv_x4
+xcsr_drive2 CSR_N2 CSR_B2 VDDA VSS inv_x4
+xcsr_drive3 CSR_N3 CSR_B3 VDDA VSS inv_x4
 
 * write clock
 xwrite_gate WEL CLKI WCLK_B VDDP VSS nand2_x1
@@ -89,7 +99,7 @@ xdwb_drive2 DWB_N2 DWB2 VDDP VSS inv_x4
 xdwb_drive3 DWB_N3 DWB3 VDDP VSS inv_x4
 
 * sense enable, reads only
-xsense CLKI WEL_B SAE SAE_B CLKD VDDP VDDA VSS sense_chain
+xsense CLKI WEL_B SAE SAE_B CLKD HOLD VDDP VDDA VSS sense_chain
 
 * estimated wire, 0.15 fF/um
 * Lines into the array run along the four slices (70 um), write data into one
@@ -116,5 +126,6 @@ CW_DWB2 DWB2 VSS {0.15f*20*cwire}
 CW_DWB3 DWB3 VSS {0.15f*20*cwire}
 CW_SAE SAE VSS {0.15f*70*cwire}
 CW_SAE_B SAE_B VSS {0.15f*70*cwire}
+CW_HOLD HOLD VSS {0.15f*40*cwire}
 
 .ends control

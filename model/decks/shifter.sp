@@ -15,7 +15,10 @@ xbuf0 p0_0 s0 vddp 0 sg13g2_buf_2
 xbuf1 p1_0 s1 vddp 0 sg13g2_buf_2
 xcol p0_0 0 0 0 p1_0 0 0 0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vddp vdda 0 wl_driver_column
++ hold vddp vdda 0 wl_driver_column
+
+* shifter hold, low while VDDP is up
+xhold hold vddp vdda 0 hold_detector
 
 * wordline 0 drives the access gates of 16 cells
 xcell0 vdda vdda wl0 vdda 0 bitcell
