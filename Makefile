@@ -66,11 +66,12 @@ $(LAYOUT_GDS): layout/wl_driver_column.tcl
 	@grep -q '^wrote $@' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 	@echo "wrote $@"
 
-# Render the layout picture that the documentation shows
+# Render the layout picture that the documentation shows, the bottom two rows
+# at a scale where every device shows
 layout-png: doc/wl_driver_column.png
 
 doc/wl_driver_column.png: $(LAYOUT_GDS) layout/wl_driver_column_png.py
-	klayout -zz -r layout/wl_driver_column_png.py
+	CROP_TOP=3.6 WIDTH=1800 klayout -zz -r layout/wl_driver_column_png.py
 
 # Run each block's shortest bench once at the range crossings, outside CI.
 # The shifter benches take the lowest VDDA there, not the 1.32 V of their rows.

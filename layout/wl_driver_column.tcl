@@ -28,15 +28,18 @@ set mp2 15.20
 set well_wordline {16.35 20.10}
 set wordline_tie {16.59 16.89}
 set mpw {17.39 19.79}
-set mnl {20.44 29.18}
 set mnw {20.89 22.39}
 set vss_tie_reset {22.79 23.09}
 set mnr {23.49 25.09}
-set hold_gate 26.89
-set vss_tie_edge {29.50 29.80}
+set twin_gate 25.90
+set mnhb {26.30 27.30}
+set vss_tie_hold {27.70 28.00}
+set mnh {28.40 29.40}
+set hold_line 29.80
+set vss_tie_edge {30.35 30.65}
 
-# Stack the Metal2 tracks of a row: VDDA, OUT, OUTB then WL, RST
-set track_vdda 0.41
+# Stack the Metal2 tracks of a row: OUT, OUTB then WL, RST. OUTB reaches the
+# hold twin on Metal3 along the RST track.
 set track_out 0.91
 set track_high 1.35
 set track_rst 1.79
@@ -57,6 +60,20 @@ proc cut {type x y} {
 proc port {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name center $layer
+}
+
+# Drop a via2 on a horizontal Metal2 wire, its Metal2 pad long enough for
+# the minimum area
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect m2 [expr {$x - 0.38}] [expr {$y - 0.10}] [expr {$x + 0.38}] [expr {$y + 0.10}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Drop a via2 over a via1
+proc via_stack {x y} {
+    via $x $y
+    via2 $x $y
 }
 
 # Drop a via1 with its end caps along a horizontal or vertical Metal2 wire
@@ -113,8 +130,9 @@ proc shifter_pmos {x y0} {
 
 # Draw one row driver
 proc row {r} {
-    global pitch line_first line_step vddp_tie mpn mnn mns mp1 mp2 mpw mnl mnw mnr
-    global vss_tie_set vss_tie_reset vss_tie_edge vdda_tie wordline_tie hold_gate track_vdda track_out track_high track_rst
+    global pitch line_first line_step vddp_tie mpn mnn mns mp1 mp2 mpw mnw mnr mnhb mnh
+    global vss_tie_set vss_tie_reset vss_tie_hold vss_tie_edge vdda_tie wordline_tie twin_gate hold_line
+    global track_out track_high track_rst
     set y0 [expr {$r * $pitch}]
 
     # Tap the predecode lines; row 4j+i takes P0_i and P1_j
@@ -196,9 +214,6 @@ proc row {r} {
     rect nsd $tie_left [expr {$y0 + 0.08}] $tie_right [expr {$y0 + 0.53}]
     cut nsc $x [expr {$y0 + 0.38}]
     rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.30}] [expr {$x + 0.13}] [expr {$y0 + 0.48}]
-    set vdda_via [expr {[lindex $ends 0 1] + 0.06}]
-    rect m1 [lindex $ends 0 1] [expr {$y0 + 0.32}] $vdda_via [expr {$y0 + 0.48}]
-    via $vdda_via [expr {$y0 + $track_vdda}]
     set wl_via [expr {$pmos_right - 0.20}]
     set wl_start [expr {$wl_via - 0.145}]
     rect m1 [expr {$wl_via - 0.145}] [expr {$y0 + 0.86}] [expr {$wl_via + 0.145}] [expr {$y0 + $track_high + 0.105}]
@@ -234,38 +249,61 @@ proc row {r} {
         cut psc [expr {($tie_left + $tie_right) / 2}] [expr {$y0 + $offset}]
     }
 
-    # Lay the power-up hold MNL along the top, drain towards the shifter
-    lassign $mnl hold_left hold_right
-    set centre [expr {$y0 + 1.415}]
-    rect ndiff $hold_left [expr {$centre - 0.15}] [expr {$hold_left + 0.30}] [expr {$centre + 0.15}]
-    rect ndiff [expr {$hold_left + 0.30}] [expr {$centre - 0.075}] [expr {$hold_right - 0.30}] [expr {$centre + 0.075}]
-    rect ndiff [expr {$hold_right - 0.30}] [expr {$centre - 0.15}] $hold_right [expr {$centre + 0.15}]
-    rect poly [expr {$hold_left + 0.37}] [expr {$y0 + 1.16}] [expr {$hold_right - 0.37}] [expr {$y0 + 1.67}]
-    set out_hold [expr {$hold_left + 0.15}]
-    cut ndc $out_hold $centre
-    rect m1 [expr {$out_hold - 0.145}] [expr {$y0 + $track_out - 0.105}] [expr {$out_hold + 0.145}] [expr {$centre + 0.13}]
+    # Draw the hold twin MNHB, its gate tied to its VSS source
+    lassign $mnhb twin_left twin_right
+    set ends [single ndiff ndc $twin_left $twin_right $y0]
+    set twin_source [lindex $ends 0 0]
+    rect poly [expr {$twin_gate - 0.15}] [expr {$y0 + 0.62}] [expr {$twin_right + 0.18}] [expr {$y0 + 0.75}]
+    rect poly [expr {$twin_gate - 0.15}] [expr {$y0 + 0.535}] [expr {$twin_gate + 0.15}] [expr {$y0 + 0.835}]
+    cut pc $twin_gate [expr {$y0 + 0.685}]
+    rect m1 [expr {$twin_gate - 0.145}] [expr {$y0 + 0.32}] [expr {$twin_gate + 0.145}] [expr {$y0 + 0.765}]
+    rect m1 $twin_gate [expr {$y0 + 0.32}] $twin_source [expr {$y0 + 0.48}]
+
+    # Lift the twin's drain to OUTB on Metal3
+    set twin_drain [expr {($twin_left + $twin_right) / 2}]
+    rect m1 [expr {$twin_drain - 0.145}] [expr {$y0 + 0.86}] [expr {$twin_drain + 0.145}] [expr {$y0 + $track_rst + 0.105}]
+    via_stack $twin_drain [expr {$y0 + $track_rst}]
+
+    # Draw the hold MNH, its drain on OUT and its gate on the HOLD line
+    lassign $mnh hold_left hold_right
+    set ends [single ndiff ndc $hold_left $hold_right $y0]
+    set out_hold [expr {[lindex $ends 1 0] - 0.095}]
+    rect m1 [expr {$out_hold - 0.145}] [expr {$y0 + 0.86}] [lindex $ends 1 0] [expr {$y0 + 1.02}]
     via $out_hold [expr {$y0 + $track_out}]
-    cut ndc [expr {$hold_right - 0.15}] $centre
-    rect m1 [expr {$hold_right - 0.28}] [expr {$centre - 0.08}] [lindex $vss_tie_edge 1] [expr {$centre + 0.08}]
-    rect poly [expr {$hold_gate - 0.15}] [expr {$y0 + 0.65}] [expr {$hold_gate + 0.15}] [expr {$y0 + 1.16}]
-    cut pc $hold_gate [expr {$y0 + 0.80}]
-    rect m1 [expr {$hold_gate - 0.145}] [expr {$y0 + $track_vdda - 0.105}] [expr {$hold_gate + 0.145}] [expr {$y0 + 0.93}]
-    via $hold_gate [expr {$y0 + $track_vdda}]
+    rect poly [expr {$hold_left - 0.18}] [expr {$y0 + 0.62}] [expr {$hold_line + 0.15}] [expr {$y0 + 0.75}]
+    rect poly [expr {$hold_line - 0.15}] [expr {$y0 + 0.535}] [expr {$hold_line + 0.15}] [expr {$y0 + 0.835}]
+    cut pc $hold_line [expr {$y0 + 0.685}]
+    rect m1 [expr {$hold_line - 0.145}] [expr {$y0 + 0.525}] [expr {$hold_line + 0.145}] [expr {$y0 + 0.845}]
+    via_stack $hold_line [expr {$y0 + 0.685}]
+
+    # Join the twin's and the hold's sources over a VSS tie between them
+    lassign $vss_tie_hold tie_left tie_right
+    rect m1 [lindex $ends 0 0] [expr {$y0 + 0.32}] [lindex $ends 0 1] [expr {$y0 + 0.48}]
+    rect m1 $twin_source [expr {$y0 + 0.32}] [lindex $ends 0 0] [expr {$y0 + 0.48}]
+    rect psd $tie_left [expr {$y0 + 0.05}] $tie_right [expr {$y0 + 0.98}]
+    foreach offset {0.345 0.685} {
+        cut psc [expr {($tie_left + $tie_right) / 2}] [expr {$y0 + $offset}]
+    }
 
     # Run the Metal2 tracks and label the wordline
     set edge [lindex $vss_tie_edge 1]
-    rect m2 [expr {$vdda_via - 0.145}] [expr {$y0 + $track_vdda - 0.10}] [expr {$hold_gate + 0.145}] [expr {$y0 + $track_vdda + 0.10}]
-    rect m2 [expr {$mp1 - 0.345}] [expr {$y0 + $track_out - 0.10}] [expr {$out_reset + 0.145}] [expr {$y0 + $track_out + 0.10}]
+    rect m2 [expr {$mp1 - 0.345}] [expr {$y0 + $track_out - 0.10}] [expr {$out_hold + 0.145}] [expr {$y0 + $track_out + 0.10}]
     rect m2 [expr {$outb_via - 0.145}] [expr {$y0 + $track_high - 0.10}] [expr {$gate_2 + 0.145}] [expr {$y0 + $track_high + 0.10}]
     rect m2 $wl_start [expr {$y0 + $track_high - 0.10}] $edge [expr {$y0 + $track_high + 0.10}]
     rect m2 [expr {$rst_via - 0.145}] [expr {$y0 + $track_rst - 0.10}] [expr {$gate_reset + 0.145}] [expr {$y0 + $track_rst + 0.10}]
     port WL$r m2 [expr {$edge - 0.10}] [expr {$y0 + $track_high}]
+
+    # Carry OUTB from its Metal2 track over to the twin on Metal3
+    set outb_up [expr {$gate_2 - 0.50}]
+    via2 $outb_up [expr {$y0 + $track_high}]
+    rect m3 [expr {$outb_up - 0.145}] [expr {$y0 + $track_high}] [expr {$outb_up + 0.145}] [expr {$y0 + $track_rst + 0.10}]
+    rect m3 [expr {$outb_up - 0.145}] [expr {$y0 + $track_rst - 0.10}] [expr {$twin_drain + 0.145}] [expr {$y0 + $track_rst + 0.10}]
 }
 
 # Draw the wells, ties, spines and predecode lines
 proc straps {} {
     global bottom top rows pitch line_first line_step well_vddp well_shifter well_wordline
-    global vddp_tie vdda_tie vss_tie_set vss_tie_reset vss_tie_edge
+    global vddp_tie vdda_tie vss_tie_set vss_tie_reset vss_tie_hold vss_tie_edge hold_line
     foreach well [list $well_vddp $well_shifter $well_wordline] {
         rect nwell [lindex $well 0] $bottom [lindex $well 1] $top
     }
@@ -289,12 +327,12 @@ proc straps {} {
 
     # Add the VSS spines, the outer two over continuous ties
     set spines {}
-    foreach tie [list $vss_tie_set $vss_tie_reset $vss_tie_edge] {
+    foreach tie [list $vss_tie_set $vss_tie_reset $vss_tie_hold $vss_tie_edge] {
         lassign $tie tie_left tie_right
         set x [expr {($tie_left + $tie_right) / 2}]
         lappend spines $x
         rect m1 $tie_left $low $tie_right $high
-        if {$tie eq $vss_tie_reset} continue
+        if {$tie eq $vss_tie_reset || $tie eq $vss_tie_hold} continue
         rect psd $tie_left $tie_low $tie_right $tie_high
         for {set r 0} {$r < $rows} {incr r} {
             foreach offset {0.23 0.57 0.91 1.25 1.59} {
@@ -318,6 +356,10 @@ proc straps {} {
         rect m2 [expr {$x - 0.10}] $low [expr {$x + 0.10}] $high
         port [lindex $names $k] m2 $x [expr {$high - 0.20}]
     }
+
+    # Run the HOLD line on Metal3 over the hold gates
+    rect m3 [expr {$hold_line - 0.10}] $low [expr {$hold_line + 0.10}] $high
+    port HOLD m3 $hold_line [expr {$high - 0.20}]
 
     # Label the supplies on their spines
     foreach {name tie} [list VDDP $vddp_tie VDDA $vdda_tie VSS $vss_tie_set] {

@@ -8,6 +8,7 @@ source = os.environ.get("GDS", "build/layout/wl_driver_column.gds")
 target = os.environ.get("PNG", "doc/wl_driver_column.png")
 colours = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 width = int(os.environ.get("WIDTH", "600"))
+crop_top = os.environ.get("CROP_TOP")
 
 # Refuse a missing or empty layout. KLayout exits with 0 on sys.exit, so raise instead.
 if not os.path.isfile(source):
@@ -29,10 +30,12 @@ view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "false")
 view.set_config("grid-visible", "false")
 view.max_hier()
-view.zoom_fit()
 
-# Keep the column's aspect ratio
+# Show the whole cell, or its bottom up to CROP_TOP um, at the cell's aspect ratio
 box = cell.dbbox()
+if crop_top is not None:
+    box = pya.DBox(box.left, box.bottom, box.right, min(box.top, float(crop_top)))
+view.zoom_box(box)
 height = round(width * box.height() / box.width())
 os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
 view.save_image(target, width, height)
