@@ -489,7 +489,7 @@ def read_path(slices=1):
     lines = deck_header(title, "max(vdda, vdd)", top)
     lines += pin_drivers(accesses)
     lines += [""] + preset_lines(preset)
-    lines += run_transient(accesses, preset, ["v(xsokwl.sae)"] + bitlines)
+    lines += run_transient(accesses, preset, ["v(xsokwl.sae)", "v(xsokwl.sae_b)"] + bitlines)
     # the final write is no read, so it adds nothing to the read checks
     lines += read_checks(slices)
     lines += [
@@ -498,6 +498,9 @@ def read_path(slices=1):
         "let va = v(vdda)[0]",
         "let half_array = va / 2",
         "let split_worst = 1e3",
+        "let sense_worst = 0",
+        "let lead_start = 1",
+        "let lead_end = 1",
     ]
     lines += access_loop([
         "if access_write[access] eq 0",
@@ -505,6 +508,21 @@ def read_path(slices=1):
         "  let tsae = -1",
         "  meas tran tsae when v(xsokwl.sae)=$&half_array rise=1 td=$&sense_from",
         "  let failed_measures = failed_measures + (tsae lt 0)",
+        "",
+        "  * CLK to SAE, and SAE_B inside SAE at both ends of the read",
+        "  let clock_from = (edge - 0.4) * 1e-9",
+        "  let tclk = -1",
+        "  let tsaeb_fall = -1",
+        "  let tsae_fall = -1",
+        "  let tsaeb_rise = -1",
+        "  meas tran tclk when v(clk)=$&half rise=1 td=$&clock_from",
+        "  meas tran tsaeb_fall when v(xsokwl.sae_b)=$&half_array fall=1 td=$&sense_from",
+        "  meas tran tsae_fall when v(xsokwl.sae)=$&half_array fall=1 td=$&sense_from",
+        "  meas tran tsaeb_rise when v(xsokwl.sae_b)=$&half_array rise=1 td=$&sense_from",
+        "  let failed_measures = failed_measures + (tclk lt 0) + (tsaeb_fall lt 0) + (tsae_fall lt 0) + (tsaeb_rise lt 0)",
+        "  let sense_worst = max(sense_worst, tsae - tclk)",
+        "  let lead_start = min(lead_start, tsaeb_fall - tsae)",
+        "  let lead_end = min(lead_end, tsae_fall - tsaeb_rise)",
         "  if tsae gt 0",
         f"    foreach slice {number_list(slices)}",
         "      let sign = 2 * (floor(access_data[access] / 2^$slice) % 2) - 1",
@@ -548,10 +566,16 @@ def read_path(slices=1):
         "  let access_ns = access_worst * 1e9",
         "  let split_mv = split_worst * 1e3",
         "  let q_disturb_mv = disturb_worst * 1e3",
+        "  let sense_ns = sense_worst * 1e9",
+        "  let sae_b_after_sae_ps = lead_start * 1e12",
+        "  let sae_b_before_sae_ps = lead_end * 1e12",
         "  echo \"bits_correct = $&bits_correct\"",
         "  echo \"access_ns = $&access_ns\"",
         "  echo \"split_mv = $&split_mv\"",
         "  echo \"q_disturb_mv = $&q_disturb_mv\"",
+        "  echo \"sense_ns = $&sense_ns\"",
+        "  echo \"sae_b_after_sae_ps = $&sae_b_after_sae_ps\"",
+        "  echo \"sae_b_before_sae_ps = $&sae_b_before_sae_ps\"",
         "end",
         ".endc",
         "",
@@ -649,6 +673,12 @@ def standby_macro():
     for pin in ["clk", "ce", "we"] + [f"a{b}" for b in range(6)] + [f"d{b}" for b in range(4)]:
         lines.append(f"xdrive_{pin} {pin} 0 vdrive 0 sg13g2_buf_2")
     lines += [""] + preset_lines(checkerboard_preset())
+
+    # A balanced output latch found by the operating point would stay
+    # metastable through a transient without noise and draw crowbar current.
+    lines += ["", "* output latches holding the data of an earlier read"]
+    for bit in range(SLICES):
+        lines.append(f".ic v(xsokwl.xslice{bit}.xol.qi)={{vdd}} v(xsokwl.xslice{bit}.xol.qbi)=0")
     wordlines = [f"v(xsokwl.wl{r})" for r in range(ROWS)]
     lines += [
         "",

@@ -210,8 +210,11 @@ C {lab_pin.sym} 120 1510 2 0 {name=l155 lab=SAEN}
 C {lab_pin.sym} 280 1510 0 0 {name=l156 lab=SAE}
 C {lab_pin.sym} 280 1530 0 0 {name=l157 lab=VDDA}
 C {lab_pin.sym} 280 1550 0 0 {name=l158 lab=VSS}
-C {inv_x1.sym} 200 1650 0 0 {name=xsaeb1}
-C {lab_pin.sym} 120 1660 2 0 {name=l159 lab=SAEN}
+C {nor2_x1.sym} 200 1650 0 0 {name=xsaeb1}
+C {lab_pin.sym} 120 1660 2 0 {name=l159 lab=D3}
+C {lab_pin.sym} 120 1680 2 0 {name=l200 lab=SAEN}
+T {SAE_B falls one gate after SAE rises, and rises from D3, one inverter before DLY falls,} 120 1740 0 0 0.15 0.15 {}
+T {so the output stage is released before SAE falls and the sense nodes reconnect} 120 1760 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 1660 0 0 {name=l160 lab=SAEM}
 C {lab_pin.sym} 280 1680 0 0 {name=l161 lab=VDDA}
 C {lab_pin.sym} 280 1700 0 0 {name=l162 lab=VSS}
