@@ -4,14 +4,17 @@ Wordline driver column layout
 The wordline driver column holds the 16 row drivers of the macro, one for each
 wordline, stacked at the planned bitcell height of 1.8 um. Each row is the
 row_driver schematic drawn once: the post-decode NAND2 on VDDP, the
-cross-coupled level shifter on VDDA and the wordline inverter. A short Magic
+cross-coupled level shifter on VDDA with its hold device and the hold's
+twin, and the wordline inverter. A short Magic
 Tcl script, ``layout/wl_driver_column.tcl``, draws every shape. It places the
 16 rows by translation, so every row is identical and row r lies between
 y = 1.8 r and 1.8 (r + 1) um.
 
 .. image:: wl_driver_column.png
-   :alt: The driver column, with the predecode lines on the left and the
-         wordlines leaving on the right
+   :alt: Rows 0 and 1 of the driver column, with the predecode lines on the
+         left and the wordlines leaving on the right
+
+The picture shows rows 0 and 1 at full width (``make layout-png``).
 
 Floorplan
 ---------
@@ -52,24 +55,23 @@ of the column. The wordlines leave at the right edge, which faces the array.
      - Well tie under the source strip, MPW
    * - Substrate at the array side
      - 20.10
-     - 9.73
-     - MNW, VSS tie, MNR, the hold device MNL along the top of the row, VSS
-       tie and spine at the edge
+     - 10.58
+     - MNW, VSS tie, MNR, the hold twin MNHB, VSS tie, the hold MNH under
+       the HOLD line, VSS tie and spine at the edge
 
 The VDDP well and the shifter well are 5.55 um apart, well above the 1.8 um
 that NW.b1 asks of wells on different nets. The two VDDA wells are 0.65 um
-apart. The cell spans 29.83 um by 30.08 um. It reaches 0.44 um below the first
+apart. The cell spans 30.68 um by 30.08 um. It reaches 0.44 um below the first
 row and 0.84 um above the last, where the wells, the ties and the Metal2 bars
 that join the VSS spines end.
 
 Inside a row
 ------------
 
-Every transistor but MNL has its gate poly running along the row, so its width
-lies along x and needs no folding. The NAND2 and the set side are series pairs
+Every transistor has its gate poly running along the row, so its width lies
+along x and needs no folding. The NAND2 and the set side are series pairs
 that share the P0 and P1 gate lines, which run in poly from the predecode taps
-through the VDDP well to the end of MNS. MNL is 8 um long, so it lies along
-the top of the row with its channel along x. All sizes are those of the
+through the VDDP well to the end of MNS. All sizes are those of the
 schematic, each device in one finger.
 
 .. list-table::
@@ -85,18 +87,16 @@ schematic, each device in one finger.
    * - P0 and P1 gates of the series pairs
      - 0.59 to 0.72, 1.10 to 1.23
      - the node between them is contacted only in the pull-ups, for RST
-   * - Gates of MPW, MNW and MNR
+   * - Gates of MPW, MNW, MNR, MNHB and MNH
      - 0.62 to 0.75
      - drains at 0.94
    * - Gates of MP1 and MP2 (L = 0.5 um)
      - 0.62 to 1.12
      - drains at 1.34
-   * - MNL active and gate
-     - 1.34 to 1.49, 1.16 to 1.67
-     - drain at the shifter's end, source at the array edge
 
-Each row has four horizontal Metal2 tracks. The boundary track carries the
-row's own RST, so two adjacent rows never share it.
+Each row has three horizontal Metal2 tracks and one Metal3 track. The
+boundary track carries the row's own RST on Metal2 and OUTB on Metal3, so two
+adjacent rows never share it.
 
 .. list-table::
    :header-rows: 1
@@ -105,18 +105,16 @@ row's own RST, so two adjacent rows never share it.
    * - Track y (um)
      - Net
      - Span
-   * - 0.41
-     - VDDA
-     - from the MPW source to the MNL gate
    * - 0.91
      - OUT
-     - from the MP1 gate to the MNR drain
+     - from the MP1 gate past the MNR drain to the MNH drain
    * - 1.35
      - OUTB, then WL
      - OUTB from the set side to the MP2 gate, WL from MPW to the right edge
    * - 1.79
-     - RST
-     - from the NAND2 to the MNR gate
+     - RST, and OUTB on Metal3
+     - RST from the NAND2 to the MNR gate; OUTB from x = 15.20 um, where a
+       via2 takes it up from its Metal2 track, to the MNHB drain
 
 Mirrored shifter halves
 -----------------------
@@ -131,8 +129,16 @@ shifter well, MP2 would have had well on both sides and MP1 would not.
 
 The pull-downs of the two halves are placed on opposite sides of the shifter
 well. The set side (MNS1 over MNS0, 3.0/0.13 each) lies left of it, the reset
-side (MNR 1.6/0.13, with MNL 0.15/8) right of it. They cannot be mirror images,
-since the schematic sizes them differently.
+side (MNR 1.6/0.13) right of it. They cannot be mirror images, since the
+schematic sizes them differently.
+
+The hold MNH on OUT and its twin MNHB on OUTB (1.0/0.13 each) are mirror
+images about x = 27.85 um, the centre of the VSS tie between them, in their
+active, contacts and gate contacts (at 25.90 and 29.80 um). Their drains
+leave differently: MNH's through a via to the OUT track at its inner end,
+MNHB's up a Metal1 strip to the Metal3 OUTB track. MNHB's gate is tied to its
+source. Both are off while VDDP is up, so they add only their drain
+junctions to each half.
 
 Ties and ports
 --------------
@@ -145,7 +151,8 @@ metal.
 - The shifter well has a continuous tie under the mirror line.
 - The MPW well has one tie in each row, under the VDDA source strip.
 - The substrate has continuous ties under the VSS spines at x = 12.40 and
-  29.50 um and one tie in each row between MNW and MNR.
+  30.35 um and one tie in each row between MNW and MNR and between MNHB
+  and MNH.
 
 The worst distance from N+ Activ outside a well to a substrate tie is 4.5 um,
 against the 20 um of LU.b.
@@ -168,8 +175,11 @@ against the 20 um of LU.b.
      - spine at x = 5.64 to 5.94 um
    * - VSS
      - Metal1
-     - spines at x = 12.40, 22.79 and 29.50 um, 0.30 um wide, joined by
-       Metal2 below the first row and above the last
+     - spines at x = 12.40, 22.79, 27.70 and 30.35 um, 0.30 um wide, joined
+       by Metal2 below the first row and above the last
+   * - HOLD
+     - Metal3
+     - vertical line at x = 29.70 to 29.90 um, over the MNH gate contacts
    * - VDDA
      - Metal1
      - spine at x = 14.25 to 14.55 um
@@ -182,9 +192,8 @@ Row r takes P0_i and P1_j with r = 4 j + i, as in the schematic.
 Verification
 ------------
 
-The checks below come from
-``signoff run signoff/wl_driver_column.toml --only drc,lvs,pex`` on the
-layout that ``make layout`` writes, and every figure from the extracted
+The checks below come from ``signoff run signoff/wl_driver_column.toml`` on
+the layout that ``make layout`` writes, and every figure from the extracted
 layout.
 
 .. list-table::
@@ -197,69 +206,51 @@ layout.
      - 0 errors in the kit's KLayout deck, main and maximal rule sets. The
        density and antenna rules were not run.
    * - LVS
-     - 192 devices and 27 ports match the schematic
+     - 208 devices and 28 ports match the schematic
    * - Area
-     - 897.29 um2 (wl_driver_column.area_um2)
+     - 922.85 um2 (wl_driver_column.area_um2)
    * - Wiring capacitance
-     - 243.7 fF in all, capacitance only (wl_driver_column.wiring_fF)
+     - 243.0 fF in all, capacitance only
    * - LU.b and wide-metal spacing
-     - both hold in the project's rule scripts (``make rules``), and no line
-       is wide enough for the wide-metal rules to apply
+     - both hold in the project's rule scripts (``make rules``), worst
+       distance to a tie 4.5 um, and no line is wide enough for the
+       wide-metal rules to apply
 
-.. list-table:: Wiring capacitance of each net, extracted
+.. list-table:: Wiring capacitance of each net, extracted, every capacitor on the net
    :header-rows: 1
    :widths: 40 60
 
    * - Net
      - Capacitance (fF)
    * - OUT of a row
-     - 3.8
+     - 4.9 to 5.0, of which 1.85 to its own wordline
    * - OUTB of a row
-     - 2.8
+     - 4.5, of which 1.06 to its own RST
    * - RST of a row
-     - 5.4 to 6.2
+     - 4.7 to 6.4
    * - WL, inside the column
-     - 3.5 to 3.6
+     - 4.5
+   * - HOLD
+     - 7.4
    * - P0 and P1 lines
      - 6.6 to 10.0
 
 Most of a predecode line's capacitance couples to its neighbours along its
 30 um of Metal2. The lines are 0.65 um apart for this reason, since at a
-0.45 um pitch a line carried 14 fF.
+0.45 um pitch a line carried 14 fF. The OUT track now runs beside the
+wordline track up to MNH, and the OUTB route on Metal3 lies over RST. Both
+couplings raise the wordline early in a power-up ramp (Design failures,
+Wordline rose early in the power-up ramp).
 
-The specification's level-shifter row was run on the extracted column with
-``signoff sim signoff/wl_driver_column.toml level_shifter --corner ss_cold``,
-at VDDP 0.8 V, VDDA 1.32 V and -40 C, with 200 mismatch samples. Every sample
-flipped.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Wordline rise (ns)
-     - Nominal
-     - Sample mean
-     - Mean plus 3 sigma
-   * - Extracted column
-     - 0.468
-     - 0.475
-     - 0.512
-   * - Schematic, same bench
-     - 0.448
-     - 0.448
-     - 0.481
-
-The limit is 1.2 ns. The schematic figures come from ``signoff sim
-signoff/wl_driver_column.toml level_shifter --corner ss_cold --schematic``,
-whose column has no estimated wire loads. Of its 200 samples, sample 119
-stopped with 'timestep too small' at the node xbuf0.net1, so its mean and
-sigma are taken over the other 199. The macro's own run, with the estimated
-predecode-line loads that the schematic held then, gave 0.515 ns. The wordline
-fall on the extracted column is 1.465 ns nominal and 1.57 ns at mean plus 3
-sigma, against 1.247 ns nominal on the schematic. The bitcells of the bench
-are simulated from their schematic, since they have no layout yet. For this
-reason ``signoff run`` still fails the row, with the figure as met on the
-schematic.
+The specification's level-shifter row was run on the extracted column by
+``signoff run signoff/wl_driver_column.toml``, at VDDP 0.8 V, VDDA 1.32 V
+and -40 C, with 200 mismatch samples and HOLD driven by the hold detector's
+schematic. Every sample flipped. The wordline rose in 0.508 ns on average and
+0.545 ns at mean plus 3 sigma, against 1.2 ns, and fell in 1.584 ns on
+average and 1.685 ns at mean plus 3 sigma. Before the hold devices were
+added the same run gave 0.511 ns at mean plus 3 sigma. The schematic
+comparison of the earlier layout was not repeated. The bitcells of the bench
+are simulated from their schematic, since they have no layout yet.
 
 Rebuilding
 ----------
