@@ -235,6 +235,148 @@ um, as if the pull-up had been copied and only its type changed, and the
 same run gives 8.1 mV (each ``signoff sim signoff/sokwl.toml read_snm
 --corner ff_hot --samples 200 --at vdda=1.08`` on a patched copy).
 
+Shifter holds too weak to reset a latch
+---------------------------------------
+
+Each level shifter held its output low at power-up with a 0.15/8 um NMOS,
+about 8 times weaker than the 0.22/0.5 um latch PMOS, so the hold could tip
+a balanced start but not reset a latched shifter. The column selects also
+carried their inverter on OUT, whose gate coupling to VDDA pulled OUT up
+while VDDA ramped. At fs_hot 2 of 75 samples of one row driver with a read
+column select and the precharge shifter latched the column select active at
+power-up, and at tt a loss of VDDP during an access left a wordline at
+1.2 V for 2 us and more (Design review, R19). The hold generator inside
+each control shifter also drew more as VDDP fell below VDDA, about 150 nA a
+shifter at 0.8/1.32 V at ff_hot (Design review, R20).
+
+Every shifter and row driver now has a 1.0/0.13 um NMOS from OUT to VSS,
+gated by one HOLD line, and its off twin on OUTB. At VDDA 1.32 V with OUTB
+at 0 V it sinks 20 times the current of the latch PMOS at sf_cold and 29
+times at ff_hot (operating points of the devices, ngspice). One detector in
+the control block drives HOLD, and the column selects and the sense chain's
+read shifter take their loads from OUTB. The ``power_up_shifters`` and
+``supply_loss`` benches check the result.
+
+Hold released too close to the lowest VDDP
+------------------------------------------
+
+The first hold detector had a 0.15/1 um feedback PMOS. At ss, -40 C, with
+VDDA 1.32 V, HOLD asserted when VDDP fell below 494 mV but released only when
+it rose above 723 mV, 77 mV under the lowest legal VDDP, with no mismatch
+applied. A 0.15/4 um feedback PMOS keeps 110 to 150 mV of hysteresis and
+releases at 623 mV there, the highest of the corners (one-detector runs
+with a 10 us VDDP ramp each way, ngspice, schematic).
+
+The hold detector asserts only once VDDA is above about 0.4 V (ff, 125 C)
+to 0.6 V (ss, -40 C), where its PMOS starts to conduct. Below that the
+shifters drift with leakage, and in the power-up bench an output reached
+up to 510 mV at fs_hot while VDDA was still under about half its value.
+Nothing in the array conducts at those levels, so the bench checks the
+outputs from half of VDDA on and prints the early peak beside it.
+
+Wordline rose early in the power-up ramp
+----------------------------------------
+
+With the switched hold in place of the row driver's always-on 0.15/8 um
+device, the whole-macro ``power_up`` bench at fs_hot read a highest wordline
+of 321.3 mV against the project row's 200 mV (148.9 mV before), with the
+extracted column (``signoff sim signoff/sokwl.toml power_up --corner
+fs_hot``). A rerun with more saves put the peak at 0.6 us, while VDDA was at
+0.32 V and HOLD still at 0.6 mV. The detector's PMOS conducts only from about
+0.4 V of VDDA at the fast corners and 0.6 V at the cold ones, so HOLD can
+act only from there. Before that, OUT stays low, but OUTB lags VDDA behind
+its capacitance, and the wordline inverter, its input halfway, lets WL
+follow VDDA. The extraction makes it worse, because the OUT track now runs
+beside the wordline for 9 um (1.85 fF, in phase with WL) and the Metal3
+OUTB route runs over RST (1.06 fF).
+
+The row driver alone with its wordline, VDDA ramped over 2 us, gave these
+highest wordlines (mV) in one-run block benches (ngspice, the kit's models
+with the corners' supplies):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - fs_hot
+     - tt
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - schematic row driver
+     - 191
+     - 186
+     - 144
+     - 160
+     - 170
+   * - extracted column
+     - 318
+     - 487
+     - 320
+     - 
+     - 
+   * - extracted, both new couplings removed from the netlist
+     - 245
+     - 329
+     - 277
+     - 
+     - 
+   * - extracted, detector with skewed stages and a 4/5 um PMOS capacitor
+       from HOLD to VDDA
+     - 213
+     - 361
+     - 316
+     - 424
+     - 169
+   * - as above, with a 1.0/0.13 um NMOS from WL to VSS gated by HOLD
+     - 156
+     - 387
+     - 308
+     - 416
+     - 147
+   * - extracted, the 0.15/8 um always-on device on OUT restored beside the
+       switched hold
+     - 210
+     - 173
+     - 193
+     - 
+     - 
+
+None of these is kept. The row stands in the pending list with 321.3 mV.
+The last two lines point at the fix: a device that tips the start from
+VDDA itself, below the detector's threshold, and a column routing that
+keeps OUT away from WL and OUTB away from RST.
+
+Hold twin shorted to OUT in the layout
+--------------------------------------
+
+In the first drawing of the hold twin, the via that takes OUTB up to
+Metal3 sat on the OUTB track at x = 15.20 um, right over MP2's drain
+contact, so its Metal1 pad joined OUTB to OUT in every row. LVS reported
+64 PMOS against 80 and OUTB with two NMOS drains too many. The take-off
+is now a via2 alone, on Metal2, with no Metal1 under it. The same run found
+the Metal1 pad of the HOLD gate contact and the Metal2 pads of the new via
+stacks under their minimum areas (M1.d, M2.d), which are now 0.093 and
+0.152 um2.
+
+SAE fell before SAE_B rose
+--------------------------
+
+At the end of a read, SAE fell 46 ps (tt) and 77 ps (ss_cold) before
+SAE_B rose, because SAE_B came from SAE's own enable through one inverter
+more. For that time the sense nodes could reconnect to the bitlines while
+the output stage still followed them. SAE_B's first stage is now a NOR2 of
+SAEN and D3, the node one inverter ahead of DLY, so SAE_B rises before DLY
+falls and falls only after SAEN, behind SAE.
+
+In a block bench of the sense chain into four sense amplifiers (one run a
+corner, schematic, ngspice), SAE_B now rises 69 ps (tt) and 104 ps (ss_cold)
+before SAE falls, and falls 66 and 116 ps after SAE rises. Clock to SAE moved
+by +23 ps (tt) and +45 ps (ss_cold), 3 to 5% at every corner, part of it the
+hold devices on the replica row. ``read_path`` at ss_cold, -40 C, prints 106
+and 107 ps for the two margins and 3.236 ns of access against 3.174 ns in
+the CI run before the change.
+
 Standby stretch
 ---------------
 
