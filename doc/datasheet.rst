@@ -76,14 +76,122 @@ that crosses from VDDP to VDDA does so through a cross-coupled level shifter.
 Legal supply pairs have VDDP no higher than VDDA.
 
 Bring VDDA up first and VDDP second, and hold CLK and CE low until VDDP is up.
-While VDDP is still at 0 V, every level shifter holds its output inactive, so
-no wordline opens and no bitline is discharged. The ``power_up`` bench ramps
+While VDDP is absent, a hold detector on VDDA drives one HOLD line high, and
+a 1.0/0.13 um NMOS in every level shifter and row driver holds the shifter's
+output inactive: every wordline low, every read column deselected, the
+precharge on and sense enable off. No wordline opens and no bitline is
+discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
 every input held low by a driver on VDDP. In the CI run on commit 368c425 the
 VDDA current, averaged over 10 ns windows, peaked at 27.6 uA (ff_hot) and the
 highest wordline reached 148.9 mV (fs_hot), well below the threshold of the
 access devices. One open row on precharged bitlines would draw several hundred
-microamperes for as long as it stayed open.
+microamperes for as long as it stayed open. These power-up figures come from
+the design before the hold detector, and the ``power_up`` run on the current
+design is given under Shifter hold below.
+
+Shifter hold
+------------
+
+The detector compares VDDP with VDDA through a 0.15/20 um PMOS, whose gate is
+on VDDP, against an NMOS on VDDP. Two inverters on VDDA with a weak feedback
+PMOS turn the result into HOLD, with 110 to 150 mV of hysteresis. A detector
+whose only input is VDDP cannot be off at every legal pair, because its PMOS
+sees VDDA - VDDP, up to 0.52 V. Its current while VDDP is up is at most 42 nA,
+at ff_hot with VDDP 0.8 V and VDDA 1.32 V.
+
+HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
+rises above the release voltage. The assertion time is taken from the start
+of a 10 ns fall of VDDP to 0 V until HOLD reaches 90% of VDDA. The figures
+come from the ``hold_detector`` bench (schematic), whose VDDP falls and rises
+over 10 us, at each corner's own supplies and, for the release, at VDDA
+1.32 V too.
+
+.. list-table:: Hold detector, VDDP falling and rising
+   :header-rows: 1
+
+   * - Corner
+     - VDDP/VDDA (V)
+     - Trip (mV)
+     - Release (mV)
+     - Release at VDDA 1.32 V (mV)
+     - Assertion (ns)
+     - Current, VDDP up (nA)
+   * - tt
+     - 1.0/1.2
+     - 372
+     - 494
+     - 507
+     - 22.3
+     - 0.06
+   * - ss_cold
+     - 0.8/1.08
+     - 451
+     - 597
+     - 624
+     - 24.2
+     - 0.003
+   * - ff_hot
+     - 1.32/1.32
+     - 243
+     - 355
+     - 355
+     - 23.1
+     - 12.2
+   * - sf_cold
+     - 0.8/1.08
+     - 445
+     - 573
+     - 596
+     - 22.2
+     - 0.10
+   * - fs_hot
+     - 1.08/1.08
+     - 234
+     - 357
+     - 383
+     - 27.0
+     - 1.43
+
+.. list-table:: Hold detector current at ff_hot over the legal supply pairs (nA, both rails)
+   :header-rows: 1
+
+   * - VDDP (V)
+     - VDDA 1.08 V
+     - VDDA 1.32 V
+   * - 0.8
+     - 13.9
+     - 41.6
+   * - 1.08
+     - 10.4
+     - 14.2
+   * - 1.32
+     - 
+     - 12.2
+
+If VDDP is lost during an access, HOLD resets the open row and the column
+select. In the ``supply_loss`` bench VDDP falls to 0 V in 10 ns, 3 ns into a
+read and again into a write, stays at 0 V for 100 ns and comes back with CLK
+low. Every wordline is below 10% of VDDA within 25.6 ns (ss_cold) and
+24.5 ns (ff_hot) of the start of the fall, and all 256 cells hold their
+data, the written word with its new data (``signoff sim signoff/sokwl.toml
+supply_loss``, extracted driver column).
+
+The shifters' start at power-up is checked on their own, with 200 mismatch
+samples at fs_hot and ff_hot (``power_up_shifters``): the row driver with its
+wordline, the precharge shifter and driver, the four read column selects and
+their drivers and the sense chain's read shifter, each with its load, while
+VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
+stays on its inactive side in every sample, within 0.061 mV. Below that the
+detector's PMOS is not yet conducting, and the outputs drift with leakage up
+to 510 mV (fs_hot) and 431 mV (ff_hot) while VDDA is still under half its
+value, where no device of the array conducts.
+
+The whole macro's ``power_up`` bench was run on this design at fs_hot only.
+Its VDDA current peaked at 18.0 uA, averaged over 10 ns, but a wordline
+reached 321.3 mV while VDDA was at 0.32 V, before the detector conducts,
+which misses the project row's 200 mV (148.9 mV before the hold detector).
+The other corners were not run.
 
 Operation
 ---------
@@ -350,6 +458,27 @@ The specification holds both energies to 4 pJ at tt only (VDDP 1.0 V, VDDA
      - ``standby_macro``
      - 2.86 from VDDA, 2.13 from VDDP, 5.00 in all
 
+With the shifter hold the whole macro draws the currents below at ff_hot
+over the legal supply pairs (``signoff sim signoff/sokwl.toml standby_macro
+--corner ff_hot``, extracted driver column, run outside CI). The bench raises VDDA to 1.32 V where the grid pairs VDDP 1.32 V
+with VDDA 1.08 V.
+
+.. list-table:: Whole-macro standby current at ff_hot, CE low (uA, VDDA + VDDP)
+   :header-rows: 1
+
+   * - VDDP (V)
+     - VDDA 1.08 V
+     - VDDA 1.32 V
+   * - 0.8
+     - 2.494 + 1.423 = 3.917
+     - 2.861 + 1.423 = 4.284
+   * - 1.08
+     - 2.491 + 1.783 = 4.273
+     - 2.833 + 1.743 = 4.576
+   * - 1.32
+     - 
+     - 2.831 + 2.133 = 4.965
+
 The array figure misses the specification's stretch goal of 0.5 uA. With
 sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA. Leakage is
 highest at the fast corner and 125 C, which is why both rows are judged
@@ -447,9 +576,9 @@ Wordline driver column
 .. figure:: wl_driver_column.png
    :alt: The drawn driver column
 
-   The drawn wordline driver column, 29.83 um by 30.08 um, with the predecode
-   lines on the left and the wordlines leaving on the right
-   (Wordline driver column layout).
+   Rows 0 and 1 of the drawn wordline driver column, which spans 30.68 um by
+   30.08 um, with the predecode lines on the left and the wordlines leaving
+   on the right (Wordline driver column layout).
 
 Decoder path effort
 -------------------
@@ -574,7 +703,8 @@ Each node's load is the gate capacitance of everything that it drives, from
 the device figures above, plus its wire. The P0 line, OUTB and the
 column's part of the wordline take their wire from the extracted column, which
 holds 243.7 fF of wiring in all (8.3 fF on P0_0, 2.8 fF on OUTB of row 0 and
-3.6 fF on WL0). The wordline across the array takes the estimate of the
+3.6 fF on WL0). These figures predate the hold devices, after which OUTB
+carries 4.5 fF and WL0 4.5 fF, and the path effort was not recounted. The wordline across the array takes the estimate of the
 bitcell schematic, 0.6 fF a cell scaled by the corner's wire factor, so
 9.6 fF at tt and 10.6 fF at ss_cold for its 16 cells. The branching is the
 node's whole load over the on-path input.

@@ -91,10 +91,10 @@ about it and the run that covers it. Every run named here is part of
      - With VDDA up and VDDP at 0 V the shifters are undefined and may open
        many rows onto precharged bitlines.
      - minor
-     - Each shifter has a long NMOS that holds its output at the inactive
-       level while VDDP is down (in the control shifters only while VDDP is
-       absent, see R13).
-     - ``power_up_current`` and ``power_up_wordline`` at every corner.
+     - One hold detector drives a 1.0/0.13 um hold in every shifter while
+       VDDP is absent (R19).
+     - ``power_up_current`` and ``power_up_wordline`` at every corner;
+       ``power_up_shifters``, 200 samples at fs_hot and ff_hot.
    * - S1
      - After a read of 1, a write of 0 pulls the selected bitline low. The
        read pass gate is on, so the sense node follows to about |Vtp|, and an
@@ -168,9 +168,11 @@ about it and the run that covers it. Every run named here is part of
        5.7 uA from VDDA in standby.
      - serious
      - The hold's gate is high only while VDDP is absent (Design failures,
-       Static current in the shifter holds).
+       Static current in the shifter holds), and it now comes from one
+       detector for the macro (R20).
      - ``standby_macro`` at ff_hot, both rails, from a transient with CE
-       low; ``power_up_current`` and ``power_up_wordline``.
+       low, at every legal supply pair; ``power_up_current`` and
+       ``power_up_wordline``.
    * - R14
      - ``read_access`` was held open with a reason starting 'tool:' while
        signoff judged it met.
@@ -193,6 +195,31 @@ about it and the run that covers it. Every run named here is part of
        below VDDA, the common modes of a 500 and an 800 mV split with the
        high line at VDDA, and reports the worse, sign kept.
      - ``sa_offset``, 200 samples at every corner.
+   * - R19
+     - The 0.15/8 um holds only tipped a balanced start and could not reset
+       a latched shifter. At fs_hot 2 of 75 samples latched a column select
+       active at power-up, and at tt a loss of VDDP during an access left a
+       wordline at 1.2 V for 2 us and more.
+     - serious
+     - A 1.0/0.13 um hold from OUT to VSS, gated by HOLD, with an off twin
+       on OUTB, in every shifter and row driver. The column selects and the
+       sense chain's read shifter take their loads from OUTB.
+     - ``power_up_shifters``, 200 samples at fs_hot and ff_hot;
+       ``supply_loss_wordline`` and ``supply_loss_cells`` at ss_cold and
+       ff_hot.
+   * - R20
+     - The hold generator inside each control shifter drew more as VDDP fell
+       below VDDA, about 150 nA a shifter at 0.8/1.32 V (ff_hot), and
+       ``standby_macro`` ran only at 1.32/1.32 V.
+     - serious
+     - One detector for the macro, whose current cannot be zero at every
+       legal pair (P3): 42 nA at most, at ff_hot with 0.8/1.32 V.
+     - ``hold_current`` at ff_hot and ``standby_macro`` at ff_hot, both at
+       every legal pair; ``hold_release`` at every corner.
+
+Of the lesser findings of the built specification's review, SAE fell 44 ps
+(tt) and 75 ps (ss_cold) before SAE_B rose at the end of a read. SAE_B now
+rises first, and ``read_path`` prints both margins and the clock to SAE.
 
 Of the lesser findings of the first cut's review, the level_shifter bench's
 load cells now start from alternating data and its idle-row stand-in is

@@ -34,7 +34,7 @@ Each data bit owns four adjacent columns behind a 4:1 mux, so one row holds four
 | Q[3:0] | out | VDDP | read data; holds until the next read resolves |
 | VDDP, VDDA, VSS | supply | | logic rail, array rail, common ground |
 
-The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is still at 0 V, every level shifter holds its output inactive, and once VDDP is up the holds of the control shifters draw only tens of nanoamperes.
+The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is absent, one hold detector holds every level shifter at its inactive output, and if VDDP is lost during an access it closes the open row (Shifter hold, below).
 
 ## Timing
 
@@ -132,21 +132,51 @@ The `yield_model` bench runs `model/yield_model.py` once at each corner. It simu
 
 The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current's spread is the largest random term. The split at sense enable, about 580 to 740 mV, is far above the sense offset, so sense enable could come earlier and still leave a wide margin. `tests/test_yield_model.py` checks the equations against known answers (I t / C for a constant current, a leak on the high side, a late wordline, a ramp's capacitance, a margin of 3 sigma either sign), the choice of the worst in both orders, and that a missing, garbled or wrongly shaped simulation output fails.
 
+## Shifter hold
+
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. The read column selects and the sense chain's read shifter take their loads from OUTB, the side that HOLD keeps high.
+
+Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere.
+
+| row | limit | figure | at | CPU s |
+|---|---|---|---|---|
+| hold_current | at most 50 nA | 41.6 nA; 10.4 to 41.6 over the grid | ff_hot, 0.8/1.32 V | 8 |
+| hold_release | at most 700 mV | 624 mV | ss_cold, VDDA 1.32 V | 50, every corner |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 0.061 mV | fs_hot, ff_hot | 419, 414 |
+| supply_loss_wordline | at most 50 ns | 25.6 ns, 24.5 ns | ss_cold, ff_hot | 245, 255 |
+| supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same run |
+| standby_macro | at most 6.0 uA, both rails | 4.965 uA; 3.917 to 4.965 over the grid | ff_hot, 1.32/1.32 V | 266 |
+| power_up_wordline | at most 200 mV | 321.3 mV, missed | fs_hot | 236 |
+
+The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA) at each corner's own supplies:
+
+| corner | trip (mV) | release (mV) | assertion (ns) | current, VDDP up (nA) |
+|---|---|---|---|---|
+| tt | 372 | 494 | 22.3 | 0.06 |
+| ss_cold | 451 | 597 | 24.2 | 0.003 |
+| ff_hot | 243 | 355 | 23.1 | 12.2 |
+| sf_cold | 445 | 573 | 22.2 | 0.10 |
+| fs_hot | 234 | 357 | 27.0 | 1.43 |
+
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the outputs drift with leakage, up to 510 mV at fs_hot while VDDA is still under half its value. The same drift makes the whole macro's power-up wordline row fail at fs_hot, 321.3 mV against 200 mV, and the row stands in `signoff/pending` (`doc/failures.rst`, Wordline rose early in the power-up ramp). Only that corner was run.
+
+The change cost the read path a little. `read_path` at ss_cold, -40 C, reads in 3.236 ns against 3.174 ns before, with the smallest split of its supply grid at 653.9 mV. The control shifters' slowest flip in `shifters` (200 samples, ss_cold, VDDA 1.32 V, every sample flipping) is 1.068 ns, the precharge shifter's, against 0.984 ns before, and the column selects flip in 0.548 ns at most. `walking` at tt read 16 of 16 bits with no wrong select, and the yield model at tt agrees with the transistors within -0.37%.
+
 ## Driver column layout
 
-The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, VDDP, VDDA, VSS and WL are labelled on metal. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
+The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
 
 ![driver column](doc/wl_driver_column.png)
 
 | figure | value | from |
 |---|---|---|
-| size | 29.83 um by 30.08 um, 897.29 um2 | `signoff run signoff/wl_driver_column.toml` (CI) |
+| size | 30.68 um by 30.08 um, 922.85 um2 | `signoff run signoff/wl_driver_column.toml`, outside CI |
 | DRC | 0 errors in the kit's KLayout deck; density and antenna rules not run | same |
-| LVS | 192 devices and 27 ports match the schematic | same |
-| wiring capacitance | 243.7 fF in all, capacitance only | same |
-| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules` (CI) |
-| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules` (CI) |
-| column_wl_rise, extracted column | 0.511 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml` (CI), ss_cold, VDDA 1.32 V |
+| LVS | 208 devices and 28 ports match the schematic | same |
+| wiring capacitance | 243.0 fF in all, capacitance only | same |
+| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules`, outside CI |
+| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules`, outside CI |
+| column_wl_rise, extracted column | 0.545 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, outside CI, ss_cold, VDDA 1.32 V |
 
 In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
 
