@@ -14,7 +14,7 @@ C {lab_pin.sym} -180 70 0 0 {name=l5 lab=SENSE}
 C {lab_pin.sym} -220 100 0 0 {name=l6 lab=VDDP}
 C {lab_pin.sym} -180 100 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -180 130 0 0 {name=l8 lab=VSS}
-T {MPS 0.15/20: 42 nA at ff_hot with VDDP 0.8 V under VDDA 1.32 V, the worst legal pair} -330 -200 0 0 0.15 0.15 {}
+T {MPS 0.15/20: the detector draws at most 42 nA, at ff_hot with VDDP 0.8 V under VDDA 1.32 V} -330 -200 0 0 0.15 0.15 {}
 T {MPS pulls SENSE up once VDDP is below about 0.25 V (fast) to 0.5 V (slow, cold)} -330 -180 0 0 0.15 0.15 {}
 T {MNS 0.3/0.13: holds SENSE near VSS while VDDP is up} -330 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPF l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l25 lab=HOLD}
 C {lab_pin.sym} 680 100 0 0 {name=l26 lab=SENSE_B}
 C {lab_pin.sym} 720 100 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 130 0 0 {name=l28 lab=VSS}
-T {Inverters as inv_x1; MP2 charges the 22 hold gates and their line, about 45 fF, in under 2 ns} 350 170 0 0 0.15 0.15 {}
+T {Inverters as inv_x1; MP2 drives the 22 hold gates and their line, about 45 fF} 350 170 0 0 0.15 0.15 {}
 C {opin.sym} -400 -300 0 0 {name=p1 lab=HOLD}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VDDP}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VDDA}

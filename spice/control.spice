@@ -46,9 +46,8 @@ xpch_shift BUSY EN PCH_A PCH_AB HOLD VDDA VSS level_shifter
 xpch_drive PCH_AB PCH_B VDDA VSS inv_x4
 
 * read column selects, high (deselected) while HOLD is high
-* CSR_B is taken from OUTB through two inverters. The load then sits on the
-* side that HOLD keeps high, and its gate coupling to VDDA helps the hold
-* while VDDA ramps.
+* CSR_B is taken from OUTB through two inverters, so the load sits on the
+* side that HOLD keeps high.
 xcol_inv0 COL0 COL0_B VDDP VSS inv_x1
 xcol_inv1 COL1 COL1_B VDDP VSS inv_x1
 xcol_inv2 COL2 COL2_B VDDP VSS inv_x1
