@@ -38,12 +38,18 @@ C {lab_pin.sym} 720 -130 0 0 {name=l21 lab=VDDA}
 C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=SENSE_B}
 C {lab_pin.sym} 720 -100 0 0 {name=l23 lab=VDDA}
 C {lab_pin.sym} 720 -70 0 0 {name=l24 lab=HOLD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l25 lab=HOLD}
 C {lab_pin.sym} 680 100 0 0 {name=l26 lab=SENSE_B}
 C {lab_pin.sym} 720 100 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 130 0 0 {name=l28 lab=VSS}
-T {Inverters as inv_x1; MP2 drives the 22 hold gates and their line, about 45 fF} 350 170 0 0 0.15 0.15 {}
+T {MP1, MN1 and MP2 as inv_x1; MP2 drives the 38 hold gates, their line and CH} 350 170 0 0 0.15 0.15 {}
+T {MN2 0.15/1 weak: CH's charge leaves VDDA over about 50 ns when HOLD releases, 25 uA at most over 10 ns} 350 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CH model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l29 lab=VDDA}
+C {lab_pin.sym} 1000 30 0 0 {name=l30 lab=HOLD}
+T {CH 26 x 26 um MIM, 1.0 pF: HOLD follows VDDA while VDDA ramps, before MPS can conduct} 900 80 0 0 0.15 0.15 {}
+T {(about 0.4 V of VDDA at the fast corners, 0.6 V at the cold ones), 15 times the HOLD line's load} 900 100 0 0 0.15 0.15 {}
 C {opin.sym} -400 -300 0 0 {name=p1 lab=HOLD}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VDDP}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VDDA}

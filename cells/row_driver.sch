@@ -76,6 +76,12 @@ T {MNS 3.0/0.13 in series: same current as MNR at sf_cold 0.8/1.32 V} -330 320 0
 T {MNR 1.6/0.13 as the level_shifter pull-down} 100 170 0 0 0.15 0.15 {}
 T {MNH 1.0/0.13 as in level_shifter: resets OUT, so WL falls, while HOLD is high} 100 320 0 0 0.15 0.15 {}
 T {MNHB: off twin of MNH on OUTB} -100 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=MNWH l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 220 0 0 {name=l53 lab=WL}
+C {lab_pin.sym} 480 250 0 0 {name=l54 lab=HOLD}
+C {lab_pin.sym} 520 250 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 520 280 0 0 {name=l56 lab=VSS}
+T {MNWH 2.0/0.13: holds WL low early in a VDDA ramp, while OUTB still lags VDDA and MPW would follow it} 420 320 0 0 0.15 0.15 {}
 T {WL inverter 2.4/1.5 for the 37 fF wordline: OUTB to WL at 90% in 0.2 ns at ss, 1.32 V, -40 C} 420 -180 0 0 0.15 0.15 {}
 C {ipin.sym} -800 -300 0 0 {name=p1 lab=P0}
 C {ipin.sym} -800 -280 0 0 {name=p2 lab=P1}

@@ -36,7 +36,8 @@ set mnhb {26.30 27.30}
 set vss_tie_hold {27.70 28.00}
 set mnh {28.40 29.40}
 set hold_line 29.80
-set vss_tie_edge {30.35 30.65}
+set mnwh {30.20 32.20}
+set vss_tie_edge {32.60 32.90}
 
 # Stack the Metal2 tracks of a row: OUT, OUTB then WL, RST. OUTB reaches the
 # hold twin on Metal3 along the RST track.
@@ -130,7 +131,7 @@ proc shifter_pmos {x y0} {
 
 # Draw one row driver
 proc row {r} {
-    global pitch line_first line_step vddp_tie mpn mnn mns mp1 mp2 mpw mnw mnr mnhb mnh
+    global pitch line_first line_step vddp_tie mpn mnn mns mp1 mp2 mpw mnw mnr mnhb mnh mnwh
     global vss_tie_set vss_tie_reset vss_tie_hold vss_tie_edge vdda_tie wordline_tie twin_gate hold_line
     global track_out track_high track_rst
     set y0 [expr {$r * $pitch}]
@@ -270,11 +271,22 @@ proc row {r} {
     set out_hold [expr {[lindex $ends 1 0] - 0.095}]
     rect m1 [expr {$out_hold - 0.145}] [expr {$y0 + 0.86}] [lindex $ends 1 0] [expr {$y0 + 1.02}]
     via $out_hold [expr {$y0 + $track_out}]
-    rect poly [expr {$hold_left - 0.18}] [expr {$y0 + 0.62}] [expr {$hold_line + 0.15}] [expr {$y0 + 0.75}]
+    lassign $mnwh clamp_left clamp_right
+    rect poly [expr {$hold_left - 0.18}] [expr {$y0 + 0.62}] [expr {$clamp_right + 0.18}] [expr {$y0 + 0.75}]
     rect poly [expr {$hold_line - 0.15}] [expr {$y0 + 0.535}] [expr {$hold_line + 0.15}] [expr {$y0 + 0.835}]
     cut pc $hold_line [expr {$y0 + 0.685}]
     rect m1 [expr {$hold_line - 0.145}] [expr {$y0 + 0.525}] [expr {$hold_line + 0.145}] [expr {$y0 + 0.845}]
     via_stack $hold_line [expr {$y0 + 0.685}]
+
+    # Draw the wordline clamp MNWH on the same HOLD gate, its drain up to WL and
+    # its source out to the edge tie
+    set hold_ends $ends
+    set ends [single ndiff ndc $clamp_left $clamp_right $y0]
+    set clamp_via [expr {[lindex $ends 1 1] - 0.145}]
+    rect m1 [expr {$clamp_via - 0.145}] [expr {$y0 + 0.86}] [expr {$clamp_via + 0.145}] [expr {$y0 + $track_high + 0.105}]
+    via $clamp_via [expr {$y0 + $track_high}]
+    rect m1 [lindex $ends 0 0] [expr {$y0 + 0.32}] [lindex $vss_tie_edge 1] [expr {$y0 + 0.48}]
+    set ends $hold_ends
 
     # Join the twin's and the hold's sources over a VSS tie between them
     lassign $vss_tie_hold tie_left tie_right
