@@ -50,6 +50,13 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l29 lab=VDDA}
 C {lab_pin.sym} 1000 30 0 0 {name=l30 lab=HOLD}
 T {CH 26 x 26 um MIM, 1.0 pF: HOLD follows VDDA while VDDA ramps, before MPS can conduct} 900 80 0 0 0.15 0.15 {}
 T {(about 0.4 V of VDDA at the fast corners, 0.6 V at the cold ones), 15 times the HOLD line's load} 900 100 0 0 0.15 0.15 {}
+C {capa.sym} -100 300 0 0 {name=CW_SENSE m=1 value="\{0.15f*10*cwire\}"}
+C {lab_pin.sym} -100 270 0 0 {name=l31 lab=SENSE}
+C {lab_pin.sym} -100 330 0 0 {name=l32 lab=VSS}
+C {capa.sym} 100 300 0 0 {name=CW_SENSE_B m=1 value="\{0.15f*10*cwire\}"}
+C {lab_pin.sym} 100 270 0 0 {name=l33 lab=SENSE_B}
+C {lab_pin.sym} 100 330 0 0 {name=l34 lab=VSS}
+T {10 um wire on each internal node} -100 360 0 0 0.15 0.15 {}
 C {opin.sym} -400 -300 0 0 {name=p1 lab=HOLD}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VDDP}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VDDA}
