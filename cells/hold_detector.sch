@@ -14,7 +14,7 @@ C {lab_pin.sym} -180 70 0 0 {name=l5 lab=SENSE}
 C {lab_pin.sym} -220 100 0 0 {name=l6 lab=VDDP}
 C {lab_pin.sym} -180 100 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -180 130 0 0 {name=l8 lab=VSS}
-T {MPS 0.15/20: the detector draws at most 42 nA, at ff_hot with VDDP 0.8 V under VDDA 1.32 V} -330 -200 0 0 0.15 0.15 {}
+T {MPS 0.15/20: the detector draws at most 43 nA, at ff_hot with VDDP 0.8 V under VDDA 1.32 V} -330 -200 0 0 0.15 0.15 {}
 T {MPS pulls SENSE up once VDDP is below about 0.25 V (fast) to 0.5 V (slow, cold)} -330 -180 0 0 0.15 0.15 {}
 T {MNS 0.3/0.13: holds SENSE near VSS while VDDP is up} -330 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPF l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

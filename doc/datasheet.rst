@@ -87,8 +87,8 @@ VDDA current, averaged over 10 ns windows, peaked at 27.6 uA (ff_hot) and the
 highest wordline reached 148.9 mV (fs_hot), well below the threshold of the
 access devices. One open row on precharged bitlines would draw several hundred
 microamperes for as long as it stayed open. These power-up figures come from
-the design before the hold detector, and the ``power_up`` run on the current
-design is given under Shifter hold below.
+the design before the hold detector, and the ``power_up`` runs on the current
+design are given under Shifter hold below.
 
 Shifter hold
 ------------
@@ -97,8 +97,11 @@ The detector compares VDDP with VDDA through a 0.15/20 um PMOS, whose gate is
 on VDDP, against an NMOS on VDDP. Two inverters on VDDA with a weak feedback
 PMOS turn the result into HOLD, with 110 to 150 mV of hysteresis. A detector
 whose only input is VDDP cannot be off at every legal pair, because its PMOS
-sees VDDA - VDDP, up to 0.52 V. Its current while VDDP is up is at most 42 nA,
-at ff_hot with VDDP 0.8 V and VDDA 1.32 V.
+sees VDDA - VDDP, up to 0.52 V. Its current while VDDP is up is at most
+43.0 nA, at ff_hot with VDDP 0.8 V and VDDA 1.32 V. A 1.0 pF MIM capacitor
+from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, before the
+detector's PMOS conducts (about 0.4 V of VDDA at the fast corners, 0.6 V at
+the cold ones), and a 2.0/0.13 um clamp on HOLD holds each wordline low.
 
 HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
 rises above the release voltage. The assertion time is taken from the start
@@ -119,39 +122,39 @@ over 10 us, at each corner's own supplies and, for the release, at VDDA
      - Current, VDDP up (nA)
    * - tt
      - 1.0/1.2
-     - 372
-     - 494
-     - 507
-     - 22.3
-     - 0.06
+     - 371
+     - 499
+     - 509
+     - 39.6
+     - 0.19
    * - ss_cold
      - 0.8/1.08
-     - 451
-     - 597
-     - 624
-     - 24.2
-     - 0.003
+     - 445
+     - 602
+     - 627
+     - 49.1
+     - 0.013
    * - ff_hot
      - 1.32/1.32
-     - 243
-     - 355
-     - 355
-     - 23.1
-     - 12.2
+     - 242
+     - 358
+     - 358
+     - 35.3
+     - 13.7
    * - sf_cold
      - 0.8/1.08
-     - 445
-     - 573
-     - 596
-     - 22.2
-     - 0.10
+     - 443
+     - 577
+     - 598
+     - 40.4
+     - 0.12
    * - fs_hot
      - 1.08/1.08
-     - 234
-     - 357
-     - 383
-     - 27.0
-     - 1.43
+     - 232
+     - 361
+     - 386
+     - 48.5
+     - 1.71
 
 .. list-table:: Hold detector current at ff_hot over the legal supply pairs (nA, both rails)
    :header-rows: 1
@@ -160,38 +163,38 @@ over 10 us, at each corner's own supplies and, for the release, at VDDA
      - VDDA 1.08 V
      - VDDA 1.32 V
    * - 0.8
-     - 13.9
-     - 41.6
+     - 14.4
+     - 43.0
    * - 1.08
-     - 10.4
-     - 14.2
+     - 10.9
+     - 15.6
    * - 1.32
      - 
-     - 12.2
+     - 13.7
 
 If VDDP is lost during an access, HOLD resets the open row and the column
 select. In the ``supply_loss`` bench VDDP falls to 0 V in 10 ns, 3 ns into a
 read and again into a write, stays at 0 V for 100 ns and comes back with CLK
-low. Every wordline is below 10% of VDDA within 25.6 ns (ss_cold) and
-24.5 ns (ff_hot) of the start of the fall, and all 256 cells hold their
+low. Every wordline is below 10% of VDDA within 45.9 ns (ss_cold) and
+31.9 ns (ff_hot) of the start of the fall, and all 256 cells hold their
 data, the written word with its new data (``signoff sim signoff/sokwl.toml
 supply_loss``, extracted driver column).
+
+The ``power_up`` bench, run on this design at every corner outside CI,
+read a highest wordline of 21.3 to 118.4 mV (sf_cold) and a peak VDDA
+current, averaged over 10 ns, of 37.8 to 85.4 uA (ff_hot). The capacitor's
+charge leaves VDDA over about 50 ns when HOLD releases as VDDP comes up,
+which is most of the ff_hot figure.
 
 The shifters' start at power-up is checked on their own, with 200 mismatch
 samples at fs_hot and ff_hot (``power_up_shifters``): the row driver with its
 wordline, the precharge shifter and driver, the four read column selects and
 their drivers and the sense chain's read shifter, each with its load, while
 VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
-stays on its inactive side in every sample, within 0.061 mV. Below that the
-detector's PMOS is not yet conducting, and the outputs drift with leakage up
-to 510 mV (fs_hot) and 431 mV (ff_hot) while VDDA is still under half its
-value, where no device of the array conducts.
-
-The whole macro's ``power_up`` bench was run on this design at fs_hot only.
-Its VDDA current peaked at 18.0 uA, averaged over 10 ns, but a wordline
-reached 321.3 mV while VDDA was at 0.32 V, before the detector conducts,
-which misses the project row's 200 mV (148.9 mV before the hold detector).
-The other corners were not run.
+stays on its inactive side in every sample, within 10.6 mV. Below that the
+outputs of the control shifters drift with leakage up to 291 mV (fs_hot) and
+206 mV (ff_hot) while VDDA is still under half its value, where no device of
+the array conducts.
 
 Operation
 ---------
@@ -470,14 +473,14 @@ with VDDA 1.08 V.
      - VDDA 1.08 V
      - VDDA 1.32 V
    * - 0.8
-     - 2.494 + 1.423 = 3.917
-     - 2.861 + 1.423 = 4.284
+     - 2.495 + 1.423 = 3.918
+     - 2.862 + 1.423 = 4.286
    * - 1.08
-     - 2.491 + 1.783 = 4.273
-     - 2.833 + 1.743 = 4.576
+     - 2.491 + 1.783 = 4.274
+     - 2.835 + 1.743 = 4.578
    * - 1.32
      - 
-     - 2.831 + 2.133 = 4.965
+     - 2.833 + 2.133 = 4.966
 
 The array figure misses the specification's stretch goal of 0.5 uA. With
 sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA. Leakage is
@@ -576,7 +579,7 @@ Wordline driver column
 .. figure:: wl_driver_column.png
    :alt: The drawn driver column
 
-   Rows 0 and 1 of the drawn wordline driver column, which spans 30.68 um by
+   Rows 0 and 1 of the drawn wordline driver column, which spans 32.93 um by
    30.08 um, with the predecode lines on the left and the wordlines leaving
    on the right (Wordline driver column layout).
 
@@ -704,7 +707,8 @@ the device figures above, plus its wire. The P0 line, OUTB and the
 column's part of the wordline take their wire from the extracted column, which
 holds 243.7 fF of wiring in all (8.3 fF on P0_0, 2.8 fF on OUTB of row 0 and
 3.6 fF on WL0). These figures predate the hold devices, after which OUTB
-carries 4.5 fF and WL0 4.5 fF, and the path effort was not recounted. The wordline across the array takes the estimate of the
+carries 4.5 fF and WL0 5.0 fF, and the path effort was not recounted. The
+wordline across the array takes the estimate of the
 bitcell schematic, 0.6 fF a cell scaled by the corner's wire factor, so
 9.6 fF at tt and 10.6 fF at ss_cold for its 16 cells. The branching is the
 node's whole load over the on-path input.

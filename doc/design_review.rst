@@ -202,18 +202,21 @@ about it and the run that covers it. Every run named here is part of
        wordline at 1.2 V for 2 us and more.
      - serious
      - A 1.0/0.13 um hold from OUT to VSS, gated by HOLD, with an off twin
-       on OUTB, in every shifter and row driver. The column selects and the
-       sense chain's read shifter take their loads from OUTB.
+       on OUTB, in every shifter and row driver, and a 2.0/0.13 um wordline
+       clamp on HOLD in each row driver. A 1.0 pF capacitor from HOLD to
+       VDDA holds HOLD up early in a VDDA ramp, before the detector can
+       conduct. The column selects and the sense chain's read shifter take
+       their loads from OUTB.
      - ``power_up_shifters``, 200 samples at fs_hot and ff_hot;
        ``supply_loss_wordline`` and ``supply_loss_cells`` at ss_cold and
-       ff_hot.
+       ff_hot; ``power_up_wordline`` at every corner.
    * - R20
      - The hold generator inside each control shifter drew more as VDDP fell
        below VDDA, about 150 nA a shifter at 0.8/1.32 V (ff_hot), and
        ``standby_macro`` ran only at 1.32/1.32 V.
      - serious
      - One detector for the macro, whose current cannot be zero at every
-       legal pair (P3): 42 nA at most, at ff_hot with 0.8/1.32 V.
+       legal pair (P3): 43 nA at most, at ff_hot with 0.8/1.32 V.
      - ``hold_current`` at ff_hot and ``standby_macro`` at ff_hot, both at
        every legal pair; ``hold_release`` at every corner.
 

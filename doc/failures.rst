@@ -270,7 +270,8 @@ with a 10 us VDDP ramp each way, ngspice, schematic).
 The hold detector asserts only once VDDA is above about 0.4 V (ff, 125 C)
 to 0.6 V (ss, -40 C), where its PMOS starts to conduct. Below that the
 shifters drift with leakage, and in the power-up bench an output reached
-up to 510 mV at fs_hot while VDDA was still under about half its value.
+up to 510 mV at fs_hot while VDDA was still under about half its value
+(291 mV once HOLD had its capacitor, next entry).
 Nothing in the array conducts at those levels, so the bench checks the
 outputs from half of VDDA on and prints the early peak beside it.
 
@@ -283,16 +284,17 @@ of 321.3 mV against the project row's 200 mV (148.9 mV before), with the
 extracted column (``signoff sim signoff/sokwl.toml power_up --corner
 fs_hot``). A rerun with more saves put the peak at 0.6 us, while VDDA was at
 0.32 V and HOLD still at 0.6 mV. The detector's PMOS conducts only from about
-0.4 V of VDDA at the fast corners and 0.6 V at the cold ones, so HOLD can
+0.4 V of VDDA at the fast corners and 0.6 V at the cold ones, so HOLD could
 act only from there. Before that, OUT stays low, but OUTB lags VDDA behind
 its capacitance, and the wordline inverter, its input halfway, lets WL
 follow VDDA. The extraction makes it worse, because the OUT track now runs
-beside the wordline for 9 um (1.85 fF, in phase with WL) and the Metal3
+beside the wordline for 9 um (1.86 fF, in phase with WL) and the Metal3
 OUTB route runs over RST (1.06 fF).
 
-The row driver alone with its wordline, VDDA ramped over 2 us, gave these
-highest wordlines (mV) in one-run block benches (ngspice, the kit's models
-with the corners' supplies):
+The column alone with its wordline loads and the detector, VDDA ramped over
+2 us with VDDP at 0 V, gave these highest wordlines (mV) in one-run block
+benches (ngspice, the kit's models at the corners' supplies, extracted
+column unless stated):
 
 .. list-table::
    :header-rows: 1
@@ -303,49 +305,67 @@ with the corners' supplies):
      - ss_cold
      - sf_cold
      - ff_hot
-   * - schematic row driver
-     - 191
-     - 186
-     - 144
-     - 160
-     - 170
-   * - extracted column
-     - 318
-     - 487
-     - 320
-     - 
-     - 
-   * - extracted, both new couplings removed from the netlist
+   * - column before the hold devices, its own 0.15/8 um device on OUT
+     - 172
+     - 161
+     - 202
+     - 174
+     - 151
+   * - switched hold only
+     - 317
+     - 486
+     - 321
+     - 437
+     - 408
+   * - as above, both new couplings removed from the netlist
      - 245
      - 329
      - 277
      - 
      - 
-   * - extracted, detector with skewed stages and a 4/5 um PMOS capacitor
-       from HOLD to VDDA
+   * - detector with skewed stages and a 4/5 um PMOS capacitor from HOLD to
+       VDDA
      - 213
      - 361
      - 316
      - 424
      - 169
-   * - as above, with a 1.0/0.13 um NMOS from WL to VSS gated by HOLD
+   * - as above, with a 2.0/0.13 um NMOS from WL to VSS gated by HOLD
      - 156
      - 387
      - 308
      - 416
      - 147
-   * - extracted, the 0.15/8 um always-on device on OUT restored beside the
-       switched hold
+   * - the 0.15/8 um always-on device on OUT restored beside the switched
+       hold
      - 210
      - 173
      - 193
      - 
      - 
+   * - 1.0 pF MIM capacitor from HOLD to VDDA and the 2.0/0.13 um wordline
+       clamp, drawn
+     - 28
+     - 89
+     - 146
+     - 154
+     - 99
 
-None of these is kept. The row stands in the pending list with 321.3 mV.
-The last two lines point at the fix: a device that tips the start from
-VDDA itself, below the detector's threshold, and a column routing that
-keeps OUT away from WL and OUTB away from RST.
+A MOS capacitor could not hold HOLD up, because at a few hundred millivolts
+it is in depletion. The MIM capacitor keeps HOLD at about 90% of VDDA from
+the start of the ramp, and the clamp MNWH then holds the wordline, whatever
+OUTB does. Both are kept. The capacitor's charge leaves VDDA when HOLD
+releases: with a 0.6/0.13 um MN2 in the detector's last inverter that took
+116.4 uA (fs_hot) and 125.1 uA (sf_cold) over 10 ns in ``power_up``,
+against the 100 uA of ``power_up_current``, so MN2 is now 0.15/1 um and the
+release takes about 50 ns. The whole-macro ``power_up`` runs of the final
+design read 21.3 (fs_hot) to 118.4 mV (sf_cold) and 37.8 to 85.4 uA
+(ff_hot).
+
+The whole-macro power-up at ss_cold then stopped with "timestep too small"
+at 1.31 us on the detector's SENSE node, while the detector flipped early in
+the ramp. With the estimated wire of 10 um on SENSE and SENSE_B, which the
+schematic lacked, the same run finished.
 
 Hold twin shorted to OUT in the layout
 --------------------------------------
@@ -373,9 +393,10 @@ In a block bench of the sense chain into four sense amplifiers (one run a
 corner, schematic, ngspice), SAE_B now rises 69 ps (tt) and 104 ps (ss_cold)
 before SAE falls, and falls 66 and 116 ps after SAE rises. Clock to SAE moved
 by +23 ps (tt) and +45 ps (ss_cold), 3 to 5% at every corner, part of it the
-hold devices on the replica row. ``read_path`` at ss_cold, -40 C, prints 106
-and 107 ps for the two margins and 3.236 ns of access against 3.174 ns in
-the CI run before the change.
+hold devices on the replica row. ``read_path`` at ss_cold, -40 C, on the
+final design prints 103 ps (SAE_B rising before SAE falls) and 108 ps (SAE_B
+falling after SAE rises), and 3.245 ns of access against 3.174 ns in the CI
+run before the change.
 
 Standby stretch
 ---------------

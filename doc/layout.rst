@@ -5,7 +5,7 @@ The wordline driver column holds the 16 row drivers of the macro, one for each
 wordline, stacked at the planned bitcell height of 1.8 um. Each row is the
 row_driver schematic drawn once: the post-decode NAND2 on VDDP, the
 cross-coupled level shifter on VDDA with its hold device and the hold's
-twin, and the wordline inverter. A short Magic
+twin, and the wordline inverter with its clamp. A short Magic
 Tcl script, ``layout/wl_driver_column.tcl``, draws every shape. It places the
 16 rows by translation, so every row is identical and row r lies between
 y = 1.8 r and 1.8 (r + 1) um.
@@ -55,13 +55,13 @@ of the column. The wordlines leave at the right edge, which faces the array.
      - Well tie under the source strip, MPW
    * - Substrate at the array side
      - 20.10
-     - 10.58
+     - 12.83
      - MNW, VSS tie, MNR, the hold twin MNHB, VSS tie, the hold MNH under
-       the HOLD line, VSS tie and spine at the edge
+       the HOLD line, the wordline clamp MNWH, VSS tie and spine at the edge
 
 The VDDP well and the shifter well are 5.55 um apart, well above the 1.8 um
 that NW.b1 asks of wells on different nets. The two VDDA wells are 0.65 um
-apart. The cell spans 30.68 um by 30.08 um. It reaches 0.44 um below the first
+apart. The cell spans 32.93 um by 30.08 um. It reaches 0.44 um below the first
 row and 0.84 um above the last, where the wells, the ties and the Metal2 bars
 that join the VSS spines end.
 
@@ -87,7 +87,7 @@ schematic, each device in one finger.
    * - P0 and P1 gates of the series pairs
      - 0.59 to 0.72, 1.10 to 1.23
      - the node between them is contacted only in the pull-ups, for RST
-   * - Gates of MPW, MNW, MNR, MNHB and MNH
+   * - Gates of MPW, MNW, MNR, MNHB, MNH and MNWH
      - 0.62 to 0.75
      - drains at 0.94
    * - Gates of MP1 and MP2 (L = 0.5 um)
@@ -138,7 +138,9 @@ active, contacts and gate contacts (at 25.90 and 29.80 um). Their drains
 leave differently: MNH's through a via to the OUT track at its inner end,
 MNHB's up a Metal1 strip to the Metal3 OUTB track. MNHB's gate is tied to its
 source. Both are off while VDDP is up, so they add only their drain
-junctions to each half.
+junctions to each half. The wordline clamp MNWH (2.0/0.13) shares MNH's
+gate line, takes its drain up to the wordline track and its source out to
+the edge tie.
 
 Ties and ports
 --------------
@@ -151,7 +153,7 @@ metal.
 - The shifter well has a continuous tie under the mirror line.
 - The MPW well has one tie in each row, under the VDDA source strip.
 - The substrate has continuous ties under the VSS spines at x = 12.40 and
-  30.35 um and one tie in each row between MNW and MNR and between MNHB
+  32.60 um and one tie in each row between MNW and MNR and between MNHB
   and MNH.
 
 The worst distance from N+ Activ outside a well to a substrate tie is 4.5 um,
@@ -175,7 +177,7 @@ against the 20 um of LU.b.
      - spine at x = 5.64 to 5.94 um
    * - VSS
      - Metal1
-     - spines at x = 12.40, 22.79, 27.70 and 30.35 um, 0.30 um wide, joined
+     - spines at x = 12.40, 22.79, 27.70 and 32.60 um, 0.30 um wide, joined
        by Metal2 below the first row and above the last
    * - HOLD
      - Metal3
@@ -206,11 +208,11 @@ layout.
      - 0 errors in the kit's KLayout deck, main and maximal rule sets. The
        density and antenna rules were not run.
    * - LVS
-     - 208 devices and 28 ports match the schematic
+     - 224 devices and 28 ports match the schematic
    * - Area
-     - 922.85 um2 (wl_driver_column.area_um2)
+     - 990.53 um2 (wl_driver_column.area_um2)
    * - Wiring capacitance
-     - 243.0 fF in all, capacitance only
+     - 251.8 fF in all, capacitance only
    * - LU.b and wide-metal spacing
      - both hold in the project's rule scripts (``make rules``), worst
        distance to a tie 4.5 um, and no line is wide enough for the
@@ -229,9 +231,9 @@ layout.
    * - RST of a row
      - 4.7 to 6.4
    * - WL, inside the column
-     - 4.5
+     - 5.0 to 5.2
    * - HOLD
-     - 7.4
+     - 8.6
    * - P0 and P1 lines
      - 6.6 to 10.0
 
@@ -239,15 +241,15 @@ Most of a predecode line's capacitance couples to its neighbours along its
 30 um of Metal2. The lines are 0.65 um apart for this reason, since at a
 0.45 um pitch a line carried 14 fF. The OUT track now runs beside the
 wordline track up to MNH, and the OUTB route on Metal3 lies over RST. Both
-couplings raise the wordline early in a power-up ramp (Design failures,
-Wordline rose early in the power-up ramp).
+couplings help the wordline rise early in a power-up ramp, which MNWH holds
+down (Design failures, Wordline rose early in the power-up ramp).
 
 The specification's level-shifter row was run on the extracted column by
 ``signoff run signoff/wl_driver_column.toml``, at VDDP 0.8 V, VDDA 1.32 V
 and -40 C, with 200 mismatch samples and HOLD driven by the hold detector's
-schematic. Every sample flipped. The wordline rose in 0.508 ns on average and
-0.545 ns at mean plus 3 sigma, against 1.2 ns, and fell in 1.584 ns on
-average and 1.685 ns at mean plus 3 sigma. Before the hold devices were
+schematic. Every sample flipped. The wordline rose in 0.514 ns on average and
+0.550 ns at mean plus 3 sigma, against 1.2 ns, and fell in 1.597 ns on
+average and 1.702 ns at mean plus 3 sigma. Before the hold devices were
 added the same run gave 0.511 ns at mean plus 3 sigma. The schematic
 comparison of the earlier layout was not repeated. The bitcells of the bench
 are simulated from their schematic, since they have no layout yet.

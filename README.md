@@ -134,49 +134,50 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 ## Shifter hold
 
-Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. The read column selects and the sense chain's read shifter take their loads from OUTB, the side that HOLD keeps high.
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter take their loads from OUTB, the side that HOLD keeps high.
 
-Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere.
+Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere. CPU is the user time of each command.
 
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
-| hold_current | at most 50 nA | 41.6 nA; 10.4 to 41.6 over the grid | ff_hot, 0.8/1.32 V | 8 |
-| hold_release | at most 700 mV | 624 mV | ss_cold, VDDA 1.32 V | 50, every corner |
-| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 0.061 mV | fs_hot, ff_hot | 419, 414 |
-| supply_loss_wordline | at most 50 ns | 25.6 ns, 24.5 ns | ss_cold, ff_hot | 245, 255 |
-| supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same run |
-| standby_macro | at most 6.0 uA, both rails | 4.965 uA; 3.917 to 4.965 over the grid | ff_hot, 1.32/1.32 V | 266 |
-| power_up_wordline | at most 200 mV | 321.3 mV, missed | fs_hot | 236 |
+| hold_current | at most 50 nA | 43.0 nA; 10.9 to 43.0 over the grid | ff_hot, 0.8/1.32 V | 9 |
+| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | 60, every corner |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 10.6 mV | fs_hot, ff_hot | 339, 300 |
+| power_up_wordline | at most 200 mV | 98.4 mV (21.3 to 118.4 at the other corners) | ff_hot | 217 to 241 a corner |
+| power_up_current | at most 100 uA, 10 ns average | 85.4 uA (37.8 to 56.0 at the other corners) | ff_hot | same runs |
+| supply_loss_wordline | at most 50 ns | 45.9 ns, 31.9 ns | ss_cold, ff_hot | 236, 234 |
+| supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
+| standby_macro | at most 6.0 uA, both rails | 4.966 uA; 3.918 to 4.966 over the grid | ff_hot, 1.32/1.32 V | 250 |
 
 The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA) at each corner's own supplies:
 
 | corner | trip (mV) | release (mV) | assertion (ns) | current, VDDP up (nA) |
 |---|---|---|---|---|
-| tt | 372 | 494 | 22.3 | 0.06 |
-| ss_cold | 451 | 597 | 24.2 | 0.003 |
-| ff_hot | 243 | 355 | 23.1 | 12.2 |
-| sf_cold | 445 | 573 | 22.2 | 0.10 |
-| fs_hot | 234 | 357 | 27.0 | 1.43 |
+| tt | 371 | 499 | 39.6 | 0.19 |
+| ss_cold | 445 | 602 | 49.1 | 0.013 |
+| ff_hot | 242 | 358 | 35.3 | 13.7 |
+| sf_cold | 443 | 577 | 40.4 | 0.12 |
+| fs_hot | 232 | 361 | 48.5 | 1.71 |
 
-In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the outputs drift with leakage, up to 510 mV at fs_hot while VDDA is still under half its value. The same drift makes the whole macro's power-up wordline row fail at fs_hot, 321.3 mV against 200 mV, and the row stands in `signoff/pending` (`doc/failures.rst`, Wordline rose early in the power-up ramp). Only that corner was run.
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value. The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
 
-The change cost the read path a little. `read_path` at ss_cold, -40 C, reads in 3.236 ns against 3.174 ns before, with the smallest split of its supply grid at 653.9 mV. The control shifters' slowest flip in `shifters` (200 samples, ss_cold, VDDA 1.32 V, every sample flipping) is 1.068 ns, the precharge shifter's, against 0.984 ns before, and the column selects flip in 0.548 ns at most. `walking` at tt read 16 of 16 bits with no wrong select, and the yield model at tt agrees with the transistors within -0.37%.
+The change cost the read path a little. `read_path` at ss_cold, -40 C, reads in 3.245 ns against 3.174 ns before, with the smallest split of its supply grid at 644.6 mV, and SAE_B now rises 103 ps before SAE falls at the end of a read and falls 108 ps after SAE rises at its start (`doc/failures.rst`, SAE fell before SAE_B rose). The control shifters' slowest flip in `shifters` (200 samples, ss_cold, VDDA 1.32 V, every sample flipping) is 1.068 ns, the precharge shifter's, against 0.984 ns before, and the column selects flip in 0.556 ns at most. `walking` at tt read 16 of 16 bits with no wrong select (read 1.346 pJ, write 1.503 pJ). The yield model still runs at tt and agrees with the transistors within -0.31%. These runs (read_path, shifters, walking, yield_model) took 394, 293, 155 and 270 CPU s. The new rows add about 1,400 CPU s to a whole `signoff run` of the macro: 640 for the 400 power-up samples, 470 for the two supply-loss runs, 210 for the five more supply pairs of `standby_macro` and about 60 for the detector.
 
 ## Driver column layout
 
-The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
+The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates and the wordline clamp MNWH beyond them. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
 
 ![driver column](doc/wl_driver_column.png)
 
 | figure | value | from |
 |---|---|---|
-| size | 30.68 um by 30.08 um, 922.85 um2 | `signoff run signoff/wl_driver_column.toml`, outside CI |
+| size | 32.93 um by 30.08 um, 990.53 um2 | `signoff run signoff/wl_driver_column.toml`, outside CI |
 | DRC | 0 errors in the kit's KLayout deck; density and antenna rules not run | same |
-| LVS | 208 devices and 28 ports match the schematic | same |
-| wiring capacitance | 243.0 fF in all, capacitance only | same |
+| LVS | 224 devices and 28 ports match the schematic | same |
+| wiring capacitance | 251.8 fF in all, capacitance only | same |
 | LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules`, outside CI |
 | wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules`, outside CI |
-| column_wl_rise, extracted column | 0.545 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, outside CI, ss_cold, VDDA 1.32 V |
+| column_wl_rise, extracted column | 0.550 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, outside CI, ss_cold, VDDA 1.32 V |
 
 In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells of the column's own bench are simulated from their schematic, because the array is not drawn.
 
