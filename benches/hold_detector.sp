@@ -8,7 +8,7 @@ vvddp vddp 0 pwl(0 {vdd} 2u {vdd} 12u 0 14u 0 24u {vdd} 26u {vdd} 26.01u 0 27u 0
 
 xhold hold vddp vdda 0 hold_detector
 
-* hold gates of 16 row drivers and 6 shifters, and the line's wire
+* hold gates of 16 row drivers and 6 shifters, the 16 wordline clamps, and the line's wire
 XMH0 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMH1 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMH2 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -31,6 +31,22 @@ XMH18 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMH19 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMH20 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMH21 0 hold 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMC0 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC1 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC2 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC3 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC4 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC5 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC6 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC7 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC8 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC9 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC10 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC11 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC12 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC13 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC14 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMC15 0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 cw_hold hold 0 {0.15f*70*cwire}
 
 .control

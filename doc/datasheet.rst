@@ -125,35 +125,35 @@ over 10 us, at each corner's own supplies and, for the release, at VDDA
      - 371
      - 499
      - 509
-     - 39.6
+     - 40.4
      - 0.19
    * - ss_cold
      - 0.8/1.08
-     - 445
+     - 446
      - 602
      - 627
-     - 49.1
+     - 50.1
      - 0.013
    * - ff_hot
      - 1.32/1.32
-     - 242
+     - 241
      - 358
      - 358
-     - 35.3
+     - 35.7
      - 13.7
    * - sf_cold
      - 0.8/1.08
      - 443
-     - 577
+     - 576
      - 598
-     - 40.4
+     - 41.0
      - 0.12
    * - fs_hot
      - 1.08/1.08
      - 232
      - 361
-     - 386
-     - 48.5
+     - 388
+     - 49.5
      - 1.71
 
 .. list-table:: Hold detector current at ff_hot over the legal supply pairs (nA, both rails)

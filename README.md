@@ -141,7 +141,7 @@ Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAM
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
 | hold_current | at most 50 nA | 43.0 nA; 10.9 to 43.0 over the grid | ff_hot, 0.8/1.32 V | 9 |
-| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | 60, every corner |
+| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | 96, every corner |
 | power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 10.6 mV | fs_hot, ff_hot | 339, 300 |
 | power_up_wordline | at most 200 mV | 98.4 mV (21.3 to 118.4 at the other corners) | ff_hot | 217 to 241 a corner |
 | power_up_current | at most 100 uA, 10 ns average | 85.4 uA (37.8 to 56.0 at the other corners) | ff_hot | same runs |
@@ -153,11 +153,11 @@ The detector's trip and release (VDDP falling and rising over 10 us) and its ass
 
 | corner | trip (mV) | release (mV) | assertion (ns) | current, VDDP up (nA) |
 |---|---|---|---|---|
-| tt | 371 | 499 | 39.6 | 0.19 |
-| ss_cold | 445 | 602 | 49.1 | 0.013 |
-| ff_hot | 242 | 358 | 35.3 | 13.7 |
-| sf_cold | 443 | 577 | 40.4 | 0.12 |
-| fs_hot | 232 | 361 | 48.5 | 1.71 |
+| tt | 371 | 499 | 40.4 | 0.19 |
+| ss_cold | 446 | 602 | 50.1 | 0.013 |
+| ff_hot | 241 | 358 | 35.7 | 13.7 |
+| sf_cold | 443 | 576 | 41.0 | 0.12 |
+| fs_hot | 232 | 361 | 49.5 | 1.71 |
 
 In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value. The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
 
