@@ -76,11 +76,12 @@ build/layout/%.gds: layout/%.tcl
 	@grep -q '^wrote $@' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 	@echo "wrote $@"
 
-# Render the layout pictures that the documentation shows
+# Render the layout pictures that the documentation shows; the column's is
+# its bottom two rows, at a scale where every device shows
 layout-png: doc/wl_driver_column.png doc/bitcell.png
 
 doc/wl_driver_column.png: build/layout/wl_driver_column.gds layout/wl_driver_column_png.py
-	klayout -zz -r layout/wl_driver_column_png.py
+	CROP_TOP=3.6 WIDTH=1800 klayout -zz -r layout/wl_driver_column_png.py
 
 doc/bitcell.png: build/layout/bitcell.gds layout/bitcell_png.py
 	klayout -zz -r layout/bitcell_png.py

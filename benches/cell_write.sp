@@ -71,7 +71,8 @@ xbuf_dw dw dw_in vddp 0 sg13g2_buf_2
 vp1 p1_in 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0 6.5n 0 6.55n {vdd} 8.5n {vdd} 8.55n 0)
 xbuf_p0 p0 vddp vddp 0 sg13g2_buf_2
 xbuf_p1 p1 p1_in vddp 0 sg13g2_buf_2
-xdriver p0 p1 wl0 vddp vdda 0 row_driver
+xhold hold vddp vdda 0 hold_detector
+xdriver p0 p1 wl0 hold vddp vdda 0 row_driver
 
 .control
 set num_threads=1

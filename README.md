@@ -34,7 +34,7 @@ Each data bit owns four adjacent columns behind a 4:1 mux, so one row holds four
 | Q[3:0] | out | VDDP | read data; holds until the next read resolves |
 | VDDP, VDDA, VSS | supply | | logic rail, array rail, common ground |
 
-The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is still at 0 V, every level shifter holds its output inactive, and once VDDP is up the holds of the control shifters draw only tens of nanoamperes.
+The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is absent, one hold detector holds every level shifter at its inactive output, and if VDDP is lost during an access it closes the open row (Shifter hold, below).
 
 ## Timing
 
@@ -132,21 +132,52 @@ The `yield_model` bench runs `model/yield_model.py` once at each corner. It simu
 
 The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current's spread is the largest random term. The split at sense enable, about 580 to 740 mV, is far above the sense offset, so sense enable could come earlier and still leave a wide margin. `tests/test_yield_model.py` checks the equations against known answers (I t / C for a constant current, a leak on the high side, a late wordline, a ramp's capacitance, a margin of 3 sigma either sign), the choice of the worst in both orders, and that a missing, garbled or wrongly shaped simulation output fails.
 
+## Shifter hold
+
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter take their loads from OUTB, the side that HOLD keeps high.
+
+Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere. CPU is the user time of each command.
+
+| row | limit | figure | at | CPU s |
+|---|---|---|---|---|
+| hold_current | at most 50 nA | 43.0 nA; 10.9 to 43.0 over the grid | ff_hot, 0.8/1.32 V | 9 |
+| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | 96, every corner |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 10.6 mV | fs_hot, ff_hot | 339, 300 |
+| power_up_wordline | at most 200 mV | 98.4 mV (21.3 to 118.4 at the other corners) | ff_hot | 217 to 241 a corner |
+| power_up_current | at most 100 uA, 10 ns average | 85.4 uA (37.8 to 56.0 at the other corners) | ff_hot | same runs |
+| supply_loss_wordline | at most 50 ns | 45.9 ns, 31.9 ns | ss_cold, ff_hot | 236, 234 |
+| supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
+| standby_macro | at most 6.0 uA, both rails | 4.966 uA; 3.918 to 4.966 over the grid | ff_hot, 1.32/1.32 V | 250 |
+
+The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA) at each corner's own supplies:
+
+| corner | trip (mV) | release (mV) | assertion (ns) | current, VDDP up (nA) |
+|---|---|---|---|---|
+| tt | 371 | 499 | 40.4 | 0.19 |
+| ss_cold | 446 | 602 | 50.1 | 0.013 |
+| ff_hot | 241 | 358 | 35.7 | 13.7 |
+| sf_cold | 443 | 576 | 41.0 | 0.12 |
+| fs_hot | 232 | 361 | 49.5 | 1.71 |
+
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value. The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
+
+The change cost the read path a little. `read_path` at ss_cold, -40 C, reads in 3.245 ns against 3.174 ns before, with the smallest split of its supply grid at 644.6 mV, and SAE_B now rises 103 ps before SAE falls at the end of a read and falls 108 ps after SAE rises at its start (`doc/failures.rst`, SAE fell before SAE_B rose). The control shifters' slowest flip in `shifters` (200 samples, ss_cold, VDDA 1.32 V, every sample flipping) is 1.068 ns, the precharge shifter's, against 0.984 ns before, and the column selects flip in 0.556 ns at most. `walking` at tt read 16 of 16 bits with no wrong select (read 1.346 pJ, write 1.503 pJ). The yield model still runs at tt and agrees with the transistors within -0.31%. These runs (read_path, shifters, walking, yield_model) took 394, 293, 155 and 270 CPU s. The new rows add about 1,400 CPU s to a whole `signoff run` of the macro: 640 for the 400 power-up samples, 470 for the two supply-loss runs, 210 for the five more supply pairs of `standby_macro` and about 60 for the detector.
+
 ## Driver column layout
 
-The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, VDDP, VDDA, VSS and WL are labelled on metal. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
+The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates and the wordline clamp MNWH beyond them. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
 
 ![driver column](doc/wl_driver_column.png)
 
 | figure | value | from |
 |---|---|---|
-| size | 29.83 um by 30.08 um, 897.29 um2 | `signoff run signoff/wl_driver_column.toml` (CI) |
+| size | 32.93 um by 30.08 um, 990.53 um2 | `signoff run signoff/wl_driver_column.toml`, outside CI |
 | DRC | 0 errors in the kit's KLayout deck; density and antenna rules not run | same |
-| LVS | 192 devices and 27 ports match the schematic | same |
-| wiring capacitance | 243.7 fF in all, capacitance only | same |
-| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules` (CI) |
-| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules` (CI) |
-| column_wl_rise, extracted column | 0.511 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml` (CI), ss_cold, VDDA 1.32 V |
+| LVS | 224 devices and 28 ports match the schematic | same |
+| wiring capacitance | 251.8 fF in all, capacitance only | same |
+| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules`, outside CI |
+| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules`, outside CI |
+| column_wl_rise, extracted column | 0.550 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, outside CI, ss_cold, VDDA 1.32 V |
 
 In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. In the CI run above the bitcells of the column's own bench were simulated from their schematic; they are now the drawn cell's extraction (Bitcell and array layout).
 
