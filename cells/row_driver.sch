@@ -50,7 +50,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l34 lab=RST}
 C {lab_pin.sym} 220 100 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 130 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPW l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNW l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l37 lab=VDDA}
 C {lab_pin.sym} 520 -100 0 0 {name=l38 lab=VDDA}
 C {lab_pin.sym} 480 -100 0 0 {name=l39 lab=OUTB}
@@ -82,7 +82,8 @@ C {lab_pin.sym} 480 250 0 0 {name=l54 lab=HOLD}
 C {lab_pin.sym} 520 250 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 520 280 0 0 {name=l56 lab=VSS}
 T {MNWH 2.0/0.13: holds WL low early in a VDDA ramp, while OUTB still lags VDDA and MPW would follow it} 420 320 0 0 0.15 0.15 {}
-T {WL inverter 2.4/1.5 for the 37 fF wordline: OUTB to WL at 90% in 0.2 ns at ss, 1.32 V, -40 C} 420 -180 0 0 0.15 0.15 {}
+T {WL inverter 2.4/3.0: PMOS for the wordline rise at ss, 1.32 V, -40 C; NMOS 3.0 holds an idle row} 420 -180 0 0 0.15 0.15 {}
+T {within 4 mV of VSS while the precharge refills the 16 bitlines that cross it (1.5 let 8 mV through)} 420 -160 0 0 0.15 0.15 {}
 C {ipin.sym} -800 -300 0 0 {name=p1 lab=P0}
 C {ipin.sym} -800 -280 0 0 {name=p2 lab=P1}
 C {opin.sym} 800 -300 0 0 {name=p3 lab=WL}

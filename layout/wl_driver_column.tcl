@@ -28,16 +28,16 @@ set mp2 15.20
 set well_wordline {16.35 20.10}
 set wordline_tie {16.59 16.89}
 set mpw {17.39 19.79}
-set mnw {20.89 22.39}
-set vss_tie_reset {22.79 23.09}
-set mnr {23.49 25.09}
-set twin_gate 25.90
-set mnhb {26.30 27.30}
-set vss_tie_hold {27.70 28.00}
-set mnh {28.40 29.40}
-set hold_line 29.80
-set mnwh {30.20 32.20}
-set vss_tie_edge {32.60 32.90}
+set mnw {20.89 23.89}
+set vss_tie_reset {24.29 24.59}
+set mnr {24.99 26.59}
+set twin_gate 27.40
+set mnhb {27.80 28.80}
+set vss_tie_hold {29.20 29.50}
+set mnh {29.90 30.90}
+set hold_line 31.30
+set mnwh {31.70 33.70}
+set vss_tie_edge {34.10 34.40}
 
 # Stack the Metal2 tracks of a row: OUT, OUTB then WL, RST. OUTB reaches the
 # hold twin on Metal3 along the RST track.
