@@ -724,6 +724,12 @@ measured each wordline). The same deck gave 6 wrong selects at ff_hot (up to
 108 mV). About half
 of the coupling is the Metal2 landing of the bitline's via stack, 0.23 um
 from the wordline. A narrower wordline and a squarer landing lowered the
-coupling by only 6% in the extracted cell, and were not kept. The rows
-``walking_selects`` and ``selects_checkerboard`` are open (``signoff/pending``)
-until the idle wordlines are held harder or the coupling falls.
+coupling by only 6% in the extracted cell, and were not kept.
+
+The wordline inverter's NMOS in each row driver was then widened from 1.5 to
+3.0 um, so an idle row is held harder while the bitlines refill. With the
+extracted array and the redrawn extracted column, ``walking`` gave 0 wrong
+selects, the sum of the idle wordlines reaching at most 53.5 mV at tt
+(against 120 mV) and 73.1 mV at ff_hot (against 132 mV) (``signoff sim
+signoff/sokwl.toml walking``, 186 and 191 CPU-s). The check still adds the
+15 idle wordlines, as before.
