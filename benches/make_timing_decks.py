@@ -26,8 +26,8 @@ BENCH_LOW = 8.0
 TABLES_NOTE = "pin levels a line a pin (we, a0 to a5, d0 to d3), expected cells four rows a line"
 
 # clock searches: geometric, from the bench clock down to a value that must fail
-CLOCK_STEPS = 6
-CLOCK_SHORTEST = {"high": 0.1, "low": 0.25, "cycle": 1.0}
+CLOCK_STEPS = 5
+CLOCK_SHORTEST = {"high": 0.1, "low": 1.0, "cycle": 1.0}
 
 # One sequence holds every ordered pair of access kinds, each pair moving to
 # another row and another column with opposite data.
@@ -370,10 +370,11 @@ def clock_timing():
     lines += [
         "let passing = vector(4) * 0",
         "let failing = vector(4) * 0",
-        "let short_failed = vector(4) * 0",
+        "let found_fail = vector(4) * 0",
         "",
-        "* search 0 runs the bench clock, searches 1 to 3 the high time, the low time and the",
-        "* cycle at 50% duty, each from the bench clock down to its shortest value",
+        "* Search 0 runs the bench clock, searches 1 to 3 the high time, the low time and the",
+        "* cycle at 50% duty, each bisected between the bench clock and its shortest value. The",
+        "* shortest value is not run itself, so a search counts only if one of its steps failed.",
         "foreach search 0 1 2 3",
         "  foreach step " + " ".join(str(step) for step in range(CLOCK_STEPS + 1)),
         "    let run = 1",
@@ -383,12 +384,11 @@ def clock_timing():
         "      let run = ($step eq 0)",
         "    else",
         "      if $step = 0",
-        "        let value = shortest[$search]",
+        "        let run = 0",
         "        let passing[$search] = (bench_high + bench_low) * ($search eq 3) + bench_high * ($search lt 3)",
-        "        let failing[$search] = value",
-        "      else",
-        "        let value = sqrt(passing[$search] * failing[$search])",
+        "        let failing[$search] = shortest[$search]",
         "      end",
+        "      let value = sqrt(passing[$search] * failing[$search])",
         "      if $search = 1",
         "        let high = value",
         "      end",
@@ -428,14 +428,11 @@ def clock_timing():
         "        let clk_pin_high = (pin_fall - pin_rise) * 1e9",
         "        let clk_pin_low = (pin_next - pin_fall) * 1e9",
         "      else",
-        "        if $step = 0",
-        "          let short_failed[$search] = 1 - passed",
+        "        if passed",
+        "          let passing[$search] = value",
         "        else",
-        "          if passed",
-        "            let passing[$search] = value",
-        "          else",
-        "            let failing[$search] = value",
-        "          end",
+        "          let failing[$search] = value",
+        "          let found_fail[$search] = 1",
         "        end",
         "      end",
         "      destroy all",
@@ -445,7 +442,7 @@ def clock_timing():
         "",
         "echo \"trials = $&trials\"",
         "",
-        "* report a search only when the bench clock passed and its shortest value failed",
+        "* report a search only when the bench clock passed and one of its steps failed",
         "echo \"failed_measures = $&failed_measures\"",
         "if failed_measures eq 0 and bench_passed",
         "  echo \"clk_pin_high_ns = $&clk_pin_high\"",
@@ -453,13 +450,13 @@ def clock_timing():
     ]
     for search, name in enumerate(searches, 1):
         lines += [
-            f"  if short_failed[{search}]",
+            f"  if found_fail[{search}]",
             f"    let min_{name}_ns = passing[{search}]",
             f"    let {name}_fail_ns = failing[{search}]",
             f"    echo \"min_{name}_ns = $&min_{name}_ns\"",
             f"    echo \"{name}_fail_ns = $&{name}_fail_ns\"",
             "  else",
-            f"    echo clock_timing: the shortest {name} time tried passed",
+            f"    echo clock_timing: every {name} time tried passed",
             "  end",
         ]
     lines += [

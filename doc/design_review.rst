@@ -6,9 +6,13 @@ through it (headroom and timing at the worst corner, logic sequences, the CPU
 time of the longest run). A second reading of the plan and the specification
 added three cases on verification (S1 to S3), and a review of the first cut,
 netlist by netlist with its benches rerun at the corners that hurt them,
-added R10 to R16. The table keeps each fault that was shown, what was done
-about it and the run that covers it. Every run named here is part of
-``signoff run signoff/sokwl.toml`` unless it says otherwise.
+added R10 to R16. A review of the built specification added R17 to R27, and
+a review of the plan beyond it P1 to P5, of which P3 is met here (see
+R20) and the others belong to later steps. The table keeps each fault that was
+shown, what was done about it and the run that covers it. Every run named
+here is part of ``signoff run signoff/sokwl.toml`` unless it says otherwise.
+R18 and R21 to R25 belong to the self-timed read and the redrawn driver
+column, the next step, and are listed with that step named as their cover.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +199,27 @@ about it and the run that covers it. Every run named here is part of
        below VDDA, the common modes of a 500 and an 800 mV split with the
        high line at VDDA, and reports the worse, sign kept.
      - ``sa_offset``, 200 samples at every corner.
+   * - R17
+     - The driver column was drawn at a 1.8 um row pitch from a bitcell that
+       had never been drawn, so it could not abut a real array.
+     - serious
+     - The bitcell is drawn (``layout/bitcell.tcl``, 3.27 by 1.16 um, the
+       wordline on Metal2 at mid row) and tiled 16 by 16 with rows mirrored
+       in pairs (``layout/bit_array.tcl``). Each has a configuration of kind
+       analog, and every macro bench simulates the extracted array. The
+       column keeps its 1.8 um pitch in this step and is redrawn at 1.16 um
+       with the self-timed read.
+     - ``signoff run signoff/bitcell.toml`` (``cell_read_snm``) and
+       ``signoff run signoff/bit_array.toml``; ``function``,
+       ``read_access`` and ``bitline_split`` on the extracted array and
+       column. The column against the array in one GDS is the next step.
+   * - R18
+     - The two halves of each shifter are mirrored in their devices only, not
+       in their metal, well edges or dummy poly.
+     - serious
+     - Next step: the column is redrawn at the array's pitch with the halves
+       mirrored in everything that sets their current.
+     - Next step: a symmetry check of the project's own in ``make rules``.
    * - R19
      - The 0.15/8 um holds only tipped a balanced start and could not reset
        a latched shifter. At fs_hot 2 of 75 samples latched a column select
@@ -219,10 +244,71 @@ about it and the run that covers it. Every run named here is part of
        legal pair (P3): 43 nA at most, at ff_hot with 0.8/1.32 V.
      - ``hold_current`` at ff_hot and ``standby_macro`` at ff_hot, both at
        every legal pair; ``hold_release`` at every corner.
+   * - R21
+     - The read is clocked: the wordline stays up for the whole high phase,
+       every column discharges a bitline to 0 V, and the minimum low time is
+       set by the shifters' weak PMOS.
+     - serious for speed and energy
+     - Next step: a self-timed read.
+     - Next step.
+   * - R22 to R24
+     - The yield model's failure probability is a Gaussian margin read at 16
+       to 31 sigma from 30 samples, its agreement holds only late in the
+       read, and its spreads are held at each corner's own supplies.
+     - serious, moderate
+     - Next step: the model places sense enable.
+     - Next step. ``model_agreement`` still holds at every corner on the
+       extracted array.
+   * - R25
+     - The datasheet counts the path effort of the row path, which does not
+       set the access.
+     - moderate
+     - Next step.
+     - Next step.
+   * - R26
+     - ``wide_metal.py`` passed a wide line drawn in stepped pieces, and
+       ``latchup.py`` counted a whole P+ strip as a tie if one contact
+       touched it.
+     - moderate
+     - Runs are joined across steps shorter than the rule's space, and only
+       Activ within 6 um of a contact counts as a tie, the rest being
+       reported as LU.d1 (``doc/rules.rst``).
+     - Both cases as unit tests of the scripts; ``make rules`` on the
+       column, the cell and the array.
+   * - R27
+     - The clock minimums came from one access sequence. A read of opposite
+       data in another column right after a read returned stale data above
+       the stated minimum cycle, and below it unaddressed cells lost data.
+     - serious for the datasheet
+     - ``clock_timing`` runs one sequence that holds every ordered pair of
+       access kinds, each on another row and another column with opposite
+       data, and checks every cell of the live slice at the end of each
+       trial. The datasheet states that a clock below the minimum can
+       corrupt words that were not addressed.
+     - ``min_clock_high``, ``min_clock_low`` and ``min_cycle`` at every
+       corner.
 
 Of the lesser findings of the built specification's review, SAE fell 44 ps
 (tt) and 75 ps (ss_cold) before SAE_B rose at the end of a read. SAE_B now
-rises first, and ``read_path`` prints both margins and the clock to SAE.
+rises first, and ``read_path`` prints both margins and the clock to SAE. The
+stale figures of ``doc/rules.rst`` and ``doc/layout.rst`` were replaced, and
+the column's picture now shows two rows at a scale where the devices can be
+seen. The others stay as they are, for these reasons:
+
+* Bitlines that overshoot VDDA at ff_hot and undershoot 0 V when the
+  precharge meets a discharged line, and a wordline that reaches 10% 22 to
+  48 ps before the precharge is off, come from the full-swing clocked read,
+  which the self-timed read of the next step replaces.
+* The write line that floats between writes pulls the high bitline of the
+  next write down. It costs write margin, and ``bitline_split`` at 0.8/1.32 V
+  on sf_cold and ``cell_write`` cover the write at that pair.
+* With CE low the input latches are transparent, so address pins toggle the
+  predecoders and column-select shifters. This costs energy, not data, and
+  ``standby_macro`` is taken with the pins still.
+* VDDP ramped before VDDA is outside the supply sequence that the datasheet
+  states.
+* The model's 30-sample offset, its plot and the butterfly's SNM square, and
+  the integrator's figures, belong to the next step with R22 to R25.
 
 Of the lesser findings of the first cut's review, the level_shifter bench's
 load cells now start from alternating data and its idle-row stand-in is
