@@ -17,17 +17,19 @@ RAMP = 0.05
 MAX_STEP = 0.1
 
 # At 0.1 ns KLU stopped on a timestep too small in a clock trial at tt, where
-# four input latches reopened at once. Half the step ran that trial through at
-# 14% more CPU.
-CLOCK_MAX_STEP = 0.05
+# four input latches reopened at once. 0.08 ns ran every trial at tt and
+# ss_cold through, with the same minimums as 0.05 ns and 11% less CPU.
+CLOCK_MAX_STEP = 0.08
 BENCH_HIGH = 8.0
 BENCH_LOW = 8.0
 
 TABLES_NOTE = "pin levels a line a pin (we, a0 to a5, d0 to d3), expected cells four rows a line"
 
-# clock searches: geometric, from the bench clock down to a value that must fail
+# clock searches: geometric, from the bench clock down to a value that must
+# fail; the low and cycle ends lie below every corner's failing value seen
+# (1.41 ns low at ff_hot), so five steps resolve each to 7%
 CLOCK_STEPS = 5
-CLOCK_SHORTEST = {"high": 0.1, "low": 1.0, "cycle": 1.0}
+CLOCK_SHORTEST = {"high": 0.1, "low": 1.0, "cycle": 2.0}
 
 # One sequence holds every ordered pair of access kinds, each pair moving to
 # another row and another column with opposite data.
