@@ -13,24 +13,23 @@ xdrive_p0 p0 0 vddp 0 sg13g2_buf_2
 xdrive_p1 p1 0 vddp 0 sg13g2_buf_2
 xrow p0 p1 wl hold vddp vdda 0 row_driver
 
-* its wordline: 16 bitcells with bitlines at VDDA and 70 um of wire
-xcell0 vdda vdda wl vdda 0 bitcell
-xcell1 vdda vdda wl vdda 0 bitcell
-xcell2 vdda vdda wl vdda 0 bitcell
-xcell3 vdda vdda wl vdda 0 bitcell
-xcell4 vdda vdda wl vdda 0 bitcell
-xcell5 vdda vdda wl vdda 0 bitcell
-xcell6 vdda vdda wl vdda 0 bitcell
-xcell7 vdda vdda wl vdda 0 bitcell
-xcell8 vdda vdda wl vdda 0 bitcell
-xcell9 vdda vdda wl vdda 0 bitcell
-xcell10 vdda vdda wl vdda 0 bitcell
-xcell11 vdda vdda wl vdda 0 bitcell
-xcell12 vdda vdda wl vdda 0 bitcell
-xcell13 vdda vdda wl vdda 0 bitcell
-xcell14 vdda vdda wl vdda 0 bitcell
-xcell15 vdda vdda wl vdda 0 bitcell
-cw_wl wl 0 {0.15f*70*cwire}
+* its wordline: 16 drawn bitcells with bitlines at VDDA, the wire in their extraction
+xcell0 vdda vdda wl vdda 0 0 bitcell
+xcell1 vdda vdda wl vdda 0 0 bitcell
+xcell2 vdda vdda wl vdda 0 0 bitcell
+xcell3 vdda vdda wl vdda 0 0 bitcell
+xcell4 vdda vdda wl vdda 0 0 bitcell
+xcell5 vdda vdda wl vdda 0 0 bitcell
+xcell6 vdda vdda wl vdda 0 0 bitcell
+xcell7 vdda vdda wl vdda 0 0 bitcell
+xcell8 vdda vdda wl vdda 0 0 bitcell
+xcell9 vdda vdda wl vdda 0 0 bitcell
+xcell10 vdda vdda wl vdda 0 0 bitcell
+xcell11 vdda vdda wl vdda 0 0 bitcell
+xcell12 vdda vdda wl vdda 0 0 bitcell
+xcell13 vdda vdda wl vdda 0 0 bitcell
+xcell14 vdda vdda wl vdda 0 0 bitcell
+xcell15 vdda vdda wl vdda 0 0 bitcell
 
 * The simulator has no noise, so each cell starts with a 10 mV tilt, alternating along the row.
 .ic v(xcell0.q)=0 v(xcell0.qb)=10m
