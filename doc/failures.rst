@@ -657,11 +657,35 @@ signoff wrote, stopped at the same time with ``itl4=50``, and ran through
 with a maximum step of 0.09 or 0.05 ns, with ``reltol=1e-4``, with
 ``trtol=1`` or with the Sparse solver. Halving the step cost the trial 14%
 more CPU (41 against 36 s), against 100% for ``reltol=1e-4`` and 73% for
-``trtol=1``. ``clock_timing`` now runs with a maximum step of 0.05 ns and
-``input_timing`` keeps 0.1 ns. With the new sequence and step, the bench took
-834 CPU-s at tt and 979 at ss_cold, one run at a time beside other
-simulations. In the CI run of commit 368c425, with every core busy, the old
-sequence took 444 and 618 s of wall time.
+``trtol=1``. ``clock_timing`` then ran with a maximum step of 0.05 ns and
+``input_timing`` kept 0.1 ns. With the new sequence and step, the bench took
+834 CPU-s at tt and 979 at ss_cold on the reduced read path, one run at a
+time beside other simulations. In the CI run of commit 368c425, with every
+core busy, the old sequence took 444 and 618 s of wall time. The step is now
+0.08 ns (next section).
+
+Clock bench close to its time limit on the whole macro
+------------------------------------------------------
+
+Once the array was drawn, ``clock_timing`` simulated the whole macro with
+the extracted array, five accesses a trial and 22 trials. At ff_hot, fs_hot
+and sf_cold, with six other runs on the machine, it finished about one trial
+every two to four minutes, which put a corner past the bench's 45 minutes.
+Each trial spends most of its timepoints at the maximum step: the 8 ns
+bench-clock trial at tt took 1,871 timepoints over 84 ns, 5,888 Newton
+iterations and 139 s of analysis alone (ngspice on the deck that signoff
+wrote).
+
+The search now bisects each time in five steps instead of six and no longer
+runs its shortest value as a trial of its own, so a search counts only if
+one of its steps failed. The low and cycle searches start at 1 and 2 ns
+instead of 0.25 and 1 ns, below every failing value seen (1.41 ns low at
+ff_hot), so each still resolves to 7%. The maximum step is 0.08 ns. These 16
+trials gave at tt the same minimums with 0.08 and 0.05 ns (0.30, 3.02 and
+6.17 ns), in 1,698 and 1,906 CPU-s, and ran through at ss_cold with 0.08 ns
+(1.18, 5.78 and 12.34 ns, 1,598 CPU-s), each with two other runs beside it
+(``signoff sim signoff/sokwl.toml clock_timing``, extracted array and
+column). The bench is allowed 60 minutes.
 
 Magic carried pSD into the bitcell's NMOS strip
 -----------------------------------------------
