@@ -89,7 +89,7 @@ doc/bitcell.png: build/layout/bitcell.gds layout/bitcell_png.py
 # Run each block's shortest bench once at the range crossings, outside CI.
 # The shifter benches take the lowest VDDA there, not the 1.32 V of their rows.
 CROSSINGS := ss_cold ff_hot_low ss_passives_light ff_passives_heavy
-CROSSING_BENCHES := read_snm sense_offset level_shifter shifters read_path_bit0
+CROSSING_BENCHES := read_snm sense_offset level_shifter shifters read_path_once
 
 .PHONY: crossings
 crossings: cells layout
