@@ -37,14 +37,14 @@ xcsr_shift0 col0 col0_b csr_a0 csr_ab0 hold vdda 0 level_shifter
 xcsr_shift1 col1 col1_b csr_a1 csr_ab1 hold vdda 0 level_shifter
 xcsr_shift2 col2 col2_b csr_a2 csr_ab2 hold vdda 0 level_shifter
 xcsr_shift3 col3 col3_b csr_a3 csr_ab3 hold vdda 0 level_shifter
-xcsr_invert0 csr_ab0 csr_n0 vdda 0 inv_x1
-xcsr_invert1 csr_ab1 csr_n1 vdda 0 inv_x1
-xcsr_invert2 csr_ab2 csr_n2 vdda 0 inv_x1
-xcsr_invert3 csr_ab3 csr_n3 vdda 0 inv_x1
-xcsr_drive0 csr_n0 csr_b0 vdda 0 inv_x4
-xcsr_drive1 csr_n1 csr_b1 vdda 0 inv_x4
-xcsr_drive2 csr_n2 csr_b2 vdda 0 inv_x4
-xcsr_drive3 csr_n3 csr_b3 vdda 0 inv_x4
+xcsr_drive0 csr_a0 csr_b0 vdda 0 inv_x4
+xcsr_drive1 csr_a1 csr_b1 vdda 0 inv_x4
+xcsr_drive2 csr_a2 csr_b2 vdda 0 inv_x4
+xcsr_drive3 csr_a3 csr_b3 vdda 0 inv_x4
+xcsr_balance0 csr_ab0 csr_open0 vdda 0 inv_x4
+xcsr_balance1 csr_ab1 csr_open1 vdda 0 inv_x4
+xcsr_balance2 csr_ab2 csr_open2 vdda 0 inv_x4
+xcsr_balance3 csr_ab3 csr_open3 vdda 0 inv_x4
 
 * write column selects also load COL
 xcsw_gate0 col0 0 csw_n0 vddp 0 nand2_x1
@@ -81,7 +81,7 @@ xdrive_rd rd step vddp 0 sg13g2_buf_2
 xrdinv rd rdn vddp 0 inv_x1
 xrdls rd rdn rda rdab hold vdda 0 level_shifter
 xrdbuf rdab rdg vdda 0 inv_x1
-xgate 0 rdg saen vdda 0 nand2_x1
+xgate 0 rda saen vdda 0 nand2_x1
 
 .control
 set num_threads=1

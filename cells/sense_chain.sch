@@ -194,7 +194,8 @@ C {lab_pin.sym} 320 1010 2 0 {name=l196 lab=RDAB}
 C {lab_pin.sym} 480 1010 0 0 {name=l197 lab=RDG}
 C {lab_pin.sym} 480 1030 0 0 {name=l198 lab=VDDA}
 C {lab_pin.sym} 480 1050 0 0 {name=l199 lab=VSS}
-T {The gate is taken from RDAB, so the shifter's load sits on its inactive side at power-up} 120 1110 0 0 0.15 0.15 {}
+T {The gate is taken from RDA, whose fall through the NMOS stops sense enable at once when a write follows a read;} 120 1110 0 0 0.15 0.15 {}
+T {xrdbuf, its output left open, gives RDAB the same load, so HOLD sets the shifter at power-up} 120 1130 0 0 0.15 0.15 {}
 C {inv_x1.sym} 0 1300 0 0 {name=xdly1}
 C {lab_pin.sym} -80 1310 2 0 {name=l134 lab=WLR}
 C {lab_pin.sym} 80 1310 0 0 {name=l135 lab=D1}
@@ -217,7 +218,7 @@ C {lab_pin.sym} 680 1330 0 0 {name=l148 lab=VDDA}
 C {lab_pin.sym} 680 1350 0 0 {name=l149 lab=VSS}
 C {nand2_x1.sym} 0 1500 0 0 {name=xgate}
 C {lab_pin.sym} -80 1510 2 0 {name=l150 lab=DLY}
-C {lab_pin.sym} -80 1530 2 0 {name=l151 lab=RDG}
+C {lab_pin.sym} -80 1530 2 0 {name=l151 lab=RDA}
 C {lab_pin.sym} 80 1510 0 0 {name=l152 lab=SAEN}
 C {lab_pin.sym} 80 1530 0 0 {name=l153 lab=VDDA}
 C {lab_pin.sym} 80 1550 0 0 {name=l154 lab=VSS}

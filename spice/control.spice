@@ -46,8 +46,10 @@ xpch_shift BUSY EN PCH_A PCH_AB HOLD VDDA VSS level_shifter
 xpch_drive PCH_AB PCH_B VDDA VSS inv_x4
 
 * read column selects, high (deselected) while HOLD is high
-* CSR_B is taken from OUTB through two inverters, so the load sits on the
-* side that HOLD keeps high.
+* CSR_B is taken from OUT, whose fall through the shifter's NMOS deselects a
+* column at once. Taken from OUTB, the deselect waited for the weak PMOS and
+* overlapped the next column's select at ss_cold. An equal inverter on OUTB,
+* its output left open, keeps the two halves' loads matched at power-up.
 xcol_inv0 COL0 COL0_B VDDP VSS inv_x1
 xcol_inv1 COL1 COL1_B VDDP VSS inv_x1
 xcol_inv2 COL2 COL2_B VDDP VSS inv_x1
@@ -56,14 +58,14 @@ xcsr_shift0 COL0 COL0_B CSR_A0 CSR_AB0 HOLD VDDA VSS level_shifter
 xcsr_shift1 COL1 COL1_B CSR_A1 CSR_AB1 HOLD VDDA VSS level_shifter
 xcsr_shift2 COL2 COL2_B CSR_A2 CSR_AB2 HOLD VDDA VSS level_shifter
 xcsr_shift3 COL3 COL3_B CSR_A3 CSR_AB3 HOLD VDDA VSS level_shifter
-xcsr_invert0 CSR_AB0 CSR_N0 VDDA VSS inv_x1
-xcsr_invert1 CSR_AB1 CSR_N1 VDDA VSS inv_x1
-xcsr_invert2 CSR_AB2 CSR_N2 VDDA VSS inv_x1
-xcsr_invert3 CSR_AB3 CSR_N3 VDDA VSS inv_x1
-xcsr_drive0 CSR_N0 CSR_B0 VDDA VSS inv_x4
-xcsr_drive1 CSR_N1 CSR_B1 VDDA VSS inv_x4
-xcsr_drive2 CSR_N2 CSR_B2 VDDA VSS inv_x4
-xcsr_drive3 CSR_N3 CSR_B3 VDDA VSS inv_x4
+xcsr_drive0 CSR_A0 CSR_B0 VDDA VSS inv_x4
+xcsr_drive1 CSR_A1 CSR_B1 VDDA VSS inv_x4
+xcsr_drive2 CSR_A2 CSR_B2 VDDA VSS inv_x4
+xcsr_drive3 CSR_A3 CSR_B3 VDDA VSS inv_x4
+xcsr_balance0 CSR_AB0 CSR_OPEN0 VDDA VSS inv_x4
+xcsr_balance1 CSR_AB1 CSR_OPEN1 VDDA VSS inv_x4
+xcsr_balance2 CSR_AB2 CSR_OPEN2 VDDA VSS inv_x4
+xcsr_balance3 CSR_AB3 CSR_OPEN3 VDDA VSS inv_x4
 
 * write clock
 xwrite_gate WEL CLKI WCLK_B VDDP VSS nand2_x1
