@@ -811,6 +811,13 @@ def standby_macro():
     return lines
 
 
+# The drawn array's 256 cells resolve from their start tilt while VDDA passes
+# about 0.7 V; at the cold corners a 1 ns step let two of them flip within one
+# step, and the next step never converged. 0.5 ns ran ss_cold and sf_cold
+# through.
+POWER_UP_MAX_STEP = 0.5
+
+
 def power_up():
     ramp, settle = 2000.0, 1000.0
     vddp_start = ramp + settle
@@ -847,7 +854,7 @@ def power_up():
         ".control",
         "set num_threads=1",
         "save i(vvdda) v(vdda) v(vddp) " + " ".join(wordlines),
-        f"tran 10n {end:.0f}n 0 1n",
+        f"tran 10n {end:.0f}n 0 {POWER_UP_MAX_STEP}n",
         "",
         "* peak array-rail current, averaged over 10 ns windows, and highest wordline",
         "let spike = -1",

@@ -350,120 +350,66 @@ def control_start(persistent):
     return lines + [f"let {name} = 0" for name in persistent]
 
 
-def clock_timing():
+def clock_search(search):
     accesses = CLOCK_ACCESSES
     preset = slice_preset(pair_preset(accesses))
-    searches = ["high", "low", "cycle"]
+    titles = {"high": "CLK high time", "low": "CLK low time", "cycle": "cycle at 50% duty"}
 
-    lines = netlist("sokwl minimum clock high, low and cycle times", preset)
+    lines = netlist(f"sokwl minimum {titles[search]}", preset)
     lines += control_start(["run", "value", "high", "low", "period", "passed", "reads_right", "cells_right", "missed"])
     lines += ["", "* the one trial", f"* {TABLES_NOTE}"]
     lines += trial_tables(accesses, preset, PINS)
-    lines += [""]
-    lines += [
-        f"let bench_high = {BENCH_HIGH}",
-        f"let bench_low = {BENCH_LOW}",
-        "let bench_passed = 0",
-        "let clk_pin_high = 0",
-        "let clk_pin_low = 0",
-        "let shortest = vector(4) * 0",
-    ]
-    lines += [f"let shortest[{k + 1}] = {CLOCK_SHORTEST[name]}" for k, name in enumerate(searches)]
-    lines += [
-        "let passing = vector(4) * 0",
-        "let failing = vector(4) * 0",
-        "let found_fail = vector(4) * 0",
-        "",
-        "* Search 0 runs the bench clock, searches 1 to 3 the high time, the low time and the",
-        "* cycle at 50% duty, each bisected between the bench clock and its shortest value. The",
-        "* shortest value is not run itself, so a search counts only if one of its steps failed.",
-        "foreach search 0 1 2 3",
-        "  foreach step " + " ".join(str(step) for step in range(CLOCK_STEPS + 1)),
-        "    let run = 1",
-        "    let high = bench_high",
-        "    let low = bench_low",
-        "    if $search = 0",
-        "      let run = ($step eq 0)",
-        "    else",
-        "      if $step = 0",
-        "        let run = 0",
-        "        let passing[$search] = (bench_high + bench_low) * ($search eq 3) + bench_high * ($search lt 3)",
-        "        let failing[$search] = shortest[$search]",
-        "      end",
-        "      let value = sqrt(passing[$search] * failing[$search])",
-        "      if $search = 1",
-        "        let high = value",
-        "      end",
-        "      if $search = 2",
-        "        let low = value",
-        "      end",
-        "      if $search = 3",
-        "        let high = value / 2",
-        "        let low = value / 2",
-        "      end",
-        "    end",
-        "",
-        "    if run",
-        "      let period = high + low",
-        f"      let clock_start = ({FIRST_EDGE} - {RAMP / 2}) * 1e-9",
-        f"      let clock_width = (high - {RAMP}) * 1e-9",
-        "      let clock_period = period * 1e-9",
-        f"      alter @vclk[pulse] = [ 0 $&vdd_level $&clock_start {RAMP}e-9 {RAMP}e-9 $&clock_width $&clock_period ]",
-    ]
+    longest = BENCH_HIGH + BENCH_LOW if search == "cycle" else (BENCH_HIGH if search == "high" else BENCH_LOW)
     lines += [
         "",
-        f"      * pins move {HOLD:g} ns after an edge, or at mid-cycle when the cycle is shorter than {2 * HOLD:g} ns",
-        f"      let shift = {HOLD} - (period lt {2 * HOLD}) * ({HOLD} - period / 2)",
+        f"* Bisect between the bench clock's {longest:g} ns and {CLOCK_SHORTEST[search]:g} ns on a log scale.",
+        "* Neither end is run itself, so the search counts only if a step passed and a step failed.",
+        f"let passing = {longest}",
+        f"let failing = {CLOCK_SHORTEST[search]}",
+        "let found_pass = 0",
+        "let found_fail = 0",
+        "foreach step " + " ".join(str(step) for step in range(1, CLOCK_STEPS + 1)),
+        "  let value = sqrt(passing * failing)",
     ]
-    lines += [""] + indented(trial_run(CLOCK_MAX_STEP), 3)
+    if search == "high":
+        lines += ["  let high = value", f"  let low = {BENCH_LOW}"]
+    elif search == "low":
+        lines += [f"  let high = {BENCH_HIGH}", "  let low = value"]
+    else:
+        lines += ["  let high = value / 2", "  let low = value / 2"]
     lines += [
-        "      echo search $search step $step: high $&high ns, low $&low ns,"
+        "  let period = high + low",
+        f"  let clock_start = ({FIRST_EDGE} - {RAMP / 2}) * 1e-9",
+        f"  let clock_width = (high - {RAMP}) * 1e-9",
+        "  let clock_period = period * 1e-9",
+        f"  alter @vclk[pulse] = [ 0 $&vdd_level $&clock_start {RAMP}e-9 {RAMP}e-9 $&clock_width $&clock_period ]",
+        "",
+        f"  * pins move {HOLD:g} ns after an edge, or at mid-cycle when the cycle is shorter than {2 * HOLD:g} ns",
+        f"  let shift = {HOLD} - (period lt {2 * HOLD}) * ({HOLD} - period / 2)",
+    ]
+    lines += [""] + indented(trial_run(CLOCK_MAX_STEP), 1)
+    lines += [
+        "  echo step $step: high $&high ns, low $&low ns,"
         " reads right $&reads_right, cells right $&cells_right, passed $&passed",
-        "",
-        "      if $search = 0",
-        "        let bench_passed = passed",
-        "",
-        "        * CLK at the macro pin, behind its buffer",
-        "        meas tran pin_rise when v(clk)=$&half rise=1",
-        "        meas tran pin_fall when v(clk)=$&half fall=1",
-        "        meas tran pin_next when v(clk)=$&half rise=2",
-        "        let clk_pin_high = (pin_fall - pin_rise) * 1e9",
-        "        let clk_pin_low = (pin_next - pin_fall) * 1e9",
-        "      else",
-        "        if passed",
-        "          let passing[$search] = value",
-        "        else",
-        "          let failing[$search] = value",
-        "          let found_fail[$search] = 1",
-        "        end",
-        "      end",
-        "      destroy all",
-        "    end",
+        "  if passed",
+        "    let passing = value",
+        "    let found_pass = 1",
+        "  else",
+        "    let failing = value",
+        "    let found_fail = 1",
         "  end",
+        "  destroy all",
         "end",
         "",
         "echo \"trials = $&trials\"",
-        "",
-        "* report a search only when the bench clock passed and one of its steps failed",
         "echo \"failed_measures = $&failed_measures\"",
-        "if failed_measures eq 0 and bench_passed",
-        "  echo \"clk_pin_high_ns = $&clk_pin_high\"",
-        "  echo \"clk_pin_low_ns = $&clk_pin_low\"",
-    ]
-    for search, name in enumerate(searches, 1):
-        lines += [
-            f"  if found_fail[{search}]",
-            f"    let min_{name}_ns = passing[{search}]",
-            f"    let {name}_fail_ns = failing[{search}]",
-            f"    echo \"min_{name}_ns = $&min_{name}_ns\"",
-            f"    echo \"{name}_fail_ns = $&{name}_fail_ns\"",
-            "  else",
-            f"    echo clock_timing: every {name} time tried passed",
-            "  end",
-        ]
-    lines += [
+        "if failed_measures eq 0 and found_pass and found_fail",
+        f"  let min_{search}_ns = passing",
+        f"  let {search}_fail_ns = failing",
+        f"  echo \"min_{search}_ns = $&min_{search}_ns\"",
+        f"  echo \"{search}_fail_ns = $&{search}_fail_ns\"",
         "else",
-        f"  echo clock_timing: the bench clock of {BENCH_HIGH:g} ns high and {BENCH_LOW:g} ns low failed",
+        f"  echo clock_{search}: the search found no passing and failing pair",
         "end",
         ".endc",
         "",
@@ -587,7 +533,9 @@ def input_timing():
 
 
 DECKS = {
-    "clock_timing": clock_timing,
+    "clock_high": lambda: clock_search("high"),
+    "clock_low": lambda: clock_search("low"),
+    "clock_cycle": lambda: clock_search("cycle"),
     "input_timing": input_timing,
 }
 

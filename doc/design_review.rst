@@ -160,9 +160,10 @@ column, the next step, and are listed with that step named as their cover.
      - No minimum CLK high, low or cycle time was stated, and at tt a 5 ns
        cycle reads stale data right after a write.
      - serious
-     - ``clock_timing`` reads a word, writes the opposite data to another
-       and reads it back at once, and searches each time down to a value
-       that fails, printing the last pass and the first fail. The function
+     - A clock search read a word, wrote the opposite data to another and
+       read it back at once, and searched each time down to a value that
+       failed, printing the last pass and the first fail; R27 replaced its
+       sequence. The function
        benches run 8 ns high, 8 ns low and a 16 ns cycle, 25% above the
        rows' limits.
      - ``min_clock_high``, ``min_clock_low`` and ``min_cycle`` at every
@@ -230,8 +231,10 @@ column, the next step, and are listed with that step named as their cover.
        on OUTB, in every shifter and row driver, and a 2.0/0.13 um wordline
        clamp on HOLD in each row driver. A 1.0 pF capacitor from HOLD to
        VDDA holds HOLD up early in a VDDA ramp, before the detector can
-       conduct. The column selects and the sense chain's read shifter take
-       their loads from OUTB.
+       conduct. The column selects and the sense chain's read shifter drive
+       from OUT, so a select breaks before the next one makes, with an equal
+       load on OUTB (Design failures, A column's deselect overlapped the
+       next select at ss_cold).
      - ``power_up_shifters``, 200 samples at fs_hot and ff_hot;
        ``supply_loss_wordline`` and ``supply_loss_cells`` at ss_cold and
        ff_hot; ``power_up_wordline`` at every corner.
@@ -280,8 +283,8 @@ column, the next step, and are listed with that step named as their cover.
        data in another column right after a read returned stale data above
        the stated minimum cycle, and below it unaddressed cells lost data.
      - serious for the datasheet
-     - ``clock_timing`` runs one sequence that holds every ordered pair of
-       access kinds, each on another row and another column with opposite
+     - ``clock_high``, ``clock_low`` and ``clock_cycle`` run one sequence
+       that holds every ordered pair of access kinds, each on another row and another column with opposite
        data, and checks every cell of the live slice at the end of each
        trial. The datasheet states that a clock below the minimum can
        corrupt words that were not addressed.

@@ -254,7 +254,8 @@ gated by one HOLD line, and its off twin on OUTB. At VDDA 1.32 V with OUTB
 at 0 V it sinks 20 times the current of the latch PMOS at sf_cold and 29
 times at ff_hot (operating points of the devices, ngspice). One detector in
 the control block drives HOLD, and the column selects and the sense chain's
-read shifter take their loads from OUTB. The ``power_up_shifters`` and
+read shifter took their loads from OUTB (since changed: A column's deselect
+overlapped the next select at ss_cold). The ``power_up_shifters`` and
 ``supply_loss`` benches check the result.
 
 Hold released too close to the lowest VDDP
@@ -757,3 +758,71 @@ selects, the sum of the idle wordlines reaching at most 53.5 mV at tt
 (against 120 mV) and 73.1 mV at ff_hot (against 132 mV) (``signoff sim
 signoff/sokwl.toml walking``, 186 and 191 CPU-s). The check still adds the
 15 idle wordlines, as before.
+
+A column's deselect overlapped the next select at ss_cold
+---------------------------------------------------------
+
+In the CI run of commit 1e9b4f7, ``checkerboard`` at ss_cold read all 256
+bits but counted 64 wrong selects, one in every read. At the clock edge of
+each read the column select of the read before was still on: the sum of the
+other columns' selects, measured from the edge, reached 1.10 V against the
+check's 108 mV. The other four corners counted none. The read column select
+CSR_B was taken from the shifter's OUTB through two inverters, so that the
+load sat on the side that HOLD keeps high at power-up. A select then began
+when OUTB fell through the shifter's NMOS, but ended only when OUTB rose
+through the shifter's weak PMOS, which at ss_cold with VDDP 0.8 V took
+longer than the time between the column address settling and the next edge.
+The sense chain's read shifter had its gate on the same slow side.
+
+CSR_B is now taken from OUT through one inv_x4, so a column deselects as soon
+as OUT falls through the NMOS, before the next column's OUT rises: the
+selects break before they make. An equal inv_x4 on OUTB, its output left
+open, keeps the two halves' loads matched, so HOLD still sets the shifter
+at power-up. The sense chain's gate again takes RDA, with a buffer on RDAB as
+its matched load. ``walking`` at ss_cold then read 16 of 16 bits with no
+wrong select, the other columns' selects reaching at most 46.6 mV (``signoff
+sim signoff/sokwl.toml walking --corner ss_cold``, extracted array and
+column, 131 CPU-s), and ``checkerboard`` at ss_cold read 256 of 256 bits with
+no wrong select, the other columns' selects reaching at most 46.2 mV (1,971
+CPU-s). ``power_up_shifters`` kept every output
+inactive in 200 of 200 samples at fs_hot and at ff_hot (321 and 284 CPU-s),
+and ``shifters`` flipped every shifter in 200 of 200 samples at ss_cold
+(244 CPU-s).
+
+Power-up stopped at the cold corners with the drawn array
+---------------------------------------------------------
+
+In the same CI run, ``power_up`` stopped with "timestep too small" at
+ss_cold (1.392 us) and sf_cold (1.079 us), and the two power-up rows had no
+value there. The node that ngspice named, the hold detector's SENSE, was
+not the cause. Saving every node up to the stop showed the cells of the
+extracted array resolving from their 10 mV start while VDDA passed about
+0.7 V: in the last accepted step, 1 ns long, the maximum the deck allowed,
+two cells went from 0.23 V to 14 mV and from 0.52 to 0.71 V, and no step
+after it converged. With the schematic array the same deck had run to its
+end at every corner.
+
+The deck's maximum step is now 0.5 ns. On the decks that signoff wrote, run
+by ngspice alone, ss_cold then ran through with a peak of 38.0 uA and a
+highest wordline of 138.3 mV, and sf_cold with 49.3 uA and 167.3 mV (limits
+100 uA and 200 mV), in 486 and 459 CPU-s, about twice the 1 ns step's cost.
+The other three corners were first run with 0.5 ns in CI.
+
+CI past its wall-time budget
+----------------------------
+
+The CI run of commit 1e9b4f7 took 5,080 s of wall time, over the 75 minutes
+that the project allows itself; the macro's ``spec`` check alone took
+4,496 s for 29,412 CPU-s of runs. signoff starts the runs in the order of
+the configuration's benches, and ``clock_timing`` stood after ``walking``.
+In a run of the same commit on this machine its five runs, of 1,631 to 2,036
+CPU-s each (16 trials in one transient series), started about 40 minutes in,
+so the last of them ended long after the other cores had emptied.
+
+The three searches are now three benches, ``clock_high``, ``clock_low`` and
+``clock_cycle``, of five trials each, and none runs the bench clock as a
+trial of its own. The benches are listed longest run first: the
+checkerboard, the three clock searches, then ``power_up`` and the yield
+model, so that the many short runs fill the cores at the end. The minimum
+cycle at ff_hot took 513 CPU-s alone (4.36 ns, failing at 4.09 ns, ``signoff
+sim signoff/sokwl.toml clock_cycle --corner ff_hot``).

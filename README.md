@@ -134,7 +134,7 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 ## Shifter hold
 
-Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter take their loads from OUTB, the side that HOLD keeps high.
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
 Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere. CPU is the user time of each command.
 
@@ -303,7 +303,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells and runs the checkerboard at tt through `signoff sim`, printing bits correct, access time and energy |
+| `make` | netlists the leaf cells, draws the layouts and runs the walking bench at tt through `signoff sim` (about 3 minutes), printing bits correct, wrong selects, access time and read and write energy |
+| `make checkerboard` | the checkerboard at tt in the same way, about 35 minutes |
 | `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the driver column, the bitcell, the array and the macro |
 | `make layout` | draws the driver column, the bitcell and the array in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png` and `doc/bitcell.png`) |
 | `make rules` | runs the project's LU.b and wide-metal scripts on every drawn block |
