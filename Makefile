@@ -122,18 +122,25 @@ build/timing/%.log: benches/input_timing.sp benches/timing.toml cells layout
 lock:
 	signoff lock
 
-# Run every configuration, the drawn blocks first because they are short,
-# and report the first failure only after all have run.
+# Run every configuration and report the first failure only after all have
+# run. The macro starts first, on every core; the three drawn blocks, which
+# are short, run one after another beside it on SIDE_JOBS more, and the
+# macro's output follows theirs.
+SIDE_JOBS ?= 2
+
 test: cells layout unit rules
 	signoff validate $(CONFIG)
 	signoff validate $(COLUMN_CONFIG)
 	signoff validate $(CELL_CONFIG)
 	signoff validate $(ARRAY_CONFIG)
+	@mkdir -p build
 	status=0; \
-	signoff run -j $(JOBS) $(COLUMN_CONFIG) || status=1; \
-	signoff run -j $(JOBS) $(CELL_CONFIG) || status=1; \
-	signoff run -j $(JOBS) $(ARRAY_CONFIG) || status=1; \
-	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) > build/macro_run.log 2>&1 & macro=$$!; \
+	signoff run -j $(SIDE_JOBS) $(COLUMN_CONFIG) || status=1; \
+	signoff run -j $(SIDE_JOBS) $(CELL_CONFIG) || status=1; \
+	signoff run -j $(SIDE_JOBS) $(ARRAY_CONFIG) || status=1; \
+	wait $$macro || status=1; \
+	cat build/macro_run.log; \
 	exit $$status
 
 clean:
@@ -143,11 +150,14 @@ clean:
 # for example those of the last CI run
 MACRO_OUT ?= build/signoff/sokwl
 COLUMN_OUT ?= build/signoff/wl_driver_column
+CELL_OUT ?= build/signoff/bitcell
+ARRAY_OUT ?= build/signoff/bit_array
 DATASHEET_RUN ?= signoff run in $(MACRO_OUT)
 
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py $(MACRO_OUT) $(COLUMN_OUT) --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/datasheet_tables.py $(MACRO_OUT) $(COLUMN_OUT) --run "$(DATASHEET_RUN)" \
+	    --drawn signoff/bitcell.toml $(CELL_OUT) --drawn signoff/bit_array.toml $(ARRAY_OUT)
 	$(PYTHON) scripts/datasheet_plots.py $(MACRO_OUT) --run "$(DATASHEET_RUN)"
 
 # Time the decoder path and measure its devices at tt and ss_cold, outside CI

@@ -113,3 +113,13 @@ C {opin.sym} -700 -280 0 0 {name=p5 lab=SO}
 C {opin.sym} -700 -250 0 0 {name=p6 lab=SOB}
 C {iopin.sym} -700 -220 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -700 -190 0 0 {name=p8 lab=VSS}
+C {capa.sym} -400 600 0 0 {name=CW_SN m=1 value="\{0.15f*4*cwire\}"}
+C {lab_pin.sym} -400 570 0 0 {name=l77 lab=SN}
+C {lab_pin.sym} -400 630 0 0 {name=l78 lab=VSS}
+C {capa.sym} -250 600 0 0 {name=CW_SNB m=1 value="\{0.15f*4*cwire\}"}
+C {lab_pin.sym} -250 570 0 0 {name=l79 lab=SNB}
+C {lab_pin.sym} -250 630 0 0 {name=l80 lab=VSS}
+C {capa.sym} -100 600 0 0 {name=CW_TAIL m=1 value="\{0.15f*2*cwire\}"}
+C {lab_pin.sym} -100 570 0 0 {name=l81 lab=TAIL}
+C {lab_pin.sym} -100 630 0 0 {name=l82 lab=VSS}
+T {4 um of wire on each latch node and 2 um on the tail} -400 680 0 0 0.15 0.15 {}

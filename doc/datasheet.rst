@@ -579,7 +579,7 @@ Wordline driver column
 .. figure:: wl_driver_column.png
    :alt: The drawn driver column
 
-   Rows 0 and 1 of the drawn wordline driver column, which spans 32.93 um by
+   Rows 0 and 1 of the drawn wordline driver column, which spans 34.43 um by
    30.08 um, with the predecode lines on the left and the wordlines leaving
    on the right (Wordline driver column layout).
 
@@ -602,6 +602,14 @@ The path below runs from the output inverter of the A2 address latch to
 wordline 0, when A2 falls. Its address bit is inverted inside the predecoder,
 so it has six stages. The rows selected by a high address bit (wordline 1 when
 A2 rises) skip that inverter and have five.
+
+The device figures, efforts and stage delays below come from ``make decoder``
+on the design before the shifter holds were added and before the wordline
+inverter's NMOS MNW was widened from 1.5 to 3.0 um (Design failures, Idle
+wordlines on the drawn array add up past the select check). They were not
+taken again. The wider MNW adds about 1.5 um of gate to OUTB, the output of
+stage 5, and each hold twin adds a 1.0 um drain junction to each half of the
+shifter, so stage 5 now carries more load than the tables show.
 
 .. list-table:: Stages, A2 falling, row 0
    :header-rows: 1
@@ -631,7 +639,7 @@ A2 rises) skip that inverter and have five.
      - input VDDP, output VDDA
      - OUTB falls
    * - 6
-     - ``row_driver`` wordline inverter, MPW 2.4, MNW 1.5
+     - ``row_driver`` wordline inverter, MPW 2.4, MNW 3.0 (1.5 in the figures below)
      - VDDA
      - WL0 rises
 

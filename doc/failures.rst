@@ -814,15 +814,94 @@ CI past its wall-time budget
 The CI run of commit 1e9b4f7 took 5,080 s of wall time, over the 75 minutes
 that the project allows itself; the macro's ``spec`` check alone took
 4,496 s for 29,412 CPU-s of runs. signoff starts the runs in the order of
-the configuration's benches, and ``clock_timing`` stood after ``walking``.
-In a run of the same commit on this machine its five runs, of 1,631 to 2,036
-CPU-s each (16 trials in one transient series), started about 40 minutes in,
-so the last of them ended long after the other cores had emptied.
+the rows that need them, the specification's rows first and then the
+project's in the order of the configuration, and the clock minimums were the
+last project rows. Their bench, ``clock_timing``, ran 16 trials a corner in
+one transient series, 1,631 to 2,036 CPU-s each, so the last of its five
+runs ended long after the other cores had emptied.
 
 The three searches are now three benches, ``clock_high``, ``clock_low`` and
-``clock_cycle``, of five trials each, and none runs the bench clock as a
-trial of its own. The benches are listed longest run first: the
-checkerboard, the three clock searches, then ``power_up`` and the yield
-model, so that the many short runs fill the cores at the end. The minimum
+``clock_cycle``, of five trials each, none of which runs the bench clock as a
+trial of its own, and their rows come first among the project's, followed by
+the power-up and supply-loss rows. The three drawn blocks' configurations now
+run beside the macro's on two more jobs instead of before it. The minimum
 cycle at ff_hot took 513 CPU-s alone (4.36 ns, failing at 4.09 ns, ``signoff
-sim signoff/sokwl.toml clock_cycle --corner ff_hot``).
+sim signoff/sokwl.toml clock_cycle --corner ff_hot``). The CI run of commit
+e37f0a3, with the clock rows still last and with other simulations beside it
+on the machine, took 6,759 s; it is not a measure of the budget.
+
+Sense amplifiers' firing stopped two runs
+-----------------------------------------
+
+In the CI run of commit e37f0a3, ``checkerboard`` at sf_cold stopped with
+"timestep too small" at 1.6538 us, the 104th access, and the second trial of
+``clock_cycle`` at fs_hot at 42.96 ns, its fifth access; both are reads.
+Saving every node from 1,645 ns showed the last accepted step, 91 ps long,
+taking SAE from 0.12 to 0.63 V, with the four sense amplifiers' latches about
+to regenerate. Their latch nodes SN and SNB and the tail carried only the
+devices' own capacitance, with no wire estimate, unlike every other net of the
+periphery. The same trial with the sparse solver in place of KLU stopped at
+the same time, so the stop is not the solver's.
+
+The sense amplifier now carries an estimate of 4 um of wire on SN and on SNB
+and 2 um on the tail, 0.6 and 0.3 fF. The fs_hot trial then ran through
+(minimum cycle 7.83 ns, failing at 7.34 ns), as it did with the sense chain's
+gate moved back to RDG, which was not kept. ``checkerboard`` at sf_cold ran
+through with both, reading 256 of 256 bits with no wrong select (access
+2.288 ns with the wire estimate, 1,982 CPU-s), and so did it with the old
+sense amplifier and a 0.2 ns maximum step, also not kept. With the wire
+estimate, ``clock_cycle`` and ``clock_low`` at ss_cold gave the same minimums
+as before it, 12.34 and 6.17 ns (``signoff sim`` on a copy of the project,
+each beside five other runs).
+
+Power-up current past its limit at ff_hot
+-----------------------------------------
+
+With the power-up deck's step at 0.5 ns (Power-up stopped at the cold corners
+with the drawn array), ``power_up_current`` at ff_hot rose from 85.4 to
+131.0 uA, against 100 uA, in the CI run of commit e37f0a3. The other corners
+gave 38.0 to 71.1 uA. The peak lies where HOLD releases as VDDP rises through
+about 0.36 V: over the 60 ns in which HOLD falls from 1.31 to 0.33 V, the VDDA
+current climbs from 63 to 152 uA and then drops to 22 uA within 3 ns, when
+the detector's feedback snaps (ngspice on the deck that signoff wrote, with
+HOLD, SENSE and the rails saved). The capacitor from HOLD to VDDA accounts
+for about 20 uA of that. The rest flows while HOLD is between the rails and
+has not been split by device. The likely paths are the shifters whose inputs
+ask for their active side, such as the selected column's, against holds
+that are still partly on, and the detector's own inverters, whose inputs
+move with VDDP's ramp.
+
+Three attempts changed only the detector's pull-down MN2, which sets how fast
+HOLD falls, each run with ``signoff sim signoff/sokwl.toml power_up --corner
+ff_hot`` on a copy of the project beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - MN2 (W/L, um)
+     - peak, 10 ns average (uA)
+     - CPU s
+   * - as built
+     - 0.15/1
+     - 131.0
+     - CI run
+   * - 1
+     - 0.15/3
+     - 159.4
+     - 487
+   * - 2
+     - 0.15/0.3
+     - 103.2
+     - 440
+   * - 3
+     - 0.3/0.13
+     - 155.6
+     - 484
+
+A slower fall lets the shifters fight the half-open holds for longer, and a
+faster one draws the capacitor's charge from VDDA in a few nanoseconds, so
+no MN2 alone meets 100 uA. None was kept, and the row stays in
+``signoff/pending`` with 131.0 uA. The way on is to release the holds only
+once VDDP is high enough for every shifter's input to be valid, or to
+release them one group at a time; neither was tried.

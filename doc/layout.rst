@@ -331,13 +331,13 @@ of the column. The wordlines leave at the right edge, which faces the array.
      - Well tie under the source strip, MPW
    * - Substrate at the array side
      - 20.10
-     - 12.83
+     - 14.33
      - MNW, VSS tie, MNR, the hold twin MNHB, VSS tie, the hold MNH under
        the HOLD line, the wordline clamp MNWH, VSS tie and spine at the edge
 
 The VDDP well and the shifter well are 5.55 um apart, well above the 1.8 um
 that NW.b1 asks of wells on different nets. The two VDDA wells are 0.65 um
-apart. The cell spans 32.93 um by 30.08 um. It reaches 0.44 um below the first
+apart. The cell spans 34.43 um by 30.08 um. It reaches 0.44 um below the first
 row and 0.84 um above the last, where the wells, the ties and the Metal2 bars
 that join the VSS spines end.
 
@@ -409,8 +409,8 @@ side (MNR 1.6/0.13) right of it. They cannot be mirror images, since the
 schematic sizes them differently.
 
 The hold MNH on OUT and its twin MNHB on OUTB (1.0/0.13 each) are mirror
-images about x = 27.85 um, the centre of the VSS tie between them, in their
-active, contacts and gate contacts (at 25.90 and 29.80 um). Their drains
+images about x = 29.35 um, the centre of the VSS tie between them, in their
+active, contacts and gate contacts (at 27.40 and 31.30 um). Their drains
 leave differently: MNH's through a via to the OUT track at its inner end,
 MNHB's up a Metal1 strip to the Metal3 OUTB track. MNHB's gate is tied to its
 source. Both are off while VDDP is up, so they add only their drain
@@ -429,7 +429,7 @@ metal.
 - The shifter well has a continuous tie under the mirror line.
 - The MPW well has one tie in each row, under the VDDA source strip.
 - The substrate has continuous ties under the VSS spines at x = 12.40 and
-  32.60 um and one tie in each row between MNW and MNR and between MNHB
+  34.10 um and one tie in each row between MNW and MNR and between MNHB
   and MNH.
 
 The worst distance from N+ Activ outside a well to a substrate tie is 4.5 um,
@@ -453,11 +453,11 @@ against the 20 um of LU.b.
      - spine at x = 5.64 to 5.94 um
    * - VSS
      - Metal1
-     - spines at x = 12.40, 22.79, 27.70 and 32.60 um, 0.30 um wide, joined
+     - spines at x = 12.40, 24.29, 29.20 and 34.10 um, 0.30 um wide, joined
        by Metal2 below the first row and above the last
    * - HOLD
      - Metal3
-     - vertical line at x = 29.70 to 29.90 um, over the MNH gate contacts
+     - vertical line at x = 31.20 to 31.40 um, over the MNH gate contacts
    * - VDDA
      - Metal1
      - spine at x = 14.25 to 14.55 um

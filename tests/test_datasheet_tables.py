@@ -257,3 +257,58 @@ def test_garbled_header_fails(tmp_path):
     result, _ = generate(tmp_path, macro, column)
     assert result.returncode != 0
     assert "header" in result.stderr
+
+
+def test_drawn_block_table(tmp_path):
+    print("a drawn cell's configuration and out folder give a table of their own")
+    macro, column = make_project(tmp_path)
+    (tmp_path / "signoff" / "cell.toml").write_text(
+        '[[bench]]\nname = "read_snm"\ndeck = "benches/read_snm.sp"\n\n'
+        '[[spec]]\nname = "cell_read_snm"\nfigure = "read_snm.snm_mv"\nmin = 50\nunit = "mV"\n'
+    )
+    cell = tmp_path / "out" / "cell"
+    (cell / "spec").mkdir(parents=True)
+    (cell / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        'cell_read_snm,"ff_hot vdda=1.08, 3sigma of 200 samples",81.0,mV,layout\n'
+    )
+    write_run(cell, "read_snm", extracted=False)
+    output = tmp_path / "results_table.rst"
+    result = subprocess.run(
+        [
+            sys.executable, str(SCRIPT), str(macro), str(column),
+            "--run", "test run",
+            "--output", str(output),
+            "--config", str(tmp_path / "signoff" / "macro.toml"),
+            "--column-config", str(tmp_path / "signoff" / "column.toml"),
+            "--pending", str(tmp_path / "signoff" / "pending"),
+            "--drawn", str(tmp_path / "signoff" / "cell.toml"), str(cell),
+        ],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert ".. list-table:: Drawn cell" in output.read_text()
+    assert ["cell_read_snm", "ff_hot, VDDA 1.08 V, 3 sigma of 200 samples", "at least 50 mV", "81 mV",
+            "extracted cell", "met", "read_snm"] in table_rows(output)
+
+
+def test_drawn_block_without_values_fails(tmp_path):
+    print("a drawn block's out folder without values.csv")
+    macro, column = make_project(tmp_path)
+    (tmp_path / "signoff" / "cell.toml").write_text('[[bench]]\nname = "read_snm"\ndeck = "benches/read_snm.sp"\n')
+    output = tmp_path / "results_table.rst"
+    result = subprocess.run(
+        [
+            sys.executable, str(SCRIPT), str(macro), str(column), "--run", "test run", "--output", str(output),
+            "--config", str(tmp_path / "signoff" / "macro.toml"),
+            "--column-config", str(tmp_path / "signoff" / "column.toml"),
+            "--pending", str(tmp_path / "signoff" / "pending"),
+            "--drawn", str(tmp_path / "signoff" / "cell.toml"), str(tmp_path / "out" / "nothing"),
+        ],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert not output.exists()

@@ -305,12 +305,12 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 |---|---|
 | `make` | netlists the leaf cells, draws the layouts and runs the walking bench at tt through `signoff sim` (about 3 minutes), printing bits correct, wrong selects, access time and read and write energy |
 | `make checkerboard` | the checkerboard at tt in the same way, about 35 minutes |
-| `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the driver column, the bitcell, the array and the macro |
+| `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the macro, with the driver column, the bitcell and the array run one after another beside it on two more jobs (`SIDE_JOBS`); the macro's output is printed last |
 | `make layout` | draws the driver column, the bitcell and the array in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png` and `doc/bitcell.png`) |
 | `make rules` | runs the project's LU.b and wide-metal scripts on every drawn block |
 | `make crossings` | each block's shortest bench at the range crossings, outside CI (`doc/crossings.rst`) |
 | `make -j5 timing` | the input setup and hold searches at every corner, outside CI |
-| `make datasheet` | writes the datasheet's results table and plots from signoff out folders (`MACRO_OUT`, `COLUMN_OUT`, and `DATASHEET_RUN` naming the run) |
+| `make datasheet` | writes the datasheet's results table and plots from signoff out folders (`MACRO_OUT`, `COLUMN_OUT`, `CELL_OUT`, `ARRAY_OUT`, and `DATASHEET_RUN` naming the run) |
 | `make decoder` | times the decoder path and measures its devices at tt and ss_cold, outside CI |
 | `make lock` | compares the locked limits with their source, where that is present |
 
@@ -332,7 +332,7 @@ In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signo
 | `rules/` | the LU.b and wide-metal rule scripts |
 | `benches/` | ngspice decks, their generators, the butterfly post-script and the configurations run outside CI (`crossings.toml`, `timing.toml`, `decoder.toml`) |
 | `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
-| `signoff/` | the locked limits, both configurations and the pending list |
+| `signoff/` | the locked limits, the four configurations (macro, driver column, bitcell, array) and the pending list |
 | `doc/` | datasheet with its generated results table and plots, yield model, design review, design failures, layout, rule scripts, range crossings |
 | `scripts/` | netlist and symbol helpers, `cpu_table.py`, which `.ci/run` uses to print each bench's seconds, and the datasheet's table and plot scripts |
 | `tests/` | unit tests, and under `tests/faults/` the planted faults |
