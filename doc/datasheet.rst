@@ -82,13 +82,13 @@ output inactive: every wordline low, every read column deselected, the
 precharge on and sense enable off. No wordline opens and no bitline is
 discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
-every input held low by a driver on VDDP. In the CI run on commit 368c425 the
-VDDA current, averaged over 10 ns windows, peaked at 27.6 uA (ff_hot) and the
-highest wordline reached 148.9 mV (fs_hot), well below the threshold of the
-access devices. One open row on precharged bitlines would draw several hundred
-microamperes for as long as it stayed open. These power-up figures come from
-the design before the hold detector, and the ``power_up`` runs on the current
-design are given under Shifter hold below.
+every input held low by a driver on VDDP. In the CI run of commit a9d7cca the
+VDDA current, averaged over 10 ns windows, peaked at 49.3 to 71.1 uA at tt, sf_cold and fs_hot and 131.0 uA at ff_hot,
+and the run at ss_cold stopped with "timestep too small" (Results); the
+highest wordline reached 166.5 mV (sf_cold), well below the threshold of the
+access devices. One open row on precharged bitlines would draw several
+hundred microamperes for as long as it stayed open. The ff_hot peak misses
+the project's 100 uA (Shifter hold, below).
 
 Shifter hold
 ------------
@@ -106,55 +106,52 @@ the cold ones), and a 2.0/0.13 um clamp on HOLD holds each wordline low.
 HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
 rises above the release voltage. The assertion time is taken from the start
 of a 10 ns fall of VDDP to 0 V until HOLD reaches 90% of VDDA. The figures
-come from the ``hold_detector`` bench (schematic), whose VDDP falls and rises
-over 10 us, at each corner's own supplies and, for the release, at VDDA
-1.32 V too.
+come from the ``hold_detector`` bench (schematic) in the CI run of commit
+a9d7cca, whose VDDP falls and rises over 10 us, at each corner's own VDDP and
+at VDDA 1.08 and 1.32 V.
 
-.. list-table:: Hold detector, VDDP falling and rising
+.. list-table:: Hold detector, VDDP falling and rising, at VDDA 1.08 V / 1.32 V
    :header-rows: 1
 
    * - Corner
-     - VDDP/VDDA (V)
+     - VDDP (V)
      - Trip (mV)
      - Release (mV)
-     - Release at VDDA 1.32 V (mV)
      - Assertion (ns)
      - Current, VDDP up (nA)
    * - tt
-     - 1.0/1.2
-     - 371
-     - 499
-     - 509
-     - 40.4
-     - 0.19
+     - 1.0
+     - 353 / 385
+     - 486 / 509
+     - 45.0 / 36.2
+     - 0.116 / 0.703
    * - ss_cold
-     - 0.8/1.08
-     - 446
-     - 602
-     - 627
-     - 50.1
-     - 0.013
+     - 0.8
+     - 446 / 493
+     - 602 / 627
+     - 50.1 / 35.3
+     - 0.0128 / 4.75
    * - ff_hot
-     - 1.32/1.32
-     - 241
-     - 358
-     - 358
-     - 35.7
-     - 13.7
+     - 1.32
+     - 241 / 241
+     - 358 / 358
+     - 35.7 / 35.7
+     - 13.7 / 13.7
    * - sf_cold
-     - 0.8/1.08
-     - 443
-     - 576
-     - 598
-     - 41.0
-     - 0.12
+     - 0.8
+     - 443 / 475
+     - 576 / 598
+     - 41.0 / 30.8
+     - 0.123 / 21.1
    * - fs_hot
-     - 1.08/1.08
-     - 232
-     - 361
-     - 388
-     - 49.5
-     - 1.71
+     - 1.08
+     - 232 / 262
+     - 361 / 388
+     - 49.5 / 40.8
+     - 1.71 / 2.67
+
+At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V
+point, so both figures come from the same run.
 
 .. list-table:: Hold detector current at ff_hot over the legal supply pairs (nA, both rails)
    :header-rows: 1
@@ -175,23 +172,27 @@ over 10 us, at each corner's own supplies and, for the release, at VDDA
 If VDDP is lost during an access, HOLD resets the open row and the column
 select. In the ``supply_loss`` bench VDDP falls to 0 V in 10 ns, 3 ns into a
 read and again into a write, stays at 0 V for 100 ns and comes back with CLK
-low. Every wordline is below 10% of VDDA within 45.9 ns (ss_cold) and
-31.9 ns (ff_hot) of the start of the fall, and all 256 cells hold their
-data, the written word with its new data (``signoff sim signoff/sokwl.toml
-supply_loss``, extracted driver column).
+low. Every wordline is below 10% of VDDA within 46.0 ns (ss_cold) and
+32.0 ns (ff_hot) of the start of the fall, and all 256 cells hold their
+data, the written word with its new data (``supply_loss`` in the same CI run,
+extracted array and driver column).
 
-The ``power_up`` bench, run on this design at every corner outside CI,
-read a highest wordline of 21.3 to 118.4 mV (sf_cold) and a peak VDDA
-current, averaged over 10 ns, of 37.8 to 85.4 uA (ff_hot). The capacitor's
-charge leaves VDDA over about 50 ns when HOLD releases as VDDP comes up,
-which is most of the ff_hot figure.
+In the ``power_up`` bench of the same run, the peak VDDA current, averaged
+over 10 ns, is 131.0 uA at ff_hot, against the project's 100 uA, and
+49.3 to 71.1 uA at tt, sf_cold and fs_hot; the ss_cold run stopped. The peak lies in the 60 ns in which
+HOLD falls as VDDP rises through about 0.36 V. About 20 uA of it is the
+capacitor's charge; the rest has not been split by device, and most likely
+flows through shifters whose inputs ask for their active side against holds
+that are still partly on. Three sizes of the detector's pull-down did not bring it
+under 100 uA, and the row stands open in ``signoff/pending`` (Design
+failures, Power-up current past its limit at ff_hot).
 
 The shifters' start at power-up is checked on their own, with 200 mismatch
 samples at fs_hot and ff_hot (``power_up_shifters``): the row driver with its
 wordline, the precharge shifter and driver, the four read column selects and
 their drivers and the sense chain's read shifter, each with its load, while
 VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
-stays on its inactive side in every sample, within 10.6 mV. Below that the
+stays on its inactive side in every sample. Below that the
 outputs of the control shifters drift with leakage up to 291 mV (fs_hot) and
 206 mV (ff_hot) while VDDA is still under half its value, where no device of
 the array conducts.
@@ -221,7 +222,8 @@ Write cycle
    addressed wordline writes the cell. The sense amplifier is not enabled in a
    write, so Q keeps the data of the last read. The ``q_hold_on_write`` row
    measures Q, read as 0, during a write of 1 to the same word. It moved by at
-   most 0.0002 mV at any corner in the CI run, against a limit of 80 mV.
+   most 0.0002 mV at any corner in the CI run of commit a9d7cca, against a
+   limit of 80 mV.
 
 Chip enable
    CE gates the internal clock in a NAND2 with CLK. With CE low, CLK edges
@@ -348,14 +350,18 @@ margin. D0 to D3 move together.
 Clock and access
 ~~~~~~~~~~~~~~~~
 
-The clock minimums come from the ``clock_timing`` bench of the CI run on
-commit 368c425. It reads word 46, writes the opposite of its stored data to
-word 63 and reads word 63 back at once, and searches down from 8 ns high, 8 ns
-low or a 16 ns cycle at 50% duty, in six geometric steps, to the last passing
-value. The value in parentheses is the first one below that failed. Clock to
-Q is the read access of the ``read_path`` bench at the corner's own supplies in
-the same run, the worse of a read of 0 and of 1, from CLK at VDDP/2 to Q at
-VDDP/2.
+The clock minimums come from the ``clock_high``, ``clock_low`` and
+``clock_cycle`` benches of the CI run of commit a9d7cca. Each runs one sequence
+of five accesses that holds every ordered pair of access kinds: a read of word
+46, a read of word 0, a write to word 63, a write to word 20 and a read of
+word 39, each on another row and another column than the access before and
+with the opposite data, and checks every read and every cell of the live bit
+slice at the end. Each bisects on a log scale in five trials, from 8 ns high
+(at 8 ns low), 8 ns low (at 8 ns high) or a 16 ns cycle at 50% duty, down to
+0.1, 1.0 or 2.0 ns. The figure is the shortest trial that passed, and the
+value in parentheses the longest below it that failed. Clock to Q is the
+slowest of the 64 reads of the ``checkerboard`` bench in the same run, at the
+corner's own supplies, from CLK at VDDP/2 to Q at VDDP/2.
 
 .. list-table:: Clock (ns)
    :header-rows: 1
@@ -366,38 +372,43 @@ VDDP/2.
      - Min cycle
      - Clock to Q
    * - tt
-     - 0.30 (0.28)
-     - 2.57 (2.43)
-     - 5.42 (5.19)
-     - 1.19
+     - 0.30 (0.26)
+     - 3.44 (3.22)
+     - 6.87 (6.44)
+     - no figure
    * - ss_cold
-     - 1.10 (1.03)
-     - 5.48 (5.19)
-     - 10.83 (10.37)
-     - 3.17
+     - 1.18 (1.03)
+     - 6.17 (5.78)
+     - 12.34 (11.56)
+     - 3.27
    * - ff_hot
-     - 0.14 (0.13)
-     - 1.27 (1.20)
-     - 2.59 (2.48)
-     - 0.70
+     - 0.15 (0.13)
+     - 2.33 (2.18)
+     - 4.65 (4.36)
+     - 0.72
    * - sf_cold
-     - 0.84 (0.78)
-     - 3.75 (3.55)
-     - 7.34 (7.03)
-     - 2.23
+     - 0.89 (0.78)
+     - 4.76 (4.46)
+     - 9.51 (8.92)
+     - 2.29
    * - fs_hot
-     - 0.24 (0.23)
-     - 2.18 (2.07)
-     - 6.44 (6.17)
-     - 1.24
+     - 0.26 (0.23)
+     - 3.91 (3.67)
+     - 7.83 (7.34)
+     - 1.28
 
 The low phase needs more time than the high phase at every corner, because
 the wordline falls only after CLK falls and the bitlines must then be
-precharged before the next edge. Below the minimum, the read right after the
-write returns wrong data or a written cell keeps its old value. Clock to Q
-was measured with 8 ns high and 8 ns low. The function benches run 8 ns high,
-8 ns low and a 16 ns cycle, and the project's rows hold every corner to 6.4,
-6.4 and 12.8 ns.
+precharged before the next edge. **Below the minimum, a read returns stale
+data or a written cell keeps its old value, and an access can also corrupt
+words that were not addressed.** At tt with 8 ns high and 2.18 ns low, the
+read of word 0 right after the read of word 46 failed, and words 0, 1, 2 and
+23 lost their data, though 1, 2 and 23 had not been addressed. Keep every
+phase and the cycle above the figures of the corner you run at, with margin.
+Clock to Q was measured with 8 ns high and 8 ns low. The function benches run
+8 ns high, 8 ns low and a 16 ns cycle, and the project's rows hold every
+corner to 6.4, 6.4 and 12.8 ns; at ss_cold the minimum low time and cycle
+come within 4% and 4% of those rows.
 
 The read access over the supply grid of the ``read_path`` bench is drawn
 below. The grid point VDDP 1.32 V with VDDA 1.08 V is not a legal pair, and
@@ -407,12 +418,13 @@ out of the 1.08 V curve and appears only in the 1.32 V one.
 .. figure:: read_access.png
    :alt: Clock to Q against VDDP at VDDA 1.08 V and 1.32 V, one curve a corner
 
-   Clock to Q against VDDP, from the ``read_path`` grid runs of the CI run on
-   commit 368c425 (``scripts/datasheet_plots.py``).
+   Clock to Q against VDDP, from the ``read_path`` grid runs of the CI run of
+   commit a9d7cca (``scripts/datasheet_plots.py``).
 
-At VDDP 0.8 V the slow corner reads in 3.17 ns at VDDA 1.08 V and in 2.78 ns
-at 1.32 V. The specification's limit of 6 ns holds at VDDP 0.8 V, VDDA
-1.08 V, slow corner, at -40 C (3.174 ns) and 125 C (2.477 ns).
+At VDDP 0.8 V the slow corner reads in 3.260 ns at VDDA 1.08 V and in
+2.86 ns at 1.32 V. The specification's limit of 6 ns holds at VDDP
+0.8 V, VDDA 1.08 V, slow corner, at -40 C (3.260 ns) and 125 C (2.520
+ns).
 
 Energy and standby current
 --------------------------
@@ -421,7 +433,7 @@ Energies are the averages over the 64 writes and the 64 reads of the
 ``checkerboard`` bench (a checkerboard written to all 64 words and read back,
 one access per 16 ns cycle), drawn from both rails together. Standby currents
 are taken with CE low and the clock stopped, after the operating point has
-settled. All figures are from the CI run on commit 368c425.
+settled. All figures are from the CI run of commit a9d7cca.
 
 .. list-table:: Energy per access (pJ, both rails)
    :header-rows: 1
@@ -430,20 +442,20 @@ settled. All figures are from the CI run on commit 368c425.
      - Read
      - Write
    * - tt
-     - 1.353
-     - 1.452
+     - no figure
+     - no figure
    * - ss_cold
-     - 1.009
-     - 1.083
+     - 1.076
+     - 1.156
    * - ff_hot
-     - 2.232
-     - 2.422
+     - 2.471
+     - 2.650
    * - sf_cold
-     - 1.022
-     - 1.141
+     - 1.098
+     - 1.193
    * - fs_hot
-     - 1.282
-     - 1.398
+     - 1.408
+     - 1.510
 
 The specification holds both energies to 4 pJ at tt only (VDDP 1.0 V, VDDA
 1.2 V, 27 C).
@@ -456,15 +468,14 @@ The specification holds both energies to 4 pJ at tt only (VDDP 1.0 V, VDDA
      - Current (uA)
    * - 256 bitcells alone, bitlines precharged, every wordline low
      - ``standby``
-     - 1.457 from VDDA
+     - 1.455 from VDDA
    * - Whole macro, CE low, clock stopped
      - ``standby_macro``
-     - 2.86 from VDDA, 2.13 from VDDP, 5.00 in all
+     - 2.93 from VDDA, 2.13 from VDDP, 5.06 in all
 
-With the shifter hold the whole macro draws the currents below at ff_hot
-over the legal supply pairs (``signoff sim signoff/sokwl.toml standby_macro
---corner ff_hot``, extracted driver column, run outside CI). The bench raises VDDA to 1.32 V where the grid pairs VDDP 1.32 V
-with VDDA 1.08 V.
+The whole macro draws the currents below at ff_hot over the legal supply
+pairs (``standby_macro``, same run). The bench raises VDDA to 1.32 V where the
+grid pairs VDDP 1.32 V with VDDA 1.08 V.
 
 .. list-table:: Whole-macro standby current at ff_hot, CE low (uA, VDDA + VDDP)
    :header-rows: 1
@@ -473,14 +484,14 @@ with VDDA 1.08 V.
      - VDDA 1.08 V
      - VDDA 1.32 V
    * - 0.8
-     - 2.495 + 1.423 = 3.918
-     - 2.862 + 1.423 = 4.286
+     - 2.568 + 1.423 = 3.991
+     - 2.957 + 1.423 = 4.380
    * - 1.08
-     - 2.491 + 1.783 = 4.274
-     - 2.835 + 1.743 = 4.578
+     - 2.564 + 1.782 = 4.347
+     - 2.930 + 1.743 = 4.673
    * - 1.32
      - 
-     - 2.833 + 2.133 = 4.966
+     - 2.928 + 2.133 = 5.061
 
 The array figure misses the specification's stretch goal of 0.5 uA. With
 sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA. Leakage is
@@ -490,16 +501,15 @@ there. The standby benches were not run at the other corners.
 Results
 -------
 
-The table below gives every row of the specification and of the project at
-every corner and supply point where it is judged. The netlist column says
-what was simulated. In "schematic, extracted column" every block is
-simulated from its schematic with estimated wire loads, except the wordline
-driver column, which comes from its layout, extracted with capacitance only.
-The rows of ``model_agreement`` come from the yield model, which is held to
-the transistors' split of its own read. Every other figure of this run is
-equal, digit for digit, to that of the CI run on commit c366533, the last one
-before the whole-macro decks' measurements were written as loops and the
-yield model was added.
+The tables below give every row of the specification and of the project at
+every corner and supply point where it is judged, from the CI run of commit
+a9d7cca, and the rows of the three drawn blocks' own configurations. The
+netlist column says what was simulated: in "schematic, extracted array, cell,
+column" every block of the periphery is simulated from its schematic with
+estimated wire loads, and the array, the lone bitcells and the wordline driver
+column from their layouts, extracted with capacitance only. The rows of
+``model_agreement`` come from the yield model, which is held to the
+transistors' split of its own read.
 
 .. include:: results_table.rst
 
@@ -510,13 +520,14 @@ Bitcell read margin
    :alt: Butterfly curves of the bitcell at ff_hot, VDDA 1.08 V
 
    Butterfly curves of mismatch sample 1 at ff_hot, VDDA 1.08 V, the corner
-   with the smallest read SNM, from the ``read_snm`` bench of the CI run on
-   commit 368c425 (``scripts/datasheet_plots.py``). The bench has no
-   mismatch-free run, so sample 1 is drawn.
+   with the smallest read SNM, from the ``read_snm`` bench of the CI run of
+   commit a9d7cca, extracted cell (``scripts/datasheet_plots.py``). The bench
+   has no mismatch-free run, so sample 1 is drawn.
 
-The read SNM is the side of the largest square in the smaller lobe. Sample 1
-gives 107.7 mV, and the 200 samples at ff_hot give a mean minus 3 sigma of
-84.6 mV, against the specification's 50 mV.
+The read SNM is the side of the largest square in the smaller lobe. The 200
+samples at ff_hot give a mean minus 3 sigma of 81.0 mV on the extracted
+cell, against the specification's 50 mV (84.6 mV on the schematic cell before
+the drawing).
 
 Read-failure probability
 ------------------------
@@ -525,13 +536,13 @@ Read-failure probability
    :alt: log10 of the read-failure probability against VDDP at VDDA 1.08 V and 1.32 V
 
    log10 of the probability that one read of one bit fails, from the yield
-   model in the CI run on commit 368c425 (``scripts/datasheet_plots.py``).
+   model in the CI run of commit a9d7cca (``scripts/datasheet_plots.py``).
 
 The yield model (Yield model, Equations) integrates the cell current over
 the wordline of one simulated read up to sense enable, and holds the split
 against the sense offset, the cell current's spread and the wordline
-driver's delay spread. Its split is within 2.6% of the transistors' at every
-corner's own supplies. It predicts Gaussian tails far below anything that a
+driver's delay spread. Its split is within 10.2% of the transistors' at
+every corner's own supplies, on the extracted array. It predicts Gaussian tails far below anything that a
 Monte Carlo run can show, so read its figures as margins rather than as
 failure rates.
 
@@ -544,34 +555,34 @@ failure rates.
      - Worst margin over the legal range (sigma)
      - log10 failure per bit, worst
    * - tt
-     - 717.0
-     - 25.8
-     - 24.2
-     - -129.1
+     - 547.1
+     - 19.7
+     - 18.5
+     - -76.1
    * - ss_cold
-     - 649.3
-     - 17.4
-     - 16.1
-     - -57.6
+     - 468.2
+     - 13.0
+     - 12.0
+     - -32.6
    * - ff_hot
-     - 740.4
-     - 33.4
-     - 31.3
-     - -214.6
+     - 568.4
+     - 26.7
+     - 24.7
+     - -134.1
    * - sf_cold
-     - 575.8
-     - 18.6
-     - 17.6
-     - -68.9
+     - 426.5
+     - 13.8
+     - 13.0
+     - -38.4
    * - fs_hot
-     - 700.1
-     - 25.2
-     - 23.7
-     - -123.6
+     - 521.7
+     - 19.3
+     - 18.9
+     - -79.2
 
 The worst legal pair is VDDP 0.8 V with VDDA 1.32 V at every corner, where
 the wordline driver is slowest against the array rail. Even there the split
-is more than 16 sigma above the offset.
+is more than 12 sigma above the offset.
 
 Wordline driver column
 ----------------------

@@ -237,7 +237,10 @@ column, the next step, and are listed with that step named as their cover.
        next select at ss_cold).
      - ``power_up_shifters``, 200 samples at fs_hot and ff_hot;
        ``supply_loss_wordline`` and ``supply_loss_cells`` at ss_cold and
-       ff_hot; ``power_up_wordline`` at every corner.
+       ff_hot; ``power_up_wordline`` at every corner. ``power_up_current``
+       is missed at ff_hot, where the holds release, and stands open in
+       ``signoff/pending`` (Design failures, Power-up current past its
+       limit at ff_hot).
    * - R20
      - The hold generator inside each control shifter drew more as VDDP fell
        below VDDA, about 150 nA a shifter at 0.8/1.32 V (ff_hot), and

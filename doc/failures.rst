@@ -828,7 +828,10 @@ run beside the macro's on two more jobs instead of before it. The minimum
 cycle at ff_hot took 513 CPU-s alone (4.36 ns, failing at 4.09 ns, ``signoff
 sim signoff/sokwl.toml clock_cycle --corner ff_hot``). The CI run of commit
 e37f0a3, with the clock rows still last and with other simulations beside it
-on the machine, took 6,759 s; it is not a measure of the budget.
+on the machine, took 6,759 s; it is not a measure of the budget. The CI run
+of commit a9d7cca, with the clock rows first, the drawn blocks beside the
+macro and, for its last half hour, one or two other simulations beside it, took 4,609 s (77 minutes), of which the macro's
+spec check took 4,184 s. That is 2 minutes over the budget of 75 minutes: the runs that the specification's rows start first, the five checkerboards and 32 read paths, leave the project's long runs to the second half, and the CPU has grown with the 0.5 ns step of the power-up deck. Shorter function cycles, which the next step brings, are the way to the budget.
 
 Sense amplifiers' firing stopped two runs
 -----------------------------------------
@@ -853,6 +856,17 @@ sense amplifier and a 0.2 ns maximum step, also not kept. With the wire
 estimate, ``clock_cycle`` and ``clock_low`` at ss_cold gave the same minimums
 as before it, 12.34 and 6.17 ns (``signoff sim`` on a copy of the project,
 each beside five other runs).
+
+The wire estimate did not end the stops. In the CI run of commit a9d7cca,
+``checkerboard`` at tt stopped the same way at 1.7169 us, 1.0 ns into the
+108th access, a read, while the other four corners ran through, and
+``power_up`` at ss_cold stopped at 1.3932 us, where the cells resolve, as it
+had at 1 ns before the step was halved. A stop of this kind comes from one
+step that the solver accepts and cannot leave, so it moves with any change to
+the circuit or the step. ``.options trtol=1`` in the power-up deck, tried on
+a copy, stopped at the same 1.3932 us (134 CPU-s), so the truncation-error
+tolerance does not set it; it was not kept. The rows that these two runs feed
+stand in ``signoff/pending`` until the stops are cured.
 
 Power-up current past its limit at ff_hot
 -----------------------------------------

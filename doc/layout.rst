@@ -486,13 +486,17 @@ layout.
    * - LVS
      - 224 devices and 28 ports match the schematic
    * - Area
-     - 990.53 um2 (wl_driver_column.area_um2)
+     - 1,035.65 um2 (wl_driver_column.area_um2), CI run of a9d7cca
    * - Wiring capacitance
-     - 251.8 fF in all, capacitance only
+     - 269.5 fF in all, capacitance only, CI run of a9d7cca
    * - LU.b and wide-metal spacing
      - both hold in the project's rule scripts (``make rules``), worst
        distance to a tie 4.5 um, and no line is wide enough for the
        wide-metal rules to apply
+
+The figures of each net below were taken before the wordline inverter's NMOS
+was widened to 3.0 um, which moved the hold devices 1.5 um outward, and were
+not taken again.
 
 .. list-table:: Wiring capacitance of each net, extracted, every capacitor on the net
    :header-rows: 1
@@ -520,16 +524,15 @@ wordline track up to MNH, and the OUTB route on Metal3 lies over RST. Both
 couplings help the wordline rise early in a power-up ramp, which MNWH holds
 down (Design failures, Wordline rose early in the power-up ramp).
 
-The specification's level-shifter row was run on the extracted column by
+The specification's level-shifter row runs on the extracted column in
 ``signoff run signoff/wl_driver_column.toml``, at VDDP 0.8 V, VDDA 1.32 V
-and -40 C, with 200 mismatch samples and HOLD driven by the hold detector's
-schematic. Every sample flipped. The wordline rose in 0.514 ns on average and
-0.550 ns at mean plus 3 sigma, against 1.2 ns, and fell in 1.597 ns on
-average and 1.702 ns at mean plus 3 sigma. Before the hold devices were
-added the same run gave 0.511 ns at mean plus 3 sigma. The schematic
-comparison of the earlier layout was not repeated. In that run the bitcells of
-the bench were simulated from their schematic. The bench now simulates the
-extracted cell (Bitcell and array layout).
+and -40 C, with 200 mismatch samples, HOLD driven by the hold detector's
+schematic and the drawn cell's extraction on every wordline. In the CI run of
+commit a9d7cca every sample flipped, and the wordline rose in 0.575 ns
+on average and 0.623 ns at mean plus 3 sigma, against 1.2 ns. An earlier
+run on the column before the wordline inverter's NMOS was widened gave
+0.550 ns at mean plus 3 sigma, and one before the hold devices were added
+0.511 ns, both with schematic bitcells on the wordline.
 
 Rebuilding
 ----------

@@ -72,8 +72,9 @@ def read_values(out):
             match = WHERE.match(where)
             if not match:
                 raise TableError(f"{path}:{number}: cannot read the place {where!r}")
-            if netlist not in ("schematic", "layout"):
-                raise TableError(f"{path}:{number}: netlist {netlist!r} is neither schematic nor layout")
+            # "configured": the configuration's own netlists, extractions included
+            if netlist not in ("schematic", "layout", "configured"):
+                raise TableError(f"{path}:{number}: netlist {netlist!r} is not schematic, layout or configured")
             values.setdefault(row, []).append(
                 {"match": match, "value": figure, "unit": unit, "netlist": netlist}
             )

@@ -38,19 +38,19 @@ The input latches open only after the wordline of the previous access has fallen
 
 ## Timing
 
-Each corner's timing is in the table below, in ns at the macro pins, with every pin driven through a kit buffer and CLK's edges at VDDP/2. The clock minimums come from the `clock_timing` bench in CI, which reads word 46, writes the opposite of its stored data to word 63 and reads word 63 back at once, and searches down from 8 ns high, 8 ns low or a 16 ns cycle at 50% duty, each in six geometric steps, to the last passing value. The failing value beside it is the first one below that failed. Clock to Q is the read access of `read_path` at the corner's own supplies in the same CI run, the worse of a read of 0 and of 1, to Q at VDDP/2.
+Each corner's timing is in the table below, in ns at the macro pins, with every pin driven through a kit buffer and CLK's edges at VDDP/2. The clock minimums come from three benches of the CI run on commit a9d7cca, `clock_high`, `clock_low` and `clock_cycle`. Each runs one sequence of five accesses that holds every ordered pair of access kinds: a read of word 46, a read of word 0, a write to word 63, a write to word 20 and a read of word 39, each on another row and another column than the access before and with the opposite data. Every read is checked, and so is every cell of the live bit slice at the end of the trial. Each bench bisects on a log scale in five trials: the high time between 8 and 0.1 ns at 8 ns low, the low time between 8 and 1.0 ns at 8 ns high, and the cycle between 16 and 2.0 ns at 50% duty. Neither end is run, and a search gives a figure only if one of its trials passed and one failed. The figure is the shortest trial that passed and the value in parentheses the longest below it that failed. Clock to Q is the slowest of the 64 reads of the checkerboard in the same run, at the corner's own supplies, to Q at VDDP/2.
 
 | corner | VDDP/VDDA (V), temp | min CLK high (fails at) | min CLK low (fails at) | min cycle (fails at) | clock to Q |
 |---|---|---|---|---|---|
-| tt | 1.0/1.2, 27 C | 0.30 (0.28) | 2.57 (2.43) | 5.42 (5.19) | 1.19 |
-| ss_cold | 0.8/1.08, -40 C | 1.10 (1.03) | 5.48 (5.19) | 10.83 (10.37) | 3.17 |
-| ff_hot | 1.32/1.32, 125 C | 0.14 (0.13) | 1.27 (1.20) | 2.59 (2.48) | 0.70 |
-| sf_cold | 0.8/1.08, -40 C | 0.84 (0.78) | 3.75 (3.55) | 7.34 (7.03) | 2.23 |
-| fs_hot | 1.08/1.08, 125 C | 0.24 (0.23) | 2.18 (2.07) | 6.44 (6.17) | 1.24 |
+| tt | 1.0/1.2, 27 C | 0.30 (0.26) | 3.44 (3.22) | 6.87 (6.44) | no figure |
+| ss_cold | 0.8/1.08, -40 C | 1.18 (1.03) | 6.17 (5.78) | 12.34 (11.56) | 3.27 |
+| ff_hot | 1.32/1.32, 125 C | 0.15 (0.13) | 2.33 (2.18) | 4.65 (4.36) | 0.72 |
+| sf_cold | 0.8/1.08, -40 C | 0.89 (0.78) | 4.76 (4.46) | 9.51 (8.92) | 2.29 |
+| fs_hot | 1.08/1.08, 125 C | 0.26 (0.23) | 3.91 (3.67) | 7.83 (7.34) | 1.28 |
 
-The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge, so the low phase needs more time than the high phase at every corner. Below the minimum, the read right after the write returns wrong data or a written cell keeps its old value. The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 46% above the longest minimum low time and 48% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
+The wordline of an access falls only after CLK falls, and the bitlines must then be precharged before the next edge, so the low phase needs more time than the high phase at every corner. Below the minimum, a read returns the old data or a written cell keeps its old value, and an access can also corrupt words that were never addressed: at tt with 8 ns high and 2.18 ns low, the read of word 0 right after the read of word 46 failed, and words 0, 1, 2 and 23 lost their data, of which 1, 2 and 23 had not been addressed (Design failures, Clock minimums missed back-to-back reads). The function benches (checkerboard, walking, read_path) run 8 ns high, 8 ns low and a 16 ns cycle, 30% above the longest minimum low time and 30% above the longest minimum cycle, both at ss_cold. The project rows `min_clock_high`, `min_clock_low` and `min_cycle` hold every corner to 6.4, 6.4 and 12.8 ns, which keeps that margin at 25% or more.
 
-Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of bit slice 0 is checked at the end of each trial, so a write taken early or late also fails.
+Setup and hold come from `make -j5 timing`, outside CI. For each pin group the search moves only that group, one trial a step, over 4 to -1 ns of setup or 2 to -3 ns of hold in seven halvings, so each figure is the last passing value and lies within 0.04 ns of the first failing one. The row search moves A2 and the column search A0; A[5:3] and A1 were not searched. D[3:0] move together. Every word of bit slice 0 is checked at the end of each trial, so a write taken early or late also fails. **These figures are those recorded at commit 15d957c, on the design before the shifter holds, the drawn array and the column-select change, and have not been searched again.** The input latches and the predecoders have not changed since, but the loads behind the column decoder have.
 
 | corner | setup A2 | setup A0 | setup D | setup WE | hold A2 | hold A0 | hold D | hold WE |
 |---|---|---|---|---|---|---|---|---|
@@ -64,104 +64,110 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit 368c425 (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the driver column from its layout, extracted with capacitance only, and every other block from its schematic with estimated wire loads. Since then the bitcell and the array are drawn and simulated from their extraction (Bitcell and array layout), which that run did not cover. Only `model_agreement` comes from the yield model. Every other value of that run, 500 in all, is equal digit for digit to the one of the CI run on commit c366533, before the decks' measurements were written as loops. signoff reports each row as met "on the schematic", because every cell but the column is simulated from its netlist. Each bench gives the same figure when you run it alone with `signoff sim signoff/sokwl.toml BENCH --corner NAME`.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. These rows now stand in `signoff/pending`, beside the stretch row `standby_leakage`, so the same runs end in SIGNOFF OPEN and the macro is not signed off. Every other row is met at every corner it names.
+
+Specification rows:
 
 | row | limit | worst figure | at |
 |---|---|---|---|
-| function_tt | 256 bits read back | 256 | tt |
-| function | 256 bits at every corner, extracted column | 256 at every corner | every corner |
-| read_access | at most 6 ns | 3.174 ns | ss_cold, -40 C |
-| bitline_split | at least 100 mV | 574.2 mV | sf_cold, 0.8/1.08 V |
-| sa_offset | within 45 mV, 3 sigma of 200 | 31.5 mV | tt |
-| ls_flip | every one of 200 samples flips | 200 of 200 | ss_cold, 0.8/1.32 V |
-| ls_wl_rise | at most 1.2 ns, mean plus 3 sigma of 200 | 0.511 ns | ss_cold, 0.8/1.32 V |
-| read_snm | at least 50 mV, mean minus 3 sigma of 200 | 84.6 mV | ff_hot, VDDA 1.08 V |
-| read_energy | at most 4 pJ | 1.353 pJ | tt |
-| write_energy | at most 4 pJ | 1.452 pJ | tt |
-| standby_leakage (stretch) | at most 0.5 uA | 1.457 uA, missed | ff_hot |
-| model_agreement | model split within 15% of the transistors' | +2.55% | ff_hot |
+| function_tt | at least 256 | no figure: a run stopped (see below) | |
+| function | at least 256 | no figure: a run stopped (see below) | |
+| read_access | at most 6 ns | 3.26 ns | ss_cold, -40 C |
+| bitline_split | at least 100 mV | 411.6 mV | sf_cold, 0.8/1.08 V |
+| sa_offset | -45 to 45 mV | 31.31 mV | tt, 3 sigma of 200 samples |
+| ls_flip | every sample | 200 of 200 | ss_cold, VDDA 1.32 V |
+| ls_wl_rise | at most 1.2 ns | 0.6226 ns | ss_cold, VDDA 1.32 V, 3 sigma of 200 samples |
+| read_snm | at least 50 mV | 81.03 mV | ff_hot, VDDA 1.08 V, 3 sigma of 200 samples |
+| read_energy | at most 4 pJ | no figure: a run stopped (see below) | |
+| write_energy | at most 4 pJ | no figure: a run stopped (see below) | |
+| standby_leakage | at most 0.5 uA | 1.455 uA | ff_hot |
+| model_agreement | -15 to 15 % | -10.21 % | ss_cold |
 
-The project's own rows come from the design review.
+The project's own rows, from the design review:
 
 | row | limit | worst figure | at |
 |---|---|---|---|
-| preset_checkerboard, preset_read_path | every cell holds its preset before the first write | 256 of 256, 64 of 64 | every corner |
-| selects_checkerboard | no wrong wordline or column select | 0 | every corner |
-| walking_bits, walking_selects | 16 bits, no wrong select | 16, 0 | tt |
-| q_hold_on_write | Q moves at most 80 mV during a write | 0.0002 mV | ff_hot |
-| power_up_current | at most 100 uA, 10 ns average | 27.6 uA | ff_hot |
-| power_up_wordline | at most 200 mV | 148.9 mV | fs_hot |
-| standby_macro | at most 6.0 uA, both rails | 5.00 uA | ff_hot |
-| shifters_flip | every one of 200 samples flips | 200 of 200 | ss_cold, 0.8/1.32 V |
-| min_clock_high, min_clock_low, min_cycle | at most 6.4, 6.4, 12.8 ns | 1.10, 5.48, 10.83 ns | ss_cold |
+| min_clock_low | at most 6.4 ns | 6.169 ns | ss_cold |
+| min_clock_high | at most 6.4 ns | 1.176 ns | ss_cold |
+| min_cycle | at most 12.8 ns | 12.34 ns | ss_cold |
+| power_up_current | at most 100 uA | no figure: a run stopped (see below) | |
+| power_up_wordline | at most 200 mV | no figure: a run stopped (see below) | |
+| supply_loss_wordline | at most 50 ns | 46.02 ns | ss_cold |
+| supply_loss_cells | at least 256 | 256 | ss_cold |
+| preset_checkerboard | at least 256 | no figure: a run stopped (see below) | |
+| selects_checkerboard | at most 0 | no figure: a run stopped (see below) | |
+| walking_bits | at least 16 | 16 | tt |
+| walking_selects | at most 0 | 0 | tt |
+| standby_macro | at most 6 uA | 5.061 uA | ff_hot, 1.32/1.08 V, run at 1.32/1.32 V |
+| preset_read_path | at least 256 | 256 | tt, 0.8/1.08 V |
+| q_hold_on_write | at most 80 mV | 0.0002162 mV | ff_hot, 1.32/1.08 V, run at 1.32/1.32 V |
+| shifters_flip | every sample | 200 of 200 | ss_cold, VDDA 1.32 V |
+| power_up_shifters | every sample | 400 of 400 | ff_hot; fs_hot |
+| hold_current | at most 50 nA | 43.03 nA | ff_hot, 0.8/1.32 V |
+| hold_release | at most 700 mV | 626.9 mV | ss_cold, VDDA 1.32 V |
+| cell_write | every sample | 200 of 200 | sf_cold, 0.8/1.32 V |
+| cell_write_time | at most 0.42 ns | 0.09148 ns | sf_cold, 0.8/1.32 V, 3 sigma of 200 samples |
+
+`power_up_current` is missed at ff_hot, where HOLD releases as VDDP rises through about 0.36 V (Design failures, Power-up current past its limit at ff_hot). `min_clock_low` and `min_cycle` are met at ss_cold with 4% to spare, and the function benches keep their 30% margin above those minimums (Timing).
 
 The whole macro at each corner, from the same run:
 
 | corner | checkerboard bits, presets, wrong selects | clock to Q (ns) | smallest split (mV) | sa_offset, 3 sigma (mV) | read SNM, mean minus 3 sigma (mV) | read, write energy (pJ) | power-up current (uA), wordline (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 256, 256, 0 | 1.188 | 660.7 | 31.5 | 156.4 | 1.353, 1.452 | 24.5, 105.9 |
-| ss_cold | 256, 256, 0 | 3.174 | 642.7 | 30.4 | 200.2 | 1.009, 1.083 | 26.3, 95.0 |
-| ff_hot | 256, 256, 0 | 0.700 | 585.3 | 29.8 | 84.6 | 2.232, 2.422 | 27.6, 148.2 |
-| sf_cold | 256, 256, 0 | 2.226 | 574.2 | 30.9 | 199.0 | 1.022, 1.141 | 26.6, 101.5 |
-| fs_hot | 256, 256, 0 | 1.238 | 698.9 | 30.0 | 91.4 | 1.282, 1.398 | 14.7, 148.9 |
+| tt | run stopped | no figure | 469.4 | 31.3 | 154.7 | no figure | 71.1, 88.0 |
+| ss_cold | 256, 256, 0 | 3.268 | 450.8 | 30.3 | 200.1 | 1.076, 1.156 | run stopped |
+| ff_hot | 256, 256, 0 | 0.717 | 430.5 | 29.8 | 81.0 | 2.471, 2.650 | 131.0, 93.5 |
+| sf_cold | 256, 256, 0 | 2.288 | 411.6 | 30.8 | 198.1 | 1.098, 1.193 | 49.3, 166.5 |
+| fs_hot | 256, 256, 0 | 1.282 | 515.6 | 30.1 | 88.2 | 1.408, 1.510 | 53.7, 25.0 |
 
-Clock to Q is read_path's at the corner's own supplies, the split is the smallest over the supply grid of `bitline_split`, and the energies are the checkerboard's average per access, both rails, which the specification holds only at tt. The offset is taken at 250 and 400 mV below VDDA, the common modes that read_path shows at sense enable, and the worse of the two counts.
+Clock to Q is the slowest of the checkerboard's 64 reads at the corner's own supplies, the split is the smallest over the supply grid of `bitline_split`, and the energies are the checkerboard's average per access, both rails, which the specification holds only at tt. The offset is taken at 250 and 400 mV below VDDA and the worse of the two counts. The read SNM is the macro's `read_snm` bench on the extracted bitcell at VDDA 1.08 V.
 
-read_access with the extracted column against the schematic column, at ss_cold with 0.8/1.08 V:
-
-| temperature | extracted column (CI) | schematic column | difference |
-|---|---|---|---|
-| -40 C | 3.1741 ns | 3.1736 ns | +0.0005 ns |
-| 125 C | 2.4767 ns | 2.4724 ns | +0.0043 ns |
-
-The schematic figures come from `signoff sim signoff/sokwl.toml read_path --corner ss_cold --at temp=-40,125 --schematic` on the same sources. The wordline of the extracted column rises about 0.02 ns later than on the schematic at ss_cold with 0.8/1.32 V (`doc/layout.rst`), and the sense enable comes from a replica of the row driver that is not part of the column, so the access moves by less than that.
-
-With CE low and the clock stopped, the whole macro draws 2.86 uA from VDDA and 2.13 uA from VDDP at ff_hot (`standby_macro`), against 1.46 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps. The current is averaged over 10 ns windows, because its largest single sample, a sub-nanosecond charge of about 50 fC when the column decoder first wakes, depends on the time step (`doc/failures.rst`).
+With CE low and the clock stopped, the whole macro draws 2.93 uA from VDDA and 2.13 uA from VDDP at ff_hot with 1.32/1.32 V (`standby_macro`, worst of the legal supply grid), against 1.455 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps; the current is averaged over 10 ns windows.
 
 ## Yield model
 
-The `yield_model` bench runs `model/yield_model.py` once at each corner. It simulates one read of the macro from one clock edge at the corner's own supplies and at the four corners of the legal supply range, and a DC sweep and a ramp of one column. It integrates C(V) dV/dt = -I(V_WL(t), V) over that read's own wordline from the precharge release to sense enable, and compares the split with the transistors' split of the same read. 30 mismatch samples each of the cell current, the sense offset and the wordline driver's delay give the random terms of the read margin, which it fits over VDDP and VDDA. The equations, runs and limits are in `doc/yield_model.rst`. The figures come from the model in the CI run on commit 368c425:
+The `yield_model` bench runs `model/yield_model.py` once at each corner. It simulates one read of the macro from one clock edge at the corner's own supplies and at the four corners of the legal supply range, and a DC sweep and a ramp of one column. It integrates C(V) dV/dt = -I(V_WL(t), V) over that read's own wordline from the precharge release to sense enable, and compares the split with the transistors' split of the same read. 30 mismatch samples each of the cell current, the sense offset and the wordline driver's delay give the random terms of the read margin, which it fits over VDDP and VDDA. The equations, runs and limits are in `doc/yield_model.rst`. The figures come from the model in the CI run on commit a9d7cca:
 
 | corner | transistors (mV) | model (mV) | error | worst margin over the legal range | log10 failure per bit there |
 |---|---|---|---|---|---|
-| tt | 725.54 | 716.97 | -1.18% | 24.2 sigma | -129.1 |
-| ss_cold | 648.03 | 649.34 | +0.20% | 16.1 sigma | -57.6 |
-| ff_hot | 722.01 | 740.41 | +2.55% | 31.3 sigma | -214.6 |
-| sf_cold | 579.21 | 575.82 | -0.59% | 17.6 sigma | -68.9 |
-| fs_hot | 695.79 | 700.07 | +0.61% | 23.7 sigma | -123.6 |
+| tt | 598.62 | 547.07 | -8.61% | 18.5 sigma | -76.1 |
+| ss_cold | 521.50 | 468.24 | -10.21% | 12.0 sigma | -32.6 |
+| ff_hot | 600.65 | 568.43 | -5.36% | 24.7 sigma | -134.1 |
+| sf_cold | 469.10 | 426.52 | -9.08% | 13.0 sigma | -38.4 |
+| fs_hot | 573.97 | 521.69 | -9.11% | 18.9 sigma | -79.2 |
 
-The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current's spread is the largest random term. The split at sense enable, about 580 to 740 mV, is far above the sense offset, so sense enable could come earlier and still leave a wide margin. `tests/test_yield_model.py` checks the equations against known answers (I t / C for a constant current, a leak on the high side, a late wordline, a ramp's capacitance, a margin of 3 sigma either sign), the choice of the worst in both orders, and that a missing, garbled or wrongly shaped simulation output fails.
+The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current's spread is the largest random term. The split at sense enable, about 469 to 601 mV in these reads, is far above the sense offset, so sense enable could come earlier and still leave a wide margin. `tests/test_yield_model.py` checks the equations against known answers (I t / C for a constant current, a leak on the high side, a late wordline, a ramp's capacitance, a margin of 3 sigma either sign), the choice of the worst in both orders, and that a missing, garbled or wrongly shaped simulation output fails.
 
 ## Shifter hold
 
 Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
-Every figure below comes from `signoff sim signoff/sokwl.toml BENCH --corner NAME` on this design, outside CI, with the extracted driver column in the macro benches and schematics elsewhere. CPU is the user time of each command.
+Every figure below comes from the CI run of commit a9d7cca, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in that run (Simulation cost).
 
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
-| hold_current | at most 50 nA | 43.0 nA; 10.9 to 43.0 over the grid | ff_hot, 0.8/1.32 V | 9 |
-| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | 96, every corner |
-| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each; highest output 10.6 mV | fs_hot, ff_hot | 339, 300 |
-| power_up_wordline | at most 200 mV | 98.4 mV (21.3 to 118.4 at the other corners) | ff_hot | 217 to 241 a corner |
-| power_up_current | at most 100 uA, 10 ns average | 85.4 uA (37.8 to 56.0 at the other corners) | ff_hot | same runs |
-| supply_loss_wordline | at most 50 ns | 45.9 ns, 31.9 ns | ss_cold, ff_hot | 236, 234 |
+| hold_current | at most 50 nA | 43.0 nA | ff_hot, 0.8/1.32 V | 24, every corner |
+| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | same runs |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 593 |
+| power_up_wordline | at most 200 mV | 166.5 mV at sf_cold (25.0 to 166.5 at the four corners that ran through; the ss_cold run stopped) | | 2,169, five corners |
+| power_up_current | at most 100 uA, 10 ns average | 131.0 uA at ff_hot, missed; 49.3 to 71.1 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
+| supply_loss_wordline | at most 50 ns | 46.0 ns, 32.0 ns | ss_cold, ff_hot | 524 |
 | supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
-| standby_macro | at most 6.0 uA, both rails | 4.966 uA; 3.918 to 4.966 over the grid | ff_hot, 1.32/1.32 V | 250 |
+| standby_macro | at most 6.0 uA, both rails | 5.061 uA; 3.991 to 5.061 over the grid | ff_hot | 272 |
 
-The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA) at each corner's own supplies:
+The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA), at each corner's own VDDP and at both ends of VDDA's range. At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V point, so both columns give the same run.
 
-| corner | trip (mV) | release (mV) | assertion (ns) | current, VDDP up (nA) |
-|---|---|---|---|---|
-| tt | 371 | 499 | 40.4 | 0.19 |
-| ss_cold | 446 | 602 | 50.1 | 0.013 |
-| ff_hot | 241 | 358 | 35.7 | 13.7 |
-| sf_cold | 443 | 576 | 41.0 | 0.12 |
-| fs_hot | 232 | 361 | 49.5 | 1.71 |
+| corner | VDDP (V) | trip (mV), VDDA 1.08 / 1.32 V | release (mV), VDDA 1.08 / 1.32 V | assertion (ns), VDDA 1.08 / 1.32 V | current, VDDP up (nA), VDDA 1.08 / 1.32 V |
+|---|---|---|---|---|---|
+| tt | 1.0 | 353 / 385 | 486 / 509 | 45.0 / 36.2 | 0.116 / 0.703 |
+| ss_cold | 0.8 | 446 / 493 | 602 / 627 | 50.1 / 35.3 | 0.0128 / 4.75 |
+| ff_hot | 1.32 | 241 / 241 | 358 / 358 | 35.7 / 35.7 | 13.7 / 13.7 |
+| sf_cold | 0.8 | 443 / 475 | 576 / 598 | 41.0 / 30.8 | 0.123 / 21.1 |
+| fs_hot | 1.08 | 232 / 262 | 361 / 388 | 49.5 / 40.8 | 1.71 / 2.67 |
 
-In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value. The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4.0 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value (an earlier run of the bench, outside CI). The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
 
-The change cost the read path a little. `read_path` at ss_cold, -40 C, reads in 3.245 ns against 3.174 ns before, with the smallest split of its supply grid at 644.6 mV, and SAE_B now rises 103 ps before SAE falls at the end of a read and falls 108 ps after SAE rises at its start (`doc/failures.rst`, SAE fell before SAE_B rose). The control shifters' slowest flip in `shifters` (200 samples, ss_cold, VDDA 1.32 V, every sample flipping) is 1.068 ns, the precharge shifter's, against 0.984 ns before, and the column selects flip in 0.556 ns at most. `walking` at tt read 16 of 16 bits with no wrong select (read 1.346 pJ, write 1.503 pJ). The yield model still runs at tt and agrees with the transistors within -0.31%. These runs (read_path, shifters, walking, yield_model) took 394, 293, 155 and 270 CPU s. The new rows add about 1,400 CPU s to a whole `signoff run` of the macro: 640 for the 400 power-up samples, 470 for the two supply-loss runs, 210 for the five more supply pairs of `standby_macro` and about 60 for the detector.
+The holds' cost to the read path is part of the before-and-after table of The macro on the extracted array, below. At the end of a read SAE_B now rises before SAE falls (Design failures, SAE fell before SAE_B rose).
 
 ## Driver column layout
 
@@ -171,131 +177,119 @@ The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_colu
 
 | figure | value | from |
 |---|---|---|
-| size | 32.93 um by 30.08 um, 990.53 um2 | `signoff run signoff/wl_driver_column.toml`, outside CI |
+| size | 34.43 um by 30.08 um, 1,035.65 um2 (1.5 um wider since the wordline inverter's NMOS went to 3.0 um) | `signoff run signoff/wl_driver_column.toml`, CI run of a9d7cca |
 | DRC | 0 errors in the kit's KLayout deck; density and antenna rules not run | same |
 | LVS | 224 devices and 28 ports match the schematic | same |
-| wiring capacitance | 251.8 fF in all, capacitance only | same |
-| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules`, outside CI |
-| wide-metal spacing | 0 violations; the widest line is 0.30 um, so no wide-metal rule applies | `make rules`, outside CI |
-| column_wl_rise, extracted column | 0.550 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, outside CI, ss_cold, VDDA 1.32 V |
+| wiring capacitance | 269.5 fF in all, capacitance only | same |
+| LU.b, N+ to substrate tie | 0 violations, worst distance 4.5 um against 20 um | `make rules`, same run |
+| wide-metal spacing | 0 violations; no line is wide enough for a wide-metal rule to apply | `make rules`, same run |
+| column_wl_rise, extracted column and cells | 0.623 ns mean plus 3 sigma of 200 samples, every sample flipping, against 1.2 ns | `signoff run signoff/wl_driver_column.toml`, same run, ss_cold, VDDA 1.32 V |
 
-In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. In the CI run above the bitcells of the column's own bench were simulated from their schematic; they are now the drawn cell's extraction (Bitcell and array layout).
+In the macro's configuration the column has a layout key, so every macro bench simulates its extraction in place of the schematic, and the estimated wire loads that the schematic column carried are gone. The bitcells on the wordlines of the column's own bench are the drawn cell's extraction.
 
 ## Bitcell and array layout
 
-The 6T cell is drawn by `layout/bitcell.tcl`, dense under the kit's logic rules, at a pitch of 3.27 um along the wordline by 1.16 um along the bitline. The array, `layout/bit_array.tcl`, tiles it 16 x 16 with rows and columns mirrored in pairs, between two tie rows that tie the substrate (VSS) and the well and join the VDDA and VSSA lines. The cells' NMOS sources are their own net, VSSA, apart from the substrate. The wordline runs in Metal2 at the middle of each row, at y = 1.16 (r + 1.5) um from the array's lower edge, and leaves the left edge there. The driver column is still drawn at the 1.8 um pitch of the plan, so it cannot yet abut the array (Design review, R17); it is to be redrawn at 1.16 um. `doc/layout.rst` describes the cell, the array, the lone cell's tie rows and every port.
+The 6T cell is drawn by `layout/bitcell.tcl`, dense under the kit's logic rules, at a pitch of 3.27 um along the wordline by 1.16 um along the bitline. The array, `layout/bit_array.tcl`, tiles it 16 x 16 with rows and columns mirrored in pairs, between two tie rows that tie the substrate (VSS) and the well and join the VDDA and VSSA lines. The cells' NMOS sources are their own net, VSSA, apart from the substrate. The wordline runs in Metal2 at the middle of each row, at y = 1.16 (r + 1.5) um from the array's lower edge, and leaves the left edge there. The driver column is still drawn at the 1.8 um pitch of the plan, so it cannot yet abut the array (Design review, R17); it is redrawn at 1.16 um in the next step. `doc/layout.rst` describes the cell, the array, the lone cell's tie rows and every port.
 
 ![bitcell](doc/bitcell.png)
 
 | figure | value | from |
 |---|---|---|
 | cell pitch, array size | 3.27 um by 1.16 um; 52.32 um by 20.88 um with the tie rows | `layout/bitcell.tcl`, `layout/bit_array.tcl` |
-| DRC | 0 errors in the kit's KLayout deck, cell and array; density and antenna rules not run | `signoff run signoff/bitcell.toml`, `signoff run signoff/bit_array.toml` |
+| DRC | 0 errors in the kit's KLayout deck, cell and array; density and antenna rules not run | `signoff run` of `signoff/bitcell.toml` and `signoff/bit_array.toml`, CI run of a9d7cca |
 | LVS | cell: 6 devices, 6 ports; array: 1,536 devices, 51 ports | same |
-| LU.b, wide-metal spacing | 0 violations; worst N+ to tie distance 9.6 um in the array | `make rules` |
-| cell_read_snm, extracted cell | 81.0 mV at ff_hot, mean minus 3 sigma of 200 samples at VDDA 1.08 V, against 50 mV (84.6 mV on the schematic before the drawing) | `signoff run signoff/bitcell.toml` |
-| cell_write, cell_write_time | every one of 200 samples writes 0 and then 1; 0.085 ns mean plus 3 sigma from the wordline at half VDDA to Q crossing QB, against 0.42 ns; sf_cold, 0.8/1.32 V | `signoff sim` of the `cell_write` bench with 200 samples on the extracted cell, while the rows sat in the cell's configuration |
-| array_standby_leakage (stretch) | 1.276 uA at ff_hot (0.838 uA from VDDA, 0.438 uA from the bitlines), missed against 0.5 uA | `signoff run signoff/bit_array.toml` |
+| LU.b, LU.d1, wide-metal spacing | 0 violations; worst N+ to tie distance 9.6 um in the array | `make rules`, same run |
+| cell_read_snm, extracted cell | 81.0 mV at ff_hot, mean minus 3 sigma of 200 samples at VDDA 1.08 V, against 50 mV (84.6 mV on the schematic before the drawing) | `signoff run signoff/bitcell.toml`, same run |
+| cell_write, cell_write_time | every one of 200 samples writes 0 and then 1; 0.091 ns mean plus 3 sigma from the wordline at half VDDA to Q crossing QB, against 0.42 ns; sf_cold, 0.8/1.32 V | `signoff run signoff/sokwl.toml`, same run |
+| array_standby_leakage (stretch) | 1.276 uA at ff_hot, missed against 0.5 uA | `signoff run signoff/bit_array.toml`, same run |
 | array_hold | 256 of 256 cells keep their checkerboard at tt, ss_cold and ff_hot | same |
 
-Every bench that holds a lone bitcell now simulates its extraction: the macro's configuration, the driver column's and the cell's own give the bitcell its layout key. The figures in Results above come from the CI run on commit 368c425, before the cell was drawn. The `cell_write` rows sit in `signoff/sokwl.toml`, because the column periphery that drives the write is not drawn, and a row of a configuration of kind analog must hold on drawn blocks only.
+Every bench that holds a lone bitcell simulates its extraction: the macro's configuration, the driver column's and the cell's own give the bitcell its layout key. The `cell_write` rows sit in `signoff/sokwl.toml`, because the column periphery that drives the write is not drawn, and a row of a configuration of kind analog must hold on drawn blocks only.
 
 ### The macro on the extracted array
 
-The macro now instantiates the extracted array (`spice/sokwl.spice`, VSSA tied to VSS inside the macro), and each bit slice holds only the periphery of its four columns, with BL and BLB ports. The bitlines carry the array's own wire; the column mux keeps its estimate of 5 um of stub. `read_path`, `clock_timing` and `input_timing` now simulate the whole macro (Simulation cost). Every deck reaches a cell of the array through the extracted netlist's flat names (xsokwl.xarray.xr0c0_q), which one helper in each generator writes (`cell_node`), so the whole-macro decks need the array's layout and reach no cell with `--schematic`. The figures below are from `signoff sim` runs outside CI on this branch, each alone on the machine.
+The macro instantiates the extracted array (`spice/sokwl.spice`, VSSA tied to VSS inside the macro), and each bit slice holds only the periphery of its four columns, with BL and BLB ports. The bitlines carry the array's own wire, and the wire estimate that the schematic array carried is gone; the column mux keeps its estimate of 5 um of stub. `read_path` and the clock benches simulate the whole macro. Every deck reaches a cell of the array through the extracted netlist's flat names (xsokwl.xarray.xr0c0_q), which one helper in each generator writes (`cell_node`), so the whole-macro decks need the array's layout and reach no cell with `--schematic`.
 
-| run | before: schematic array, reduced read path | after: extracted array | CPU seconds, before and after |
-|---|---|---|---|
-| read_path, ss_cold, -40 C, 0.8/1.08 V | access 3.174 ns, split 650.0 mV | access 3.155 ns, split 453.1 mV | 49 and 125 (one run) |
-| read_path, ss_cold, -40 C, smallest split over the supply grid | 642.7 mV at 1.08/1.08 V | 366.9 mV at 0.8/1.32 V | 388 and 900 (seven runs) |
-| bitline capacitance, tt | 8.55 fF (plan's estimate) | 10.96 fF | |
-| walking, tt | 16 bits, no wrong select (CI run) | 16 bits, 1 wrong select; access 1.176 ns, read 1.466 pJ, write 1.607 pJ | 151 (CI) and 179 |
-| walking, ss_cold and ff_hot | not run in CI | 16 bits each; 0 and 6 wrong selects | 151 and 170 |
-| read_snm, ff_hot, 200 samples | 84.6 mV (CI run) | 81.0 mV | 94 (CI) and 160 |
-| yield_model, tt | split 725.5 mV, model -1.18% (CI run) | split 574.4 mV, model -9.33% | 223 (CI) and 423 |
-| yield_model, ss_cold | split 648.0 mV, model +0.20% (CI run) | split 498.0 mV, model -10.45% | 241 (CI) and 403 |
-| clock_timing, tt | min high 0.30, low 2.57, cycle 5.42 ns (CI run) | min high 0.30, low 2.07, cycle 5.42 ns | 444 (CI) and 1,447 |
-| column_wl_rise, ss_cold, VDDA 1.32 V, 200 samples | 0.511 ns, schematic bitcells on the wordline (CI run) | 0.539 ns, extracted bitcells | 599 (CI) and 430 |
+The table compares the CI run of commit 368c425, the last before the drawing, with the CI run of commit a9d7cca. The later run also carries the other changes of this step: the shifter holds and their detector, the wordline inverter's NMOS at 3.0 um, the column selects driven from OUT and the sense amplifier's wire estimate, so the difference is not the array's alone.
 
-The split falls by about 30% because the extracted bitline carries 28% more capacitance than the plan's estimate and the schematic cells carried less wire still (1.8 um a cell); it stays far above 100 mV. The one wrong select of `walking` is the sum of 15 idle wordlines, each lifted 8 mV when the precharge restores the bitlines through their coupling to the wordlines (Design failures). The yield model's cell current and bitline capacitance still come from a column of 16 lone cells, not from the array, and its error moved by about 10 points at both corners run; it stays inside the limit of 15%. A column cut from the drawn array in that deck is the likely remedy, and was not tried.
+| figure | CI run of 368c425: schematic array, plan's wire estimate | CI run of a9d7cca: extracted array |
+|---|---|---|
+| bitline capacitance, tt | 8.55 fF (the plan's estimate, measured the same way) | 10.96 fF (`doc/layout.rst`, outside CI) |
+| read_access, ss_cold, 0.8/1.08 V, -40 C and 125 C | 3.174 and 2.477 ns | 3.260 and 2.520 ns |
+| bitline_split, smallest over the supply grid | 574.2 mV (sf_cold, 0.8/1.08 V) | 411.6 mV (sf_cold, 0.8/1.08 V) |
+| bitline_split, ss_cold, smallest over the grid | 642.7 mV (1.08/1.08 V) | 450.8 mV (1.08/1.08 V) |
+| read and write energy, tt | 1.353 and 1.452 pJ | no figure (the run stopped) pJ |
+| read SNM, ff_hot, mean minus 3 sigma | 84.6 mV (schematic cell) | 81.0 mV (extracted cell) |
+| yield model against the transistors, worst corner | +2.55% (ff_hot) | -10.21% (ss_cold) |
+
+The split falls by about a third because the extracted bitline carries 28% more capacitance than the plan's estimate; it stays far above 100 mV. The read slows by about 0.09 ns at ss_cold. The yield model's cell current and bitline capacitance still come from a column of 16 lone cells, not from the array, so its error has moved by 7 to 10 points; it stays inside the limit of 15%. A column cut from the drawn array in the model's deck is the likely remedy, and was not tried.
 
 ## Verification beyond the rows
 
-Three planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and each does in the CI run on commit 368c425.
+Four planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. Each must turn a passing item into a failing one, and each does in the CI run of commit a9d7cca.
 
 | fault | slip | caught by |
 |---|---|---|
 | `shifter_pulldowns_narrow` | the control shifter's input pair entered as 0.16 um in place of 1.6 um | `shifters_flip`: at ss_cold with VDDA 1.32 V no sample flips |
-| `cell_pulldowns_weak` | the cell pull-downs entered at the pull-ups' size, 0.15/0.25 um in place of 0.3/0.13 um | `read_snm`: -0.40 mV at fs_hot, mean minus 3 sigma; the yield model's read current at ff_hot falls from 74.1 to 19.2 uA on a patched copy (`doc/yield_model.rst`) |
+| `cell_pulldowns_weak` | the cell pull-downs entered at the pull-ups' size, 0.15/0.25 um in place of 0.3/0.13 um | `read_snm`: -0.645 mV at fs_hot, mean minus 3 sigma; the yield model's read current at ff_hot falls from 74.1 to 19.2 uA on a patched copy of an earlier design (`doc/yield_model.rst`) |
 | `predecode_lines_too_wide` | the column's predecode lines widened to 0.43 um at their 0.65 um pitch | the wide-metal script (`make rules`): M2.e, 0.22 um against 0.24 um |
-| `vssa_contact_missing` | the contact on the pull-downs' shared VSSA source left out of the bitcell | LVS of the array (`signoff run signoff/bit_array.toml`) |
+| `vssa_contact_missing` | the contact on the pull-downs' shared VSSA source left out of the bitcell | LVS of the array (`signoff run signoff/bit_array.toml`): port VSSA lacks 512 NMOS sources in the layout |
 
-The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run gave every row's value unchanged.
+The whole-macro decks write their measurements as loops in their `.control` blocks over short tables of accesses, so the checkerboard deck reads in 510 lines where it had 5,639. The walking bench at tt gave the same 323 measurement lines and the same Newton iteration count before and after the change (`signoff sim signoff/sokwl.toml walking --corner tt`, 168 and 177 s user), and the CI run after that change gave every row's value unchanged.
 
-`read_path`, the largest share of the whole-macro runs, used to simulate bit slice 0 with the other three slices replaced by their transistor loads on the shared lines, at about a third of the whole macro's CPU. It now holds the whole extracted array and every bit slice, the whole macro, because the loads it saved were mostly the 192 cells of the other slices. `clock_timing` and `input_timing` do the same. The table above comes from the reduced form.
+`read_path` and the clock benches hold the whole extracted array and every bit slice, the whole macro; the reduced read path of one slice that they once used was retired because the loads it saved were mostly the 192 cells of the other slices.
 
-| corner | access, one slice (ns) | access, every slice (ns) | split, one slice (mV) | split, every slice (mV) |
-|---|---|---|---|---|
-| tt | 1.188 | 1.189 | 756.7 | 752.5 |
-| ss_cold | 3.174 | 3.199 | 713.4 | 712.3 |
-| ff_hot | 0.696 | 0.695 | 743.9 | 753.0 |
-| sf_cold | 2.231 | 2.230 | 603.2 | 601.0 |
-| fs_hot | 1.247 | 1.249 | 727.4 | 730.8 |
-
-`make crossings` took each block's shortest bench to slow transistors at -40 C with the lowest supplies, fast transistors at 125 C with VDDP 0.8 V and VDDA 1.08 V, and each process corner against the opposite passives. No block stopped working or missed a row there (`doc/crossings.rst`). The review of the plan and of the first cut, with the run that covers each finding, is in `doc/design_review.rst`, and each failure met on the way, with its cause and fix, in `doc/failures.rst`.
+`make crossings`, run outside CI on an earlier design (before the shifter holds and the drawn array), took each block's shortest bench to slow transistors at -40 C with the lowest supplies, fast transistors at 125 C with VDDP 0.8 V and VDDA 1.08 V, and each process corner against the opposite passives. No block stopped working or missed a row there (`doc/crossings.rst`). The review of the plan and of the first cut, with the run that covers each finding, is in `doc/design_review.rst`, and each failure met on the way, with its cause and fix, in `doc/failures.rst`.
 
 ## Simulation cost
 
-All figures in this section come from one run of `.ci/run` on a fresh clone of commit 368c425 with an empty HOME, on this 8-core machine with nothing else running. The whole `.ci/run` took 3,238 s (54 minutes) of wall time, against a budget of 75 minutes, and `make test` with all its children used 379.1 CPU minutes (373.5 user, 5.7 system, from the shell's `times`). A 2-core machine would need about 190 minutes for the same work, which is over the 120 minutes that CI allows there. It has not been run on 2 cores.
+All figures in this section come from the CI run of `.ci/run` on a fresh clone of commit a9d7cca with an empty HOME, on this 8-core machine; for its last half hour one or two other simulations ran beside it (the trials of Design failures, Sense amplifiers' firing stopped two runs), so its times are somewhat long. The whole `.ci/run` took 4,609 s (77 minutes) of wall time, against a budget of 75 minutes: `make`, the walking bench at tt, took 215 s and `make test` 73 minutes. That is 2 minutes over the budget of 75 minutes: the runs that the specification's rows start first, the five checkerboards and 32 read paths, leave the project's long runs to the second half, and the CPU has grown with the 0.5 ns step of the power-up deck. Shorter function cycles, which the next step brings, are the way to the budget. `make test` with all its children used 544.4 CPU minutes (538.2 user, 6.2 system, from the shell's `times`). A 2-core machine would need about 272 minutes for the same work, over the 120 minutes that CI allows there; it has not been run on 2 cores.
 
-`.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck, or a command bench's command line, to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread, and `signoff run -j 8` keeps eight of them side by side, so a run's seconds are close to its CPU seconds with the machine's memory shared eight ways.
+`.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck, or a command bench's command line, to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread. The macro's `signoff run -j 8` keeps eight side by side, and while its first runs go the three drawn blocks run beside them on two more jobs, so a run's seconds are close to its CPU seconds with the machine's memory shared eight to ten ways.
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | total |
 |---|---|---|---|---|---|---|
-| checkerboard | 1,951 (1) | 1,812 (1) | 2,005 (1) | 1,860 (1) | 1,873 (1) | 9,501 |
-| clock_timing | 444 (1) | 618 (1) | 510 (1) | 473 (1) | 549 (1) | 2,595 |
-| level_shifter | | 460 (200) | | | | 460 |
-| power_up | 231 (1) | 241 (1) | 221 (1) | 241 (1) | 225 (1) | 1,160 |
-| read_path | 385 (7) | 535 (9) | 404 (7) | 385 (7) | 361 (7) | 2,070 |
-| read_snm | 92 (200) | 88 (200) | 94 (200) | 90 (200) | 95 (200) | 459 |
-| sense_offset | 549 (200) | 702 (200) | 580 (200) | 608 (200) | 558 (200) | 2,997 |
-| shifters | | 233 (200) | | | | 233 |
-| standby | | | 18 (1) | | | 18 |
-| standby_macro | | | 37 (1) | | | 37 |
-| walking | 151 (1) | | | | | 151 |
-| yield_model | 223 (1) | 241 (1) | 205 (1) | 206 (1) | 209 (1) | 1,084 |
-| total | 4,026 | 4,930 | 4,075 | 3,864 | 3,871 | 20,765 |
+| cell_write |  |  |  | 598 (200) |  | 598 |
+| checkerboard | 1,722 (1) | 1,862 (1) | 2,056 (1) | 1,909 (1) | 1,970 (1) | 9,520 |
+| clock_cycle | 553 (1) | 560 (1) | 588 (1) | 551 (1) | 609 (1) | 2,862 |
+| clock_high | 492 (1) | 539 (1) | 573 (1) | 515 (1) | 551 (1) | 2,670 |
+| clock_low | 605 (1) | 577 (1) | 617 (1) | 565 (1) | 640 (1) | 3,004 |
+| hold_detector | 3 (2) | 3 (2) | 12 (8) | 3 (2) | 3 (2) | 24 |
+| level_shifter |  | 479 (200) |  |  |  | 479 |
+| power_up | 523 (1) | 169 (1) | 493 (1) | 505 (1) | 478 (1) | 2,169 |
+| power_up_shifters |  |  | 289 (200) |  | 304 (200) | 593 |
+| read_path | 850 (6) | 1,266 (8) | 844 (6) | 766 (6) | 747 (6) | 4,473 |
+| read_snm | 77 (200) | 87 (200) | 94 (200) | 95 (200) | 87 (200) | 439 |
+| sense_offset | 532 (200) | 555 (200) | 510 (200) | 633 (200) | 586 (200) | 2,816 |
+| shifters |  | 238 (200) |  |  |  | 238 |
+| standby |  |  | 26 (1) |  |  | 26 |
+| standby_macro |  |  | 272 (6) |  |  | 272 |
+| supply_loss |  | 257 (1) | 268 (1) |  |  | 524 |
+| walking | 184 (1) |  |  |  |  | 184 |
+| yield_model | 466 (1) | 436 (1) | 412 (1) | 407 (1) | 437 (1) | 2,158 |
+| total | 6,007 | 7,028 | 7,052 | 6,548 | 6,413 | 33,048 |
 
-The driver column's own configuration adds 599 s (200 samples of `level_shifter` at ss_cold), and its DRC, LVS and extraction about 8 s. The spec check of the macro took 2,902 s of wall time and its two circuit faults 211 s. Each `yield_model` run makes 67 ngspice runs of its own (69 at tt): four reads of the macro (five at tt), two column runs (three at tt), one run of 30 cells, and 30 each of the sense offset and the wordline driver.
+signoff starts the runs in the order of the rows that need them, the specification's rows first (Design failures, CI past its wall-time budget). The checkerboard and the three clock benches are about half of the macro's seconds. `power_up` costs about twice what it did, since its maximum step went from 1 to 0.5 ns. The macro's spec check took 4,184 s of wall time and its two circuit faults 144 s.
 
-The checkerboard is nearly half of the CPU and the longest single run. Under this load it took 1,812 to 2,005 s at the five corners, and its limit in `signoff/sokwl.toml` is 60 minutes, 80% above the longest. Each checkerboard runs 128 accesses of the whole macro with KLU and a 0.1 ns maximum step, 99,328 to 110,475 Newton iterations and 25,149 to 33,224 timepoints, the same counts as before its measurements became loops, and ngspice's own analysis time (1,802 to 1,994 s) is within 1% of the seconds above. `clock_timing` runs 22 short transients of bit slice 0 at each corner and is allowed 45 minutes.
-
-Drawing the cell and the array adds to CI the following, from the runs above and from whole runs of the two new configurations on this machine (`signoff run -j 2`, 357 s and 24 s of wall time). They have not been tried in a whole `.ci/run`.
-
-| item | CPU seconds added | from |
-|---|---|---|
-| `signoff run signoff/bitcell.toml` | 664 (1,000 runs of read_snm, DRC, LVS) | its whole run |
-| `signoff run signoff/bit_array.toml` | 43 | its whole run |
-| `cell_write` in the macro, 200 samples at sf_cold | about 700 | the same bench in the cell's configuration |
-| read_path, 37 runs holding the whole array | about 2,700 (125 against 49 s a run) | ss_cold, -40 C |
-| clock_timing, 5 corners | about 5,900 (3.3 times the 2,595 s of CI) | tt |
-| yield_model, 5 corners | about 900 | tt and ss_cold |
-| total | about 10,900, or 180 CPU minutes | |
-
-With the 379 CPU minutes of the last CI run this comes to about 560 CPU minutes, which at the last run's use of the eight cores would take about 80 minutes of wall time, over the budget of 75. The savings within reach are the read_path runs that repeat each other (7 of 37, now about 900 s), fewer or narrower steps in the three clock searches of `clock_timing`, and a shorter `cell_write` with fewer wordline-load cells.
-
-Runs outside CI while the model, its fault, the datasheet and the standby attempts were built took the following, user time from the shell's `time` unless stated. The model's decks were first tried by hand with ngspice at tt (a few runs of 10 to 17 s each, not timed one by one).
+Runs outside CI while this step was finished, each the user time of one `signoff sim` command on the current design or a copy of it, or of ngspice on a deck that signoff wrote, most of them beside other runs:
 
 | run | what | CPU seconds |
 |---|---|---|
-| `signoff sim signoff/sokwl.toml yield_model` | tt and ss_cold | 299 and 243 |
-| the same on a copy with `cell_pulldowns_weak` | ff_hot | 255 |
-| `signoff sim signoff/sokwl.toml read_snm --samples 200 --at vdda=1.08` on patched copies | ff_hot, three forms of the cell fault | about 135 each |
-| `signoff sim signoff/sokwl.toml walking` | tt, before and after the measurement loops | 168 and 177 |
-| `signoff sim benches/decoder.toml decoder_path` | tt, ss_cold, ss_cold at VDDA 1.32 V, and four runs of an earlier form of the deck | 15, 14, 11; 7 to 8 each |
-| standby attempts on copies of the design | 17 runs of `standby`, `read_snm` and `read_path` forms at ff_hot, fs_hot and ss_cold | about 1,520 in all |
-
-Some read_path runs still repeat each other, because signoff runs each locked row at its own conditions. At ss_cold the runs for `read_access` at -40 C, for `bitline_split` at 0.8/1.08 V and for the project rows at the corner's own supplies are the same simulation, and at every corner the grid point 1.32/1.08 V repeats 1.32/1.32 V, since the bench raises VDDA to VDDP there. These are 7 of the 37 read_path runs, about 400 s. Giving the project rows the supply grid of `bitline_split` would remove the five runs at each corner's own supplies, and is left for a later change.
+| `walking`, ss_cold | after the column-select change | 131 |
+| `checkerboard`, ss_cold | after the column-select change | 1,971 |
+| `power_up_shifters`, fs_hot and ff_hot; `shifters`, ss_cold | after the column-select change, 200 samples each | 321, 284 and 244 |
+| `clock_cycle`, ff_hot | the split clock bench | 513 |
+| `power_up`, ss_cold | the stop at 1.38 us, then ngspice with every node saved to the stop | 88 and 73 |
+| `power_up`, ss_cold and sf_cold | ngspice with a 0.5 ns step | 486 and 459 |
+| `checkerboard`, ff_hot and sf_cold | a 0.2 ns maximum step, not kept | 2,305 and 1,996 |
+| `read_path`, ss_cold, -40 C | a 0.2 ns maximum step, not kept | about 160 |
+| `checkerboard`, sf_cold | ngspice with every node saved from 1,645 ns to the stop | 1,901 |
+| `checkerboard`, sf_cold, and `clock_cycle`, fs_hot | with the sense amplifier's wire estimate | 1,982 and 601 |
+| the same two | with the sense chain's gate on RDG, not kept | 1,989 and 530 |
+| `clock_cycle` and `clock_low`, ss_cold | with the sense amplifier's wire estimate | 493 and 530 |
+| `power_up`, ff_hot | ngspice with HOLD and the rails saved | 493 |
+| `power_up`, ff_hot | three sizes of the detector's MN2 (Design failures) | 487, 440 and 484 |
+| `hold_detector`, every corner | MN2 at 0.3/0.13 um | 30 |
 
 ## Getting started
 
@@ -303,7 +297,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells, draws the layouts and runs the walking bench at tt through `signoff sim` (about 3 minutes), printing bits correct, wrong selects, access time and read and write energy |
+| `make` | netlists the leaf cells, draws the layouts and runs the walking bench at tt through `signoff sim` (about 4 minutes), printing bits correct, wrong selects, access time and read and write energy |
 | `make checkerboard` | the checkerboard at tt in the same way, about 35 minutes |
 | `make test` | what CI runs: the leaf netlists, the layouts, the unit tests, the rule scripts, `signoff validate` on every configuration, then `signoff run` on the macro, with the driver column, the bitcell and the array run one after another beside it on two more jobs (`SIDE_JOBS`); the macro's output is printed last |
 | `make layout` | draws the driver column, the bitcell and the array in Magic into `build/layout/` (`make layout-png` renders `doc/wl_driver_column.png` and `doc/bitcell.png`) |
@@ -320,7 +314,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 `signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-In the CI run above, both `signoff run signoff/wl_driver_column.toml` and `signoff run signoff/sokwl.toml` ended in SIGNOFF PASS. `signoff/pending` holds only the stretch row `standby_leakage`, which is printed and gates nothing. It is missed at 1.457 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none.
+In the CI run of commit a9d7cca, the driver column, the bitcell and the array ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because two runs stopped (Results). The rows that those runs feed now stand in `signoff/pending`, with the reason, so the macro's verdict is SIGNOFF OPEN; a whole CI run has not been made with that list. Besides them `signoff/pending` holds two rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 131.0 uA against 100 uA, and three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. The macro is therefore not signed off.
 
 ## Repository
 
