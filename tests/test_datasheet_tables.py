@@ -125,7 +125,7 @@ def make_project(tmp_path, macro_values=MACRO_VALUES, pending="macro:spec:model_
     return macro, column
 
 
-def generate(tmp_path, macro, column):
+def generate(tmp_path, macro, column, extra=()):
     output = tmp_path / "results_table.rst"
     result = subprocess.run(
         [
@@ -135,6 +135,7 @@ def generate(tmp_path, macro, column):
             "--config", str(tmp_path / "signoff" / "macro.toml"),
             "--column-config", str(tmp_path / "signoff" / "column.toml"),
             "--pending", str(tmp_path / "signoff" / "pending"),
+            *extra,
         ],
         capture_output=True,
         text=True,
@@ -273,20 +274,7 @@ def test_drawn_block_table(tmp_path):
         'cell_read_snm,"ff_hot vdda=1.08, 3sigma of 200 samples",81.0,mV,layout\n'
     )
     write_run(cell, "read_snm", extracted=False)
-    output = tmp_path / "results_table.rst"
-    result = subprocess.run(
-        [
-            sys.executable, str(SCRIPT), str(macro), str(column),
-            "--run", "test run",
-            "--output", str(output),
-            "--config", str(tmp_path / "signoff" / "macro.toml"),
-            "--column-config", str(tmp_path / "signoff" / "column.toml"),
-            "--pending", str(tmp_path / "signoff" / "pending"),
-            "--drawn", str(tmp_path / "signoff" / "cell.toml"), str(cell),
-        ],
-        capture_output=True,
-        text=True,
-    )
+    result, output = generate(tmp_path, macro, column, ["--drawn", str(tmp_path / "signoff" / "cell.toml"), str(cell)])
     assert result.returncode == 0, result.stderr
     assert ".. list-table:: Drawn cell" in output.read_text()
     assert ["cell_read_snm", "ff_hot, VDDA 1.08 V, 3 sigma of 200 samples", "at least 50 mV", "81 mV",
@@ -297,18 +285,8 @@ def test_drawn_block_without_values_fails(tmp_path):
     print("a drawn block's out folder without values.csv")
     macro, column = make_project(tmp_path)
     (tmp_path / "signoff" / "cell.toml").write_text('[[bench]]\nname = "read_snm"\ndeck = "benches/read_snm.sp"\n')
-    output = tmp_path / "results_table.rst"
-    result = subprocess.run(
-        [
-            sys.executable, str(SCRIPT), str(macro), str(column), "--run", "test run", "--output", str(output),
-            "--config", str(tmp_path / "signoff" / "macro.toml"),
-            "--column-config", str(tmp_path / "signoff" / "column.toml"),
-            "--pending", str(tmp_path / "signoff" / "pending"),
-            "--drawn", str(tmp_path / "signoff" / "cell.toml"), str(tmp_path / "out" / "nothing"),
-        ],
-        capture_output=True,
-        text=True,
-    )
+    result, output = generate(tmp_path, macro, column,
+                              ["--drawn", str(tmp_path / "signoff" / "cell.toml"), str(tmp_path / "out" / "nothing")])
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not output.exists()
