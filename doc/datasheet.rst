@@ -82,33 +82,37 @@ output inactive: every wordline low, every read column deselected, the
 precharge on and sense enable off. No wordline opens and no bitline is
 discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
-every input held low by a driver on VDDP. In the CI run of commit a9d7cca the
-VDDA current, averaged over 10 ns windows, peaked at 49.3 to 71.1 uA at tt, sf_cold and fs_hot and 131.0 uA at ff_hot,
-and the run at ss_cold stopped with "timestep too small" (Results); the
-highest wordline reached 166.5 mV (sf_cold), well below the threshold of the
-access devices. One open row on precharged bitlines would draw several
-hundred microamperes for as long as it stayed open. The ff_hot peak misses
-the project's 100 uA (Shifter hold, below).
+every input held low by a driver on VDDP. In ``signoff sim`` of that bench on
+commit 4ce0cb9 the VDDA current, averaged over 10 ns windows, peaked at 45.8
+to 72.9 uA at tt, sf_cold and fs_hot and 117.9 uA at ff_hot, and the run at
+ss_cold stopped with "timestep too small"; the highest wordline reached
+170.2 mV (sf_cold), well below the threshold of the access devices.
+One open row on precharged bitlines would draw several hundred microamperes
+for as long as it stayed open. The ff_hot peak misses the project's 100 uA
+(Shifter hold, below).
 
 Shifter hold
 ------------
 
-The detector compares VDDP with VDDA through a 0.15/20 um PMOS, whose gate is
-on VDDP, against an NMOS on VDDP. Two inverters on VDDA with a weak feedback
-PMOS turn the result into HOLD, with 110 to 150 mV of hysteresis. A detector
-whose only input is VDDP cannot be off at every legal pair, because its PMOS
-sees VDDA - VDDP, up to 0.52 V. Its current while VDDP is up is at most
-43.0 nA, at ff_hot with VDDP 0.8 V and VDDA 1.32 V. A 1.0 pF MIM capacitor
-from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, before the
-detector's PMOS conducts (about 0.4 V of VDDA at the fast corners, 0.6 V at
-the cold ones), and a 2.0/0.13 um clamp on HOLD holds each wordline low.
+The detector compares VDDP with VDDA through a 0.15/24 um PMOS, whose gate is
+on VDDP, against an NMOS on VDDP, with a weak feedback PMOS that gives 130 to
+160 mV of hysteresis. A detector whose only input is VDDP cannot be off at
+every legal pair, because its PMOS sees VDDA - VDDP, up to 0.52 V. Its
+current while VDDP is up is at most 45.9 nA, at ff_hot with VDDP 0.8 V and
+VDDA 1.32 V. When it trips, a PMOS pulls HOLD up at once and a latch on VDDA
+takes over and keeps HOLD up. The latch is reset only through an NMOS gated
+by VDDP, so HOLD falls only once VDDP is back. Early in a VDDA ramp, before
+the detector's PMOS conducts, two MOS capacitors of 104 um2 of gate in all
+start the latch in its held state, and a 6/0.5 um PMOS then carries HOLD with
+VDDA. A 2.0/0.13 um clamp on HOLD holds each wordline low. Every device of
+the macro, the detector's included, is an sg13_lv MOS transistor.
 
 HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
 rises above the release voltage. The assertion time is taken from the start
 of a 10 ns fall of VDDP to 0 V until HOLD reaches 90% of VDDA. The figures
-come from the ``hold_detector`` bench (schematic) in the CI run of commit
-a9d7cca, whose VDDP falls and rises over 10 us, at each corner's own VDDP and
-at VDDA 1.08 and 1.32 V.
+come from the ``hold_detector`` bench (schematic), run with ``signoff sim`` on
+commit 4ce0cb9, whose VDDP falls and rises over 10 us, at each corner's own
+VDDP and at VDDA 1.08 and 1.32 V.
 
 .. list-table:: Hold detector, VDDP falling and rising, at VDDA 1.08 V / 1.32 V
    :header-rows: 1
@@ -121,34 +125,34 @@ at VDDA 1.08 and 1.32 V.
      - Current, VDDP up (nA)
    * - tt
      - 1.0
-     - 353 / 385
-     - 486 / 509
-     - 45.0 / 36.2
-     - 0.116 / 0.703
+     - 345 / 378
+     - 485 / 508
+     - 43.4 / 34.4
+     - 0.253 / 0.949
    * - ss_cold
      - 0.8
-     - 446 / 493
-     - 602 / 627
-     - 50.1 / 35.3
-     - 0.0128 / 4.75
+     - 439 / 487
+     - 600 / 625
+     - 44.7 / 31.9
+     - 0.0301 / 4.02
    * - ff_hot
      - 1.32
-     - 241 / 241
-     - 358 / 358
-     - 35.7 / 35.7
-     - 13.7 / 13.7
+     - 230 / 230
+     - 371 / 371
+     - 37.3 / 37.3
+     - 22.7 / 22.7
    * - sf_cold
      - 0.8
-     - 443 / 475
-     - 576 / 598
-     - 41.0 / 30.8
-     - 0.123 / 21.1
+     - 437 / 468
+     - 575 / 596
+     - 38.1 / 30.7
+     - 0.167 / 17.7
    * - fs_hot
      - 1.08
-     - 232 / 262
-     - 361 / 388
-     - 49.5 / 40.8
-     - 1.71 / 2.67
+     - 221 / 251
+     - 363 / 388
+     - 49.0 / 38.9
+     - 6.00 / 7.80
 
 At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V
 point, so both figures come from the same run.
@@ -160,42 +164,41 @@ point, so both figures come from the same run.
      - VDDA 1.08 V
      - VDDA 1.32 V
    * - 0.8
-     - 14.4
-     - 43.0
+     - 21.1
+     - 45.9
    * - 1.08
-     - 10.9
-     - 15.6
+     - 18.5
+     - 23.4
    * - 1.32
      - 
-     - 13.7
+     - 22.7
 
 If VDDP is lost during an access, HOLD resets the open row and the column
 select. In the ``supply_loss`` bench VDDP falls to 0 V in 10 ns, 3 ns into a
 read and again into a write, stays at 0 V for 100 ns and comes back with CLK
-low. Every wordline is below 10% of VDDA within 46.0 ns (ss_cold) and
-32.0 ns (ff_hot) of the start of the fall, and all 256 cells hold their
-data, the written word with its new data (``supply_loss`` in the same CI run,
-extracted array and driver column).
+low. Every wordline is below 10% of VDDA within 44.1 ns (ss_cold) and
+13.5 ns (ff_hot) of the start of the fall, and all 256 cells hold their
+data, the written word with its new data (``signoff sim`` of ``supply_loss``
+on the same commit, extracted array and driver column).
 
-In the ``power_up`` bench of the same run, the peak VDDA current, averaged
-over 10 ns, is 131.0 uA at ff_hot, against the project's 100 uA, and
-49.3 to 71.1 uA at tt, sf_cold and fs_hot; the ss_cold run stopped. The peak lies in the 60 ns in which
-HOLD falls as VDDP rises through about 0.36 V. About 20 uA of it is the
-capacitor's charge; the rest has not been split by device, and most likely
-flows through shifters whose inputs ask for their active side against holds
-that are still partly on. Three sizes of the detector's pull-down did not bring it
-under 100 uA, and the row stands open in ``signoff/pending`` (Design
-failures, Power-up current past its limit at ff_hot).
+In the ``power_up`` bench of the same commit, the peak VDDA current, averaged
+over 10 ns, is 117.9 uA at ff_hot, against the project's 100 uA, and 45.8 to
+72.9 uA at tt, sf_cold and fs_hot; the ss_cold run stopped. The current grows
+while VDDP rises towards the release voltage with HOLD still up, most likely
+through shifters whose inputs already ask for their active side against their
+holds (it has not been split by device), peaks as HOLD falls and settles at
+2.6 uA at ff_hot within 20 ns. The row stands open in
+``signoff/pending`` (Design failures, Power-up current past its limit at
+ff_hot).
 
 The shifters' start at power-up is checked on their own, with 200 mismatch
 samples at fs_hot and ff_hot (``power_up_shifters``): the row driver with its
 wordline, the precharge shifter and driver, the four read column selects and
 their drivers and the sense chain's read shifter, each with its load, while
 VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
-stays on its inactive side in every sample. Below that the
-outputs of the control shifters drift with leakage up to 291 mV (fs_hot) and
-206 mV (ff_hot) while VDDA is still under half its value, where no device of
-the array conducts.
+stays on its inactive side in every sample. Over the whole ramp the highest
+output was 80.2 mV (fs_hot) and 106.9 mV (ff_hot), while VDDA was still under
+half its value, where no device of the array conducts.
 
 Operation
 ---------

@@ -229,9 +229,9 @@ column, the next step, and are listed with that step named as their cover.
      - serious
      - A 1.0/0.13 um hold from OUT to VSS, gated by HOLD, with an off twin
        on OUTB, in every shifter and row driver, and a 2.0/0.13 um wordline
-       clamp on HOLD in each row driver. A 1.0 pF capacitor from HOLD to
-       VDDA holds HOLD up early in a VDDA ramp, before the detector can
-       conduct. The column selects and the sense chain's read shifter drive
+       clamp on HOLD in each row driver. A latch that two MOS capacitors
+       start in its held state keeps HOLD up early in a VDDA ramp, before
+       the detector can conduct, and only VDDP resets it. The column selects and the sense chain's read shifter drive
        from OUT, so a select breaks before the next one makes, with an equal
        load on OUTB (Design failures, A column's deselect overlapped the
        next select at ss_cold).
@@ -247,7 +247,7 @@ column, the next step, and are listed with that step named as their cover.
        ``standby_macro`` ran only at 1.32/1.32 V.
      - serious
      - One detector for the macro, whose current cannot be zero at every
-       legal pair (P3): 43 nA at most, at ff_hot with 0.8/1.32 V.
+       legal pair (P3): 45.9 nA at most, at ff_hot with 0.8/1.32 V.
      - ``hold_current`` at ff_hot and ``standby_macro`` at ff_hot, both at
        every legal pair; ``hold_release`` at every corner.
    * - R21
@@ -293,6 +293,12 @@ column, the next step, and are listed with that step named as their cover.
        corrupt words that were not addressed.
      - ``min_clock_high``, ``min_clock_low`` and ``min_cycle`` at every
        corner.
+   * - D1
+     - The hold detector's 1.0 pF MIM capacitor broke the rule that every
+       device is an sg13_lv MOS transistor.
+     - serious for the product
+     - MOS capacitors and a latch in its place.
+     - ``foreign_devices``; the hold rows at every corner.
 
 Of the lesser findings of the built specification's review, SAE fell 44 ps
 (tt) and 75 ps (ss_cold) before SAE_B rose at the end of a read. SAE_B now

@@ -355,12 +355,13 @@ column unless stated):
 A MOS capacitor could not hold HOLD up, because at a few hundred millivolts
 it is in depletion. The MIM capacitor keeps HOLD at about 90% of VDDA from
 the start of the ramp, and the clamp MNWH then holds the wordline, whatever
-OUTB does. Both are kept. The capacitor's charge leaves VDDA when HOLD
-releases: with a 0.6/0.13 um MN2 in the detector's last inverter that took
-116.4 uA (fs_hot) and 125.1 uA (sf_cold) over 10 ns in ``power_up``,
-against the 100 uA of ``power_up_current``, so MN2 is now 0.15/1 um and the
-release takes about 50 ns. The whole-macro ``power_up`` runs of the final
-design read 21.3 (fs_hot) to 118.4 mV (sf_cold) and 37.8 to 85.4 uA
+OUTB does. Both were kept, until the capacitor was replaced by a latch and
+MOS capacitors (Hold capacitor was not a MOS device). The capacitor's charge
+left VDDA when HOLD released: with a 0.6/0.13 um MN2 in the detector's last
+inverter that took 116.4 uA (fs_hot) and 125.1 uA (sf_cold) over 10 ns in
+``power_up``, against the 100 uA of ``power_up_current``, so MN2 became
+0.15/1 um and the release took about 50 ns. The whole-macro ``power_up``
+runs of that design read 21.3 (fs_hot) to 118.4 mV (sf_cold) and 37.8 to 85.4 uA
 (ff_hot).
 
 The whole-macro power-up at ss_cold then stopped with "timestep too small"
@@ -865,8 +866,16 @@ had at 1 ns before the step was halved. A stop of this kind comes from one
 step that the solver accepts and cannot leave, so it moves with any change to
 the circuit or the step. ``.options trtol=1`` in the power-up deck, tried on
 a copy, stopped at the same 1.3932 us (134 CPU-s), so the truncation-error
-tolerance does not set it; it was not kept. The rows that these two runs feed
-stand in ``signoff/pending`` until the stops are cured.
+tolerance does not set it; it was not kept.
+
+With the detector that replaced the MIM capacitor (Hold capacitor was not a
+MOS device), ``checkerboard`` at tt ran to its end, 256 of 256 bits with no
+wrong select and 1.491 and 1.566 pJ per read and write, and ``power_up`` at
+ss_cold stopped at 1.3813 us (``signoff sim`` on commit 4ce0cb9, 1,898 and
+137 CPU-s). An earlier form of that detector had stopped the checkerboard at
+2.0369 us and let the power-up run through. Neither cause was found, and a
+stop of this kind may come back with any change to the circuit. The
+power-up rows stand in ``signoff/pending`` until the stop is cured.
 
 Power-up current past its limit at ff_hot
 -----------------------------------------
@@ -915,7 +924,134 @@ ff_hot`` on a copy of the project beside other runs:
 
 A slower fall lets the shifters fight the half-open holds for longer, and a
 faster one draws the capacitor's charge from VDDA in a few nanoseconds, so
-no MN2 alone meets 100 uA. None was kept, and the row stays in
-``signoff/pending`` with 131.0 uA. The way on is to release the holds only
-once VDDP is high enough for every shifter's input to be valid, or to
-release them one group at a time; neither was tried.
+no MN2 alone meets 100 uA. None was kept. The detector that later replaced
+the capacitor (Hold capacitor was not a MOS device) showed that the current
+grows with VDDP while the holds are still on, and, releasing earlier, lowers
+the peak to 117.9 uA (``signoff sim
+signoff/sokwl.toml power_up`` on commit 4ce0cb9). The row stays in
+``signoff/pending`` with that figure. An earlier release, or one group of
+holds at a time, is the way on; neither was tried.
+
+Hold capacitor was not a MOS device
+-----------------------------------
+
+The hold detector kept HOLD near VDDA early in a VDDA ramp with CH, a
+26 x 26 um MIM capacitor of 1.0 pF from HOLD to VDDA. It was the one device
+of the macro that was not an sg13_lv MOS transistor, while the README and the
+datasheet said that every device was, and no check listed the devices. The
+project row ``foreign_devices`` (``scripts/device_kinds.py``) now counts every
+element of the schematic netlists that is neither an sg13_lv MOS transistor
+nor a wire estimate. It read 1, the capacitor, before the fix.
+
+To find what HOLD must do, the ``power_up`` deck that signoff wrote for
+sf_cold was run to 2.6 us with HOLD driven by an ideal source in place of the
+detector, with each corner's model lines and temperature but sf_cold's
+supplies (VDDP 0.8 V, VDDA 1.08 V) and wire scale (ngspice, about 220 CPU-s a
+run). The highest wordline, against the project's 200 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - HOLD during the ramp
+     - tt models, 27 C (mV)
+     - ss_cold (mV)
+     - sf_cold (mV)
+   * - MIM capacitor, as built then
+     - 86.9
+     - 138.3, up to a stop at 1.395 us
+     - 166.5
+   * - equal to VDDA throughout
+     - 78.2
+     - 130.7
+     - 135.6
+   * - equal to VDDA once VDDA passes 0.3 V, 0 V before
+     - 146.3
+     - 131.3
+     - 138.1
+   * - the same from 0.35 V
+     - 203.3
+     - 
+     - 155.1
+   * - the same from 0.4 V
+     - 
+     - 152.6, up to a stop
+     - 209.5
+   * - the same from 0.45 V
+     - 
+     - 174.1
+     - 
+   * - the same from 0.5 V
+     - 
+     - 197.6
+     - 
+   * - 0.75 of VDDA throughout
+     - 
+     - 251.1
+     - 389.0
+
+HOLD must therefore be within a few percent of VDDA from about 0.3 V of
+VDDA on, and below that it hardly matters. A MOS capacitor alone cannot do
+that. Near zero bias a PMOS gate gives about 2.3 fF/um2 at the cold corners,
+so holding HOLD at 0.94 of VDDA would take about 450 um2 of gate, which
+becomes more than 5 pF once VDDP is up, all of it discharged from VDDA when
+HOLD releases. A PMOS of a few um conducts the tens of nanoamperes that
+HOLD's load takes on a 2 us ramp from about 0.3 V (sf_cold) and 0.4 V
+(ss_cold) of VDDA, provided its gate is at 0 V. The detector's own input is
+not valid there, because its PMOS conducts only from 0.4 to 0.6 V, so HOLD
+now comes from a latch whose start is set by MOS capacitors and whose reset
+needs VDDP (README, Shifter hold). A channel of 0.5 um conducts seven times
+more than one of 0.13 um at 0.4 V of VDDA at ss_cold and leaks a tenth as
+much at ff_hot, so the latch's output PMOS is long. The latch's NMOS stay
+short and narrow, because in this kit a longer NMOS leaks more at ff_hot.
+
+The attempts, on the whole macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - highest wordline (mV)
+     - other figures
+   * - 1: latch with 1 and 2 um2 capacitors, 4/0.13 um output PMOS; the deck
+       above, to 2.6 us
+     - tt models 240, ss_cold 250, sf_cold 305
+     - the latch nodes followed their own capacitances at the cold corners
+   * - 2: 25 um2 capacitors on both latch nodes, 8/0.13 um output PMOS; the
+       same deck
+     - tt models 152, sf_cold 189
+     - the output PMOS leaks 15 nA per um at ff_hot, 120 nA in all against
+       ``hold_current``'s 50 nA
+   * - 3: 6/0.5 um output PMOS, 64 um2 on HELD_B to VSS, latch NMOS of 2 and
+       1 um; the same deck
+     - tt models 163, ss_cold 173, sf_cold 180
+     - the detector drew 67.2 nA at ff_hot, 0.8/1.32 V
+   * - 4: latch NMOS of 0.3 and 0.5 um, 100 um2 on HELD_B to VSS, 25 um2 on
+       HELD, MPS 0.15/24 um; ``signoff sim`` of every bench that the
+       detector serves
+     - tt 159.7, ss_cold 168.8, ff_hot 114.1, sf_cold 170.3, fs_hot 88.0
+     - ``power_up_current`` 180.7 uA at ff_hot, 38% above the 131.0 uA of
+       the capacitor, and ``supply_loss_wordline`` 53.5 ns at ss_cold
+       against 50 ns; left out
+   * - 5, as built: a 1/0.5 um PMOS from SENSE_B to HOLD, 3/0.13 um reset,
+       4 um2 on HELD, the 100 um2 capacitor's well on VDDP; ``signoff sim``
+     - tt 159.5, ff_hot 113.5, sf_cold 170.2, fs_hot 86.7; ss_cold stopped
+     - ``power_up_current`` 117.9 uA at ff_hot; ``supply_loss_wordline``
+       44.1 ns; ``hold_current`` 45.9 nA
+
+Attempt 4 released HOLD only with VDDP at 0.43 V at ff_hot, because its
+25 um2 capacitor on HELD had to swing into accumulation through a reset that
+VDDP, still low, barely turned on. A variant that already had the PMOS from
+SENSE_B and the capacitor's well on VDDP (below) still peaked at 180.6 uA:
+its VDDA current rose from 3 uA at VDDP 0.2 V to 183 uA at 0.41 V with HOLD
+fully up, and fell to 2.5 uA once HOLD had dropped (ngspice on the ff_hot
+deck with HOLD and the latch saved). Attempt 4's assertion waited for HELD_B to discharge the 100 um2 capacitor,
+which was in accumulation while VDDP was up. The PMOS from SENSE_B raises HOLD
+as soon as SENSE trips, the capacitor on HELD_B now has its well on VDDP, so
+it stays near depletion while VDDP is up, and the smaller capacitor on HELD
+with the wider reset lets HOLD fall 36 ns after SENSE, with VDDP 24 mV
+higher, at ff_hot. There the VDDA current now peaks as HOLD falls, at VDDP
+0.38 V, and settles at 2.6 uA within 20 ns of it (ngspice on the ff_hot deck
+with HOLD and the latch saved, about 400 CPU-s). The runs of attempts 4 and 5 took 1,922 to 2,000 CPU-s for
+``power_up`` at five corners and about 520 for ``supply_loss``; the runs of
+the variants between them on decks that signoff wrote took about 500 CPU-s a
+corner.

@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. These rows now stand in `signoff/pending`, beside the stretch row `standby_leakage`, so the same runs end in SIGNOFF OPEN and the macro is not signed off. Every other row is met at every corner it names.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. Since that run the hold detector has lost its MIM capacitor (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds only the two power-up rows besides the stretch row `standby_leakage`, and the macro is not signed off.
 
 Specification rows:
 
@@ -140,32 +140,33 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 ## Shifter hold
 
-Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD: a 0.15/20 um PMOS with its gate on VDDP against an NMOS on VDDP, then two inverters on VDDA with a weak feedback PMOS. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. A 1.0 pF MIM capacitor from HOLD to VDDA keeps HOLD near VDDA early in a VDDA ramp, while VDDA is still below the threshold at which the detector conducts. The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through two MOS capacitors: a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V, and a 2 x 2 um PMOS with its gate on VDDA and its well on HELD. Both are in depletion during the ramp. While VDDP is up the first stays near depletion and the second is in accumulation, so neither leaks more than picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitors take 104 um2 of gate, where the 1.0 pF MIM capacitor that they replace took 676 um2 (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
-Every figure below comes from the CI run of commit a9d7cca, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in that run (Simulation cost).
+Every figure below comes from `signoff sim signoff/sokwl.toml BENCH` on commit 4ce0cb9, one bench at a time, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in those runs, summed over its corners and samples.
 
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
-| hold_current | at most 50 nA | 43.0 nA | ff_hot, 0.8/1.32 V | 24, every corner |
-| hold_release | at most 700 mV | 627 mV | ss_cold, VDDA 1.32 V | same runs |
-| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 593 |
-| power_up_wordline | at most 200 mV | 166.5 mV at sf_cold (25.0 to 166.5 at the four corners that ran through; the ss_cold run stopped) | | 2,169, five corners |
-| power_up_current | at most 100 uA, 10 ns average | 131.0 uA at ff_hot, missed; 49.3 to 71.1 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
-| supply_loss_wordline | at most 50 ns | 46.0 ns, 32.0 ns | ss_cold, ff_hot | 524 |
+| hold_current | at most 50 nA | 45.9 nA | ff_hot, 0.8/1.32 V | 34, every corner |
+| hold_release | at most 700 mV | 625 mV | ss_cold, VDDA 1.32 V | same runs |
+| foreign_devices | 0 | 0 | the schematic netlists | 0 |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 619 |
+| power_up_wordline | at most 200 mV | 170.2 mV at sf_cold (86.7 to 170.2 at the four corners that ran through; the ss_cold run stopped) | | 1,922, five corners |
+| power_up_current | at most 100 uA, 10 ns average | 117.9 uA at ff_hot, missed; 45.8 to 72.9 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
+| supply_loss_wordline | at most 50 ns | 44.1 ns, 13.5 ns | ss_cold, ff_hot | 516 |
 | supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
-| standby_macro | at most 6.0 uA, both rails | 5.061 uA; 3.991 to 5.061 over the grid | ff_hot | 272 |
+| standby_macro | at most 6.0 uA, both rails | 5.070 uA; 3.998 to 5.070 over the grid | ff_hot | 319 |
 
 The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA), at each corner's own VDDP and at both ends of VDDA's range. At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V point, so both columns give the same run.
 
 | corner | VDDP (V) | trip (mV), VDDA 1.08 / 1.32 V | release (mV), VDDA 1.08 / 1.32 V | assertion (ns), VDDA 1.08 / 1.32 V | current, VDDP up (nA), VDDA 1.08 / 1.32 V |
 |---|---|---|---|---|---|
-| tt | 1.0 | 353 / 385 | 486 / 509 | 45.0 / 36.2 | 0.116 / 0.703 |
-| ss_cold | 0.8 | 446 / 493 | 602 / 627 | 50.1 / 35.3 | 0.0128 / 4.75 |
-| ff_hot | 1.32 | 241 / 241 | 358 / 358 | 35.7 / 35.7 | 13.7 / 13.7 |
-| sf_cold | 0.8 | 443 / 475 | 576 / 598 | 41.0 / 30.8 | 0.123 / 21.1 |
-| fs_hot | 1.08 | 232 / 262 | 361 / 388 | 49.5 / 40.8 | 1.71 / 2.67 |
+| tt | 1.0 | 345 / 378 | 485 / 508 | 43.4 / 34.4 | 0.253 / 0.949 |
+| ss_cold | 0.8 | 439 / 487 | 600 / 625 | 44.7 / 31.9 | 0.0301 / 4.02 |
+| ff_hot | 1.32 | 230 / 230 | 371 / 371 | 37.3 / 37.3 | 22.7 / 22.7 |
+| sf_cold | 0.8 | 437 / 468 | 575 / 596 | 38.1 / 30.7 | 0.167 / 17.7 |
+| fs_hot | 1.08 | 221 / 251 | 363 / 388 | 49.0 / 38.9 | 6.00 / 7.80 |
 
-In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 4.0 ns to spare, most of it the detector's assertion through the capacitor. The power-up bench of the shifters checks from half of VDDA on, because below that the detector's PMOS does not yet conduct and the control shifters' outputs drift with leakage, up to 291 mV at fs_hot while VDDA is still under half its value (an earlier run of the bench, outside CI). The wordlines do not, because the capacitor holds HOLD up and the clamp holds them (`doc/failures.rst`, Wordline rose early in the power-up ramp).
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 5.9 ns to spare, most of it the time that the detector's PMOS takes to raise SENSE. The power-up bench of the shifters checks from half of VDDA on, because below that nothing in the array conducts and the control shifters' outputs drift with leakage, up to 80.2 mV at fs_hot and 106.9 mV at ff_hot over the whole ramp in the run above. The wordlines are checked over the whole ramp and stay below the project's 200 mV, because the latch carries HOLD with VDDA and the clamp holds them (Design failures, Wordline rose early in the power-up ramp, and Hold capacitor was not a MOS device).
 
 The holds' cost to the read path is part of the before-and-after table of The macro on the extracted array, below. At the end of a read SAE_B now rises before SAE falls (Design failures, SAE fell before SAE_B rose).
 
@@ -271,7 +272,7 @@ All figures in this section come from the CI run of `.ci/run` on a fresh clone o
 
 signoff starts the runs in the order of the rows that need them, the specification's rows first (Design failures, CI past its wall-time budget). The checkerboard and the three clock benches are about half of the macro's seconds. `power_up` costs about twice what it did, since its maximum step went from 1 to 0.5 ns. The macro's spec check took 4,184 s of wall time and its two circuit faults 144 s.
 
-Runs outside CI while this step was finished, each the user time of one `signoff sim` command on the current design or a copy of it, or of ngspice on a deck that signoff wrote, most of them beside other runs:
+Runs outside CI while the array was drawn, each the user time of one `signoff sim` command on that step's design or a copy of it, or of ngspice on a deck that signoff wrote, most of them beside other runs:
 
 | run | what | CPU seconds |
 |---|---|---|
@@ -290,6 +291,19 @@ Runs outside CI while this step was finished, each the user time of one `signoff
 | `power_up`, ff_hot | ngspice with HOLD and the rails saved | 493 |
 | `power_up`, ff_hot | three sizes of the detector's MN2 (Design failures) | 487, 440 and 484 |
 | `hold_detector`, every corner | MN2 at 0.3/0.13 um | 30 |
+
+Runs outside CI while the hold detector lost its MIM capacitor, on commit 4ce0cb9 or on decks that signoff wrote with the detector replaced (Design failures, Hold capacitor was not a MOS device), about 41,000 CPU seconds in all:
+
+| run | what | CPU seconds |
+|---|---|---|
+| `devices` | the new row, before and after the change | under 1 each |
+| `power_up`, `supply_loss`, `power_up_shifters`, `standby_macro`, `hold_detector` | the final detector, every corner of each row | 1,922, 516, 619, 319 and 34 |
+| `checkerboard`, tt | the final detector, run to its end | 1,898 |
+| the same six benches but `standby_macro` | attempt 4 of the design failure | about 5,500 |
+| ngspice, `power_up` deck to 2.6 us | HOLD from an ideal source, and attempts 1 to 3, about 45 runs | about 10,000 |
+| ngspice, `power_up` and `supply_loss` decks to the end | variants around attempts 3 to 5, and three runs with HOLD and the latch saved, about 40 runs | about 18,000 |
+| ngspice, one row driver, the control shifters and the detector | early variants, about 90 short runs | about 1,800 |
+| ngspice, `hold_detector` decks | current, trip, release and assertion of 14 variants | about 900 |
 
 ## Getting started
 
@@ -314,7 +328,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 `signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-In the CI run of commit a9d7cca, the driver column, the bitcell and the array ended in SIGNOFF PASS, and the macro in SIGNOFF FAIL, because two runs stopped (Results). The rows that those runs feed now stand in `signoff/pending`, with the reason, so the macro's verdict is SIGNOFF OPEN; a whole CI run has not been made with that list. Besides them `signoff/pending` holds two rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 131.0 uA against 100 uA, and three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. The macro is therefore not signed off.
+`signoff/pending` holds three rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 117.9 uA against 100 uA (131.0 uA in the CI run of commit a9d7cca, before the detector lost its MIM capacitor); three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. It and `power_up_wordline` have no figure at ss_cold, where `power_up` stops with "timestep too small" (Design failures, Sense amplifiers' firing stopped two runs). The macro is therefore not signed off.
 
 ## Repository
 
@@ -328,5 +342,5 @@ In the CI run of commit a9d7cca, the driver column, the bitcell and the array en
 | `model/` | the yield model: its equations (`bitline.py`), its ngspice runs (`simulate.py`, `decks/`) and the bench's command (`yield_model.py`) |
 | `signoff/` | the locked limits, the four configurations (macro, driver column, bitcell, array) and the pending list |
 | `doc/` | datasheet with its generated results table and plots, yield model, design review, design failures, layout, rule scripts, range crossings |
-| `scripts/` | netlist and symbol helpers, `cpu_table.py`, which `.ci/run` uses to print each bench's seconds, and the datasheet's table and plot scripts |
+| `scripts/` | netlist and symbol helpers, `device_kinds.py`, which the `devices` bench runs to count the elements that are not sg13_lv MOS transistors, `cpu_table.py`, which `.ci/run` uses to print each bench's seconds, and the datasheet's table and plot scripts |
 | `tests/` | unit tests, and under `tests/faults/` the planted faults |
