@@ -39,13 +39,6 @@ C {lab_pin.sym} 720 -130 0 0 {name=l21 lab=VDDA}
 C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=HELD_B}
 C {lab_pin.sym} 720 -100 0 0 {name=l23 lab=VDDA}
 C {lab_pin.sym} 720 -70 0 0 {name=l24 lab=HELD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MCH l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 0 {name=l25 lab=HELD}
-C {lab_pin.sym} 680 -300 0 0 {name=l26 lab=VDDA}
-C {lab_pin.sym} 720 -300 0 0 {name=l27 lab=HELD}
-C {lab_pin.sym} 720 -270 0 0 {name=l28 lab=HELD}
-T {MCH 2/2, well on HELD: carries HELD up with a VDDA ramp at the cold corners, where MPH cannot} 600 -420 0 0 0.15 0.15 {}
-T {gate on VDDA, so it sits in accumulation, not inversion, while HELD is low; larger, it slows the release} 600 -400 0 0 0.15 0.15 {}
 T {MPH 0.3/0.5: keeps HELD up against the reset's leakage at ff_hot while VDDP is at 0 V} 600 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNR1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l29 lab=HELD}

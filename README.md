@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. Since that run the hold detector has lost its MIM capacitor (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds only the two power-up rows besides the stretch row `standby_leakage`, and the macro is not signed off.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. The hold detector has changed since that run (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds only the two power-up rows besides the stretch row `standby_leakage`, and the macro is not signed off.
 
 Specification rows:
 
@@ -140,7 +140,7 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 ## Shifter hold
 
-Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through two MOS capacitors: a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V, and a 2 x 2 um PMOS with its gate on VDDA and its well on HELD. Both are in depletion during the ramp. While VDDP is up the first stays near depletion and the second is in accumulation, so neither leaks more than picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitors take 104 um2 of gate, where the 1.0 pF MIM capacitor that they replace took 676 um2 (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through two MOS capacitors: a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V, and a 2 x 2 um PMOS with its gate on VDDA and its well on HELD. Both are in depletion during the ramp. While VDDP is up the first stays near depletion and the second is in accumulation, so neither leaks more than picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitors take 104 um2 of gate (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
 Every figure below comes from `signoff sim signoff/sokwl.toml BENCH` on commit 4ce0cb9, one bench at a time, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in those runs, summed over its corners and samples.
 
@@ -292,7 +292,7 @@ Runs outside CI while the array was drawn, each the user time of one `signoff si
 | `power_up`, ff_hot | three sizes of the detector's MN2 (Design failures) | 487, 440 and 484 |
 | `hold_detector`, every corner | MN2 at 0.3/0.13 um | 30 |
 
-Runs outside CI while the hold detector lost its MIM capacitor, on commit 4ce0cb9 or on decks that signoff wrote with the detector replaced (Design failures, Hold capacitor was not a MOS device), about 41,000 CPU seconds in all:
+Runs outside CI for the hold detector of commit 4ce0cb9, on that commit or on decks that signoff wrote with the detector replaced (Design failures, Hold capacitor was not a MOS device), about 41,000 CPU seconds in all:
 
 | run | what | CPU seconds |
 |---|---|---|
@@ -328,7 +328,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 `signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-`signoff/pending` holds three rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 117.9 uA against 100 uA (131.0 uA in the CI run of commit a9d7cca, before the detector lost its MIM capacitor); three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. It and `power_up_wordline` have no figure at ss_cold, where `power_up` stops with "timestep too small" (Design failures, Sense amplifiers' firing stopped two runs). The macro is therefore not signed off.
+`signoff/pending` holds three rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 117.9 uA against 100 uA; three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. It and `power_up_wordline` have no figure at ss_cold, where `power_up` stops with "timestep too small" (Design failures, Sense amplifiers' firing stopped two runs). The macro is therefore not signed off.
 
 ## Repository
 
