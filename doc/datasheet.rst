@@ -76,17 +76,26 @@ that crosses from VDDP to VDDA does so through a cross-coupled level shifter.
 Legal supply pairs have VDDP no higher than VDDA.
 
 Bring VDDA up first and VDDP second, and hold CLK and CE low until VDDP is up.
+Ramp VDDP from 0 V to its value over 50 ns or longer, at power-up and when it
+returns after a loss, and start the first access 100 ns or more after VDDP is
+up. HOLD falls only once VDDP has passed the release voltage, and then through
+a 0.15/1 um NMOS, so after a faster rise HOLD can still be up at the first
+clock edge, and the first read then returns wrong data. The project's benches
+support no shorter figures: ``power_up`` ramps VDDP over 2 us and makes no
+access, and ``supply_loss`` brings VDDP back over 50 ns and makes its next
+access 100 ns later, a write that lands at ss_cold and ff_hot (below). No
+bench reads first after VDDP comes up.
 While VDDP is absent, a hold detector on VDDA drives one HOLD line high, and
 a 1.0/0.13 um NMOS in every level shifter and row driver holds the shifter's
 output inactive: every wordline low, every read column deselected, the
 precharge on and sense enable off. No wordline opens and no bitline is
 discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
-every input held low by a driver on VDDP. In ``signoff sim`` of that bench on
-commit 4ce0cb9 the VDDA current, averaged over 10 ns windows, peaked at 45.8
-to 72.9 uA at tt, sf_cold and fs_hot and 117.9 uA at ff_hot, and the run at
-ss_cold stopped with "timestep too small"; the highest wordline reached
-170.2 mV (sf_cold), well below the threshold of the access devices.
+every input held low by a driver on VDDP. In the CI run of commit ff9d781
+the VDDA current, averaged over 10 ns windows, peaked at 46.4 to 71.9 uA at
+tt, sf_cold and fs_hot and 114.7 uA at ff_hot, and the run at ss_cold
+stopped with "timestep too small"; the highest wordline reached 170.1 mV
+(sf_cold), well below the threshold of the access devices.
 One open row on precharged bitlines would draw several hundred microamperes
 for as long as it stayed open. The ff_hot peak misses the project's 100 uA
 (Shifter hold, below).
@@ -102,17 +111,16 @@ current while VDDP is up is at most 45.9 nA, at ff_hot with VDDP 0.8 V and
 VDDA 1.32 V. When it trips, a PMOS pulls HOLD up at once and a latch on VDDA
 takes over and keeps HOLD up. The latch is reset only through an NMOS gated
 by VDDP, so HOLD falls only once VDDP is back. Early in a VDDA ramp, before
-the detector's PMOS conducts, two MOS capacitors of 104 um2 of gate in all
-start the latch in its held state, and a 6/0.5 um PMOS then carries HOLD with
-VDDA. A 2.0/0.13 um clamp on HOLD holds each wordline low. Every device of
+the detector's PMOS conducts, a MOS capacitor of 100 um2 of gate starts the
+latch in its held state, and a 6/0.5 um PMOS then carries HOLD with VDDA. A 2.0/0.13 um clamp on HOLD holds each wordline low. Every device of
 the macro, the detector's included, is an sg13_lv MOS transistor.
 
 HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
 rises above the release voltage. The assertion time is taken from the start
 of a 10 ns fall of VDDP to 0 V until HOLD reaches 90% of VDDA. The figures
-come from the ``hold_detector`` bench (schematic), run with ``signoff sim`` on
-commit 4ce0cb9, whose VDDP falls and rises over 10 us, at each corner's own
-VDDP and at VDDA 1.08 and 1.32 V.
+come from the ``hold_detector`` bench (schematic) in the CI run of commit
+ff9d781, whose VDDP falls and rises over 10 us, at each corner's own VDDP and
+at VDDA 1.08 and 1.32 V.
 
 .. list-table:: Hold detector, VDDP falling and rising, at VDDA 1.08 V / 1.32 V
    :header-rows: 1
@@ -125,34 +133,34 @@ VDDP and at VDDA 1.08 and 1.32 V.
      - Current, VDDP up (nA)
    * - tt
      - 1.0
-     - 345 / 378
-     - 485 / 508
-     - 43.4 / 34.4
-     - 0.253 / 0.949
+     - 344 / 376
+     - 484 / 509
+     - 43.7 / 34.4
+     - 0.250 / 0.944
    * - ss_cold
      - 0.8
-     - 439 / 487
-     - 600 / 625
-     - 44.7 / 31.9
-     - 0.0301 / 4.02
+     - 439 / 486
+     - 600 / 624
+     - 44.6 / 32.1
+     - 0.0297 / 4.02
    * - ff_hot
      - 1.32
-     - 230 / 230
-     - 371 / 371
-     - 37.3 / 37.3
-     - 22.7 / 22.7
+     - 231 / 231
+     - 369 / 369
+     - 19.1 / 19.1
+     - 22.6 / 22.6
    * - sf_cold
      - 0.8
-     - 437 / 468
-     - 575 / 596
-     - 38.1 / 30.7
-     - 0.167 / 17.7
+     - 437 / 469
+     - 575 / 597
+     - 38.8 / 30.8
+     - 0.164 / 17.7
    * - fs_hot
      - 1.08
-     - 221 / 251
-     - 363 / 388
-     - 49.0 / 38.9
-     - 6.00 / 7.80
+     - 221 / 253
+     - 362 / 387
+     - 48.7 / 38.3
+     - 5.99 / 7.79
 
 At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V
 point, so both figures come from the same run.
@@ -167,27 +175,29 @@ point, so both figures come from the same run.
      - 21.1
      - 45.9
    * - 1.08
-     - 18.5
-     - 23.4
+     - 18.4
+     - 23.3
    * - 1.32
      - 
-     - 22.7
+     - 22.6
 
 If VDDP is lost during an access, HOLD resets the open row and the column
 select. In the ``supply_loss`` bench VDDP falls to 0 V in 10 ns, 3 ns into a
-read and again into a write, stays at 0 V for 100 ns and comes back with CLK
-low. Every wordline is below 10% of VDDA within 44.1 ns (ss_cold) and
-13.5 ns (ff_hot) of the start of the fall, and all 256 cells hold their
-data, the written word with its new data (``signoff sim`` of ``supply_loss``
-on the same commit, extracted array and driver column).
+read and again into a write, stays at 0 V for 100 ns and comes back over
+50 ns with CLK low. The write starts 100 ns after VDDP is back from the first
+loss, as above. Every wordline is below 10% of VDDA within 44.1 ns (ss_cold)
+and 12.9 ns (ff_hot) of the start of the fall, and all 256 cells hold their
+data, the written word with its new data (``supply_loss`` in the same CI
+run, extracted array and driver column).
 
-In the ``power_up`` bench of the same commit, the peak VDDA current, averaged
-over 10 ns, is 117.9 uA at ff_hot, against the project's 100 uA, and 45.8 to
-72.9 uA at tt, sf_cold and fs_hot; the ss_cold run stopped. The current grows
+In the ``power_up`` bench of the same run, the peak VDDA current, averaged
+over 10 ns, is 114.7 uA at ff_hot, against the project's 100 uA, and 46.4 to
+71.9 uA at tt, sf_cold and fs_hot; the ss_cold run stopped. The current grows
 while VDDP rises towards the release voltage with HOLD still up, most likely
 through shifters whose inputs already ask for their active side against their
 holds (it has not been split by device), peaks as HOLD falls and settles at
-2.6 uA at ff_hot within 20 ns. The row stands open in
+a few microamperes within 20 ns (ngspice on the ff_hot deck of the detector
+before its last change, with HOLD saved). The row stands open in
 ``signoff/pending`` (Design failures, Power-up current past its limit at
 ff_hot).
 
@@ -197,7 +207,7 @@ wordline, the precharge shifter and driver, the four read column selects and
 their drivers and the sense chain's read shifter, each with its load, while
 VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
 stays on its inactive side in every sample. Over the whole ramp the highest
-output was 80.2 mV (fs_hot) and 106.9 mV (ff_hot), while VDDA was still under
+output was 80.6 mV (fs_hot) and 106.2 mV (ff_hot), while VDDA was still under
 half its value, where no device of the array conducts.
 
 Operation

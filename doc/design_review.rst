@@ -229,10 +229,10 @@ column, the next step, and are listed with that step named as their cover.
      - serious
      - A 1.0/0.13 um hold from OUT to VSS, gated by HOLD, with an off twin
        on OUTB, in every shifter and row driver, and a 2.0/0.13 um wordline
-       clamp on HOLD in each row driver. A latch that two MOS capacitors
-       start in its held state keeps HOLD up early in a VDDA ramp, before
-       the detector can conduct, and only VDDP resets it. The column selects and the sense chain's read shifter drive
-       from OUT, so a select breaks before the next one makes, with an equal
+       clamp on HOLD in each row driver. A latch that a MOS capacitor starts
+       in its held state keeps HOLD up early in a VDDA ramp, before the
+       detector can conduct, and only VDDP resets it. The column selects
+       and the sense chain's read shifter drive from OUT, so a select breaks before the next one makes, with an equal
        load on OUTB (Design failures, A column's deselect overlapped the
        next select at ss_cold).
      - ``power_up_shifters``, 200 samples at fs_hot and ff_hot;
@@ -297,7 +297,7 @@ column, the next step, and are listed with that step named as their cover.
      - The hold detector's 1.0 pF MIM capacitor broke the rule that every
        device is an sg13_lv MOS transistor.
      - serious for the product
-     - MOS capacitors and a latch in its place.
+     - A MOS capacitor and a latch in its place.
      - ``foreign_devices``; the hold rows at every corner.
 
 Of the lesser findings of the built specification's review, SAE fell 44 ps

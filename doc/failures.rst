@@ -869,10 +869,10 @@ a copy, stopped at the same 1.3932 us (134 CPU-s), so the truncation-error
 tolerance does not set it; it was not kept.
 
 With the detector that replaced the MIM capacitor (Hold capacitor was not a
-MOS device), ``checkerboard`` at tt ran to its end, 256 of 256 bits with no
-wrong select and 1.491 and 1.566 pJ per read and write, and ``power_up`` at
-ss_cold stopped at 1.3813 us (``signoff sim`` on commit 4ce0cb9, 1,898 and
-137 CPU-s). An earlier form of that detector had stopped the checkerboard at
+MOS device), ``checkerboard`` ran to its end at every corner, at tt with 256
+of 256 bits, no wrong select and 1.491 and 1.566 pJ per read and write, and
+``power_up`` at ss_cold stopped at 1.3937 us (CI run of commit ff9d781). An
+earlier form of that detector had stopped the checkerboard at tt at
 2.0369 us and let the power-up run through. Neither cause was found, and a
 stop of this kind may come back with any change to the circuit. The
 power-up rows stand in ``signoff/pending`` until the stop is cured.
@@ -927,8 +927,7 @@ faster one draws the capacitor's charge from VDDA in a few nanoseconds, so
 no MN2 alone meets 100 uA. None was kept. The detector that later replaced
 the capacitor (Hold capacitor was not a MOS device) showed that the current
 grows with VDDP while the holds are still on, and, releasing earlier, lowers
-the peak to 117.9 uA (``signoff sim
-signoff/sokwl.toml power_up`` on commit 4ce0cb9). The row stays in
+the peak to 114.7 uA (CI run of commit ff9d781). The row stays in
 ``signoff/pending`` with that figure. An earlier release, or one group of
 holds at a time, is the way on; neither was tried.
 
@@ -1032,11 +1031,19 @@ The attempts, on the whole macro:
      - ``power_up_current`` 180.7 uA at ff_hot, 38% above the 131.0 uA of
        the capacitor, and ``supply_loss_wordline`` 53.5 ns at ss_cold
        against 50 ns; left out
-   * - 5, as built: a 1/0.5 um PMOS from SENSE_B to HOLD, 3/0.13 um reset,
-       4 um2 on HELD, the 100 um2 capacitor's well on VDDP; ``signoff sim``
+   * - 5: a 1/0.5 um PMOS from SENSE_B to HOLD, 3/0.13 um reset, 4 um2 on
+       HELD, the 100 um2 capacitor's well on VDDP; ``signoff sim``, then
+       the CI run of commit 22da76b
      - tt 159.5, ff_hot 113.5, sf_cold 170.2, fs_hot 86.7; ss_cold stopped
-     - ``power_up_current`` 117.9 uA at ff_hot; ``supply_loss_wordline``
-       44.1 ns; ``hold_current`` 45.9 nA
+     - ``power_up_current`` 117.9 uA at ff_hot, ``supply_loss_wordline``
+       44.1 ns, ``hold_current`` 45.9 nA, the tt checkerboard to its end;
+       but the planted fault ``shifter_pulldowns_narrow`` was not caught;
+       left out
+   * - 6, as built: attempt 5 without the capacitor on HELD; the CI run of
+       commit ff9d781
+     - tt 159.8, ff_hot 114.3, sf_cold 170.1, fs_hot 87.8; ss_cold stopped
+     - ``power_up_current`` 114.7 uA at ff_hot, ``supply_loss_wordline``
+       44.1 ns, ``hold_current`` 45.9 nA
 
 Attempt 4 released HOLD only with VDDP at 0.43 V at ff_hot, because its
 25 um2 capacitor on HELD had to swing into accumulation through a reset that
@@ -1044,14 +1051,25 @@ VDDP, still low, barely turned on. A variant that already had the PMOS from
 SENSE_B and the capacitor's well on VDDP (below) still peaked at 180.6 uA:
 its VDDA current rose from 3 uA at VDDP 0.2 V to 183 uA at 0.41 V with HOLD
 fully up, and fell to 2.5 uA once HOLD had dropped (ngspice on the ff_hot
-deck with HOLD and the latch saved). Attempt 4's assertion waited for HELD_B to discharge the 100 um2 capacitor,
-which was in accumulation while VDDP was up. The PMOS from SENSE_B raises HOLD
-as soon as SENSE trips, the capacitor on HELD_B now has its well on VDDP, so
-it stays near depletion while VDDP is up, and the smaller capacitor on HELD
-with the wider reset lets HOLD fall 36 ns after SENSE, with VDDP 24 mV
-higher, at ff_hot. There the VDDA current now peaks as HOLD falls, at VDDP
-0.38 V, and settles at 2.6 uA within 20 ns of it (ngspice on the ff_hot deck
-with HOLD and the latch saved, about 400 CPU-s). The runs of attempts 4 and 5 took 1,922 to 2,000 CPU-s for
-``power_up`` at five corners and about 520 for ``supply_loss``; the runs of
-the variants between them on decks that signoff wrote took about 500 CPU-s a
-corner.
+deck with HOLD and the latch saved). Attempt 4's assertion waited for
+HELD_B to discharge the 100 um2 capacitor, which was in accumulation while
+VDDP was up. The PMOS from SENSE_B raises HOLD as soon as SENSE trips, the
+capacitor on HELD_B now has its well on VDDP, so it stays near depletion
+while VDDP is up, and in attempt 5 the smaller
+capacitor on HELD with the wider reset let HOLD fall 36 ns after SENSE, with
+VDDP 24 mV higher, at ff_hot. There the VDDA current then peaked as HOLD
+fell, at VDDP 0.38 V, and settled at 2.6 uA within 20 ns of it (ngspice on
+the ff_hot deck with HOLD and the latch saved, about 400 CPU-s).
+
+In the CI run of attempt 5, the planted fault's ``shifters`` run at ss_cold
+found no operating point for sample 190 of 200: after gmin and source
+stepping every node of the detector was NaN, so ``shifters_flip`` gave an
+error where the fault must make it fail. The same deck solved with either
+MOS capacitor taken out. Without the one on HELD, which had changed none of
+the power-up wordlines, all 200 faulted samples solve and fail to flip and
+all 200 unfaulted ones flip (ngspice on the decks that signoff wrote, about
+800 CPU-s), and attempt 6 keeps the one on HELD_B alone.
+
+The runs of attempts 4 to 6 took 1,922 to 2,319 CPU-s for ``power_up`` at
+five corners and 516 to 706 for ``supply_loss``; the variants between them,
+on decks that signoff wrote, took about 500 CPU-s a corner.

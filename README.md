@@ -34,7 +34,7 @@ Each data bit owns four adjacent columns behind a 4:1 mux, so one row holds four
 | Q[3:0] | out | VDDP | read data; holds until the next read resolves |
 | VDDP, VDDA, VSS | supply | | logic rail, array rail, common ground |
 
-The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. While VDDP is absent, one hold detector holds every level shifter at its inactive output, and if VDDP is lost during an access it closes the open row (Shifter hold, below).
+The input latches open only after the wordline of the previous access has fallen (NOR of CLK and the delayed clock CLKD), so you can change A, D and WE right after the hold time. Bring VDDA up first and VDDP second. Ramp VDDP from 0 V to its value over 50 ns or longer, at power-up and when it returns after a loss, and start the first access 100 ns or more after VDDP is up: HOLD falls only once VDDP has passed the hold's release voltage, and then through a 0.15/1 um NMOS, so after a faster rise HOLD can still be up at the first clock edge, and the first read then returns wrong data. While VDDP is absent, one hold detector holds every level shifter at its inactive output, and if VDDP is lost during an access it closes the open row (Shifter hold, below).
 
 ## Timing
 
@@ -64,7 +64,7 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. The hold detector has changed since that run (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds only the two power-up rows besides the stretch row `standby_leakage`, and the macro is not signed off.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. The hold detector has changed since that run (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds the two power-up rows, the stretch row `standby_leakage` and two unbuilt parts of the driver column (Sign-off, below), and the macro is not signed off.
 
 Specification rows:
 
@@ -140,39 +140,39 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 ## Shifter hold
 
-Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through two MOS capacitors: a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V, and a 2 x 2 um PMOS with its gate on VDDA and its well on HELD. Both are in depletion during the ramp. While VDDP is up the first stays near depletion and the second is in accumulation, so neither leaks more than picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitors take 104 um2 of gate (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
+Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through a MOS capacitor, a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V; at the hot corners the latch's own PMOS sets it. The capacitor is in depletion during the ramp and stays near depletion while VDDP is up, so it leaks picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitor takes 100 um2 of gate (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
-Every figure below comes from `signoff sim signoff/sokwl.toml BENCH` on commit 4ce0cb9, one bench at a time, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in those runs, summed over its corners and samples.
+Every figure below comes from runs of commit ff9d781, with the extracted array and driver column in the macro benches and schematics elsewhere: `signoff sim signoff/sokwl.toml BENCH` for `hold_detector`, `devices`, `power_up_shifters` and `standby_macro`, and ngspice on the decks that signoff wrote for `power_up` and `supply_loss`. CPU is the seconds of each bench in those runs, summed over its corners and samples.
 
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
 | hold_current | at most 50 nA | 45.9 nA | ff_hot, 0.8/1.32 V | 34, every corner |
-| hold_release | at most 700 mV | 625 mV | ss_cold, VDDA 1.32 V | same runs |
-| foreign_devices | 0 | 0 | the schematic netlists | 0 |
-| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 619 |
-| power_up_wordline | at most 200 mV | 170.2 mV at sf_cold (86.7 to 170.2 at the four corners that ran through; the ss_cold run stopped) | | 1,922, five corners |
-| power_up_current | at most 100 uA, 10 ns average | 117.9 uA at ff_hot, missed; 45.8 to 72.9 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
-| supply_loss_wordline | at most 50 ns | 44.1 ns, 13.5 ns | ss_cold, ff_hot | 516 |
+| hold_release | at most 700 mV | 624 mV | ss_cold, VDDA 1.32 V | same runs |
+| foreign_devices | 0 | 0 | the schematic netlists | under 1 |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 824 |
+| power_up_wordline | at most 200 mV | 170.1 mV at sf_cold (87.8 to 170.1 at the four corners that ran through; the ss_cold run stopped) | | 2,319, five corners |
+| power_up_current | at most 100 uA, 10 ns average | 114.7 uA at ff_hot, missed; 46.4 to 71.9 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
+| supply_loss_wordline | at most 50 ns | 44.1 ns, 12.9 ns | ss_cold, ff_hot | 706 |
 | supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
-| standby_macro | at most 6.0 uA, both rails | 5.070 uA; 3.998 to 5.070 over the grid | ff_hot | 319 |
+| standby_macro | at most 6.0 uA, both rails | 5.070 uA; 3.998 to 5.070 over the grid | ff_hot | 398 |
 
 The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA), at each corner's own VDDP and at both ends of VDDA's range. At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V point, so both columns give the same run.
 
 | corner | VDDP (V) | trip (mV), VDDA 1.08 / 1.32 V | release (mV), VDDA 1.08 / 1.32 V | assertion (ns), VDDA 1.08 / 1.32 V | current, VDDP up (nA), VDDA 1.08 / 1.32 V |
 |---|---|---|---|---|---|
-| tt | 1.0 | 345 / 378 | 485 / 508 | 43.4 / 34.4 | 0.253 / 0.949 |
-| ss_cold | 0.8 | 439 / 487 | 600 / 625 | 44.7 / 31.9 | 0.0301 / 4.02 |
-| ff_hot | 1.32 | 230 / 230 | 371 / 371 | 37.3 / 37.3 | 22.7 / 22.7 |
-| sf_cold | 0.8 | 437 / 468 | 575 / 596 | 38.1 / 30.7 | 0.167 / 17.7 |
-| fs_hot | 1.08 | 221 / 251 | 363 / 388 | 49.0 / 38.9 | 6.00 / 7.80 |
+| tt | 1.0 | 344 / 376 | 484 / 509 | 43.7 / 34.4 | 0.250 / 0.944 |
+| ss_cold | 0.8 | 439 / 486 | 600 / 624 | 44.6 / 32.1 | 0.0297 / 4.02 |
+| ff_hot | 1.32 | 231 / 231 | 369 / 369 | 19.1 / 19.1 | 22.6 / 22.6 |
+| sf_cold | 0.8 | 437 / 469 | 575 / 597 | 38.8 / 30.8 | 0.164 / 17.7 |
+| fs_hot | 1.08 | 221 / 253 | 362 / 387 | 48.7 / 38.3 | 5.99 / 7.79 |
 
-In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 5.9 ns to spare, most of it the time that the detector's PMOS takes to raise SENSE. The power-up bench of the shifters checks from half of VDDA on, because below that nothing in the array conducts and the control shifters' outputs drift with leakage, up to 80.2 mV at fs_hot and 106.9 mV at ff_hot over the whole ramp in the run above. The wordlines are checked over the whole ramp and stay below the project's 200 mV, because the latch carries HOLD with VDDA and the clamp holds them (Design failures, Wordline rose early in the power-up ramp, and Hold capacitor was not a MOS device).
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 5.9 ns to spare, and most of the 44.1 ns is the time that the detector's PMOS takes to raise SENSE. The power-up bench of the shifters checks from half of VDDA on, because below that nothing in the array conducts and the control shifters' outputs drift with leakage, up to 80.6 mV at fs_hot and 106.2 mV at ff_hot over the whole ramp in the run above. The wordlines are checked over the whole ramp and stay below the project's 200 mV, because the latch carries HOLD with VDDA and the clamp holds them (Design failures, Wordline rose early in the power-up ramp, and Hold capacitor was not a MOS device).
 
 The holds' cost to the read path is part of the before-and-after table of The macro on the extracted array, below. At the end of a read SAE_B now rises before SAE falls (Design failures, SAE fell before SAE_B rose).
 
 ## Driver column layout
 
-The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter (MP1 and MP2) are mirror images about the VDDA tie between them, every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates and the wordline clamp MNWH beyond them. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
+The 16 row drivers are drawn by a short Magic Tcl script, `layout/wl_driver_column.tcl`, at the bitcell's planned row pitch of 1.8 um. In each row the two halves of the level shifter are mirror images about the VDDA tie between them in their devices (MP1 and MP2) only (Design review, R18), every well and substrate area has its own tie, and the ports P0, P1, HOLD, VDDP, VDDA, VSS and WL are labelled on metal. The hold MNH and its twin MNHB sit side by side at the array edge of each row, mirrored about a VSS tie, with HOLD on Metal3 over their gates and the wordline clamp MNWH beyond them. `doc/layout.rst` describes the floorplan and `doc/rules.rst` the rule scripts.
 
 ![driver column](doc/wl_driver_column.png)
 
@@ -292,13 +292,15 @@ Runs outside CI while the array was drawn, each the user time of one `signoff si
 | `power_up`, ff_hot | three sizes of the detector's MN2 (Design failures) | 487, 440 and 484 |
 | `hold_detector`, every corner | MN2 at 0.3/0.13 um | 30 |
 
-Runs outside CI for the hold detector of commit 4ce0cb9, on that commit or on decks that signoff wrote with the detector replaced (Design failures, Hold capacitor was not a MOS device), about 41,000 CPU seconds in all:
+Runs outside CI for the hold detector of commits 4ce0cb9 and ff9d781, on those commits or on decks that signoff wrote with the detector replaced (Design failures, Hold capacitor was not a MOS device), about 46,000 CPU seconds in all, besides a whole CI run of commit 22da76b (575 CPU minutes, Design failures, as above):
 
 | run | what | CPU seconds |
 |---|---|---|
 | `devices` | the new row, before and after the change | under 1 each |
-| `power_up`, `supply_loss`, `power_up_shifters`, `standby_macro`, `hold_detector` | the final detector, every corner of each row | 1,922, 516, 619, 319 and 34 |
-| `checkerboard`, tt | the final detector, run to its end | 1,898 |
+| `checkerboard`, tt | the detector of 4ce0cb9, run to its end | 1,898 |
+| `power_up`, `supply_loss`, `power_up_shifters`, `standby_macro`, `hold_detector` | the detector of 4ce0cb9, every corner of each row | 1,922, 516, 619, 319 and 34 |
+| `power_up_shifters`, `standby_macro`, `hold_detector` | the detector of ff9d781 | 824, 398 and 34 |
+| ngspice, `power_up` and `supply_loss` decks, and 200 `shifters` decks with and without the planted fault | the detector of ff9d781 | 2,319, 706 and 812 |
 | the same six benches but `standby_macro` | attempt 4 of the design failure | about 5,500 |
 | ngspice, `power_up` deck to 2.6 us | HOLD from an ideal source, and attempts 1 to 3, about 45 runs | about 10,000 |
 | ngspice, `power_up` and `supply_loss` decks to the end | variants around attempts 3 to 5, and three runs with HOLD and the latch saved, about 40 runs | about 18,000 |
@@ -328,7 +330,7 @@ To run one bench at one corner, use `signoff sim signoff/sokwl.toml BENCH --corn
 
 `signoff` is the sign-off tool that this project needs. `signoff run signoff/sokwl.toml` judges every row of the specification and the project's own rows on the macro, and `signoff run signoff/wl_driver_column.toml`, `signoff/bitcell.toml` and `signoff/bit_array.toml` the drawn column, cell and array with their DRC, LVS, extraction and their own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its best figure and the reason.
 
-`signoff/pending` holds three rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 117.9 uA against 100 uA; three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. It and `power_up_wordline` have no figure at ss_cold, where `power_up` stops with "timestep too small" (Design failures, Sense amplifiers' firing stopped two runs). The macro is therefore not signed off.
+`signoff/pending` holds five rows. The stretch row `standby_leakage` is printed and gates nothing; it is missed at 1.455 uA against 0.5 uA, and three recorded attempts to lower it (Design failures, Standby stretch) kept none. The project row `power_up_current` is missed at ff_hot, 114.7 uA against 100 uA; three recorded attempts (Design failures, Power-up current past its limit at ff_hot) kept none. It and `power_up_wordline` have no figure at ss_cold, where `power_up` stops with "timestep too small" (Design failures, Sense amplifiers' firing stopped two runs). Two parts of the driver column are not built yet and stand there under keys of their own: its 1.16 um row pitch (`driver_column_pitch`, Design review, R17) and its shifter halves mirrored beyond their devices (`shifter_halves_mirrored`, R18). The macro is therefore not signed off.
 
 ## Repository
 
