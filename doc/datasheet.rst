@@ -91,7 +91,7 @@ output inactive: every wordline low, every read column deselected, the
 precharge on and sense enable off. No wordline opens and no bitline is
 discharged. The ``power_up`` bench ramps
 VDDA from 0 V over 2 us with VDDP at 0 V, then ramps VDDP over 2 us, with
-every input held low by a driver on VDDP. In the CI run of commit ff9d781
+every input held low by a driver on VDDP. In the CI run of commit bd12abf
 the VDDA current, averaged over 10 ns windows, peaked at 46.4 to 71.9 uA at
 tt, sf_cold and fs_hot and 114.7 uA at ff_hot, and the run at ss_cold
 stopped with "timestep too small"; the highest wordline reached 170.1 mV
@@ -119,7 +119,7 @@ HOLD asserts when VDDP falls below the trip voltage and releases when VDDP
 rises above the release voltage. The assertion time is taken from the start
 of a 10 ns fall of VDDP to 0 V until HOLD reaches 90% of VDDA. The figures
 come from the ``hold_detector`` bench (schematic) in the CI run of commit
-ff9d781, whose VDDP falls and rises over 10 us, at each corner's own VDDP and
+bd12abf, whose VDDP falls and rises over 10 us, at each corner's own VDDP and
 at VDDA 1.08 and 1.32 V.
 
 .. list-table:: Hold detector, VDDP falling and rising, at VDDA 1.08 V / 1.32 V
@@ -207,7 +207,7 @@ wordline, the precharge shifter and driver, the four read column selects and
 their drivers and the sense chain's read shifter, each with its load, while
 VDDA ramps over 2 us with VDDP at 0 V. From half of VDDA on, every output
 stays on its inactive side in every sample. Over the whole ramp the highest
-output was 80.6 mV (fs_hot) and 106.2 mV (ff_hot), while VDDA was still under
+output was 80.5 mV (fs_hot) and 106.2 mV (ff_hot), while VDDA was still under
 half its value, where no device of the array conducts.
 
 Operation
@@ -432,11 +432,11 @@ out of the 1.08 V curve and appears only in the 1.32 V one.
    :alt: Clock to Q against VDDP at VDDA 1.08 V and 1.32 V, one curve a corner
 
    Clock to Q against VDDP, from the ``read_path`` grid runs of the CI run of
-   commit a9d7cca (``scripts/datasheet_plots.py``).
+   commit bd12abf (``scripts/datasheet_plots.py``).
 
-At VDDP 0.8 V the slow corner reads in 3.260 ns at VDDA 1.08 V and in
+At VDDP 0.8 V the slow corner reads in 3.259 ns at VDDA 1.08 V and in
 2.86 ns at 1.32 V. The specification's limit of 6 ns holds at VDDP
-0.8 V, VDDA 1.08 V, slow corner, at -40 C (3.260 ns) and 125 C (2.520
+0.8 V, VDDA 1.08 V, slow corner, at -40 C (3.259 ns) and 125 C (2.520
 ns).
 
 Energy and standby current
@@ -446,7 +446,7 @@ Energies are the averages over the 64 writes and the 64 reads of the
 ``checkerboard`` bench (a checkerboard written to all 64 words and read back,
 one access per 16 ns cycle), drawn from both rails together. Standby currents
 are taken with CE low and the clock stopped, after the operating point has
-settled. All figures are from the CI run of commit a9d7cca.
+settled. All figures are from the CI run of commit bd12abf.
 
 .. list-table:: Energy per access (pJ, both rails)
    :header-rows: 1
@@ -455,14 +455,14 @@ settled. All figures are from the CI run of commit a9d7cca.
      - Read
      - Write
    * - tt
-     - no figure
-     - no figure
+     - 1.491
+     - 1.566
    * - ss_cold
      - 1.076
-     - 1.156
+     - 1.155
    * - ff_hot
      - 2.471
-     - 2.650
+     - 2.649
    * - sf_cold
      - 1.098
      - 1.193
@@ -484,7 +484,7 @@ The specification holds both energies to 4 pJ at tt only (VDDP 1.0 V, VDDA
      - 1.455 from VDDA
    * - Whole macro, CE low, clock stopped
      - ``standby_macro``
-     - 2.93 from VDDA, 2.13 from VDDP, 5.06 in all
+     - 2.94 from VDDA, 2.13 from VDDP, 5.07 in all
 
 The whole macro draws the currents below at ff_hot over the legal supply
 pairs (``standby_macro``, same run). The bench raises VDDA to 1.32 V where the
@@ -497,14 +497,14 @@ grid pairs VDDP 1.32 V with VDDA 1.08 V.
      - VDDA 1.08 V
      - VDDA 1.32 V
    * - 0.8
-     - 2.568 + 1.423 = 3.991
-     - 2.957 + 1.423 = 4.380
+     - 2.574 + 1.423 = 3.998
+     - 2.960 + 1.423 = 4.383
    * - 1.08
-     - 2.564 + 1.782 = 4.347
-     - 2.930 + 1.743 = 4.673
+     - 2.571 + 1.783 = 4.354
+     - 2.937 + 1.743 = 4.680
    * - 1.32
      - 
-     - 2.928 + 2.133 = 5.061
+     - 2.936 + 2.135 = 5.070
 
 The array figure misses the specification's stretch goal of 0.5 uA. With
 sg13_lv devices the 256 off pull-downs alone leak about 0.51 uA. Leakage is
@@ -516,7 +516,7 @@ Results
 
 The tables below give every row of the specification and of the project at
 every corner and supply point where it is judged, from the CI run of commit
-a9d7cca, and the rows of the three drawn blocks' own configurations. The
+bd12abf, and the rows of the three drawn blocks' own configurations. The
 netlist column says what was simulated: in "schematic, extracted array, cell,
 column" every block of the periphery is simulated from its schematic with
 estimated wire loads, and the array, the lone bitcells and the wordline driver
@@ -534,7 +534,7 @@ Bitcell read margin
 
    Butterfly curves of mismatch sample 1 at ff_hot, VDDA 1.08 V, the corner
    with the smallest read SNM, from the ``read_snm`` bench of the CI run of
-   commit a9d7cca, extracted cell (``scripts/datasheet_plots.py``). The bench
+   commit bd12abf, extracted cell (``scripts/datasheet_plots.py``). The bench
    has no mismatch-free run, so sample 1 is drawn.
 
 The read SNM is the side of the largest square in the smaller lobe. The 200
@@ -549,7 +549,7 @@ Read-failure probability
    :alt: log10 of the read-failure probability against VDDP at VDDA 1.08 V and 1.32 V
 
    log10 of the probability that one read of one bit fails, from the yield
-   model in the CI run of commit a9d7cca (``scripts/datasheet_plots.py``).
+   model in the CI run of commit bd12abf (``scripts/datasheet_plots.py``).
 
 The yield model (Yield model, Equations) integrates the cell current over
 the wordline of one simulated read up to sense enable, and holds the split

@@ -871,7 +871,7 @@ tolerance does not set it; it was not kept.
 With the detector that replaced the MIM capacitor (Hold capacitor was not a
 MOS device), ``checkerboard`` ran to its end at every corner, at tt with 256
 of 256 bits, no wrong select and 1.491 and 1.566 pJ per read and write, and
-``power_up`` at ss_cold stopped at 1.3937 us (CI run of commit ff9d781). An
+``power_up`` at ss_cold stopped at 1.3937 us (CI run of commit bd12abf). An
 earlier form of that detector had stopped the checkerboard at tt at
 2.0369 us and let the power-up run through. Neither cause was found, and a
 stop of this kind may come back with any change to the circuit. The
@@ -927,7 +927,7 @@ faster one draws the capacitor's charge from VDDA in a few nanoseconds, so
 no MN2 alone meets 100 uA. None was kept. The detector that later replaced
 the capacitor (Hold capacitor was not a MOS device) showed that the current
 grows with VDDP while the holds are still on, and, releasing earlier, lowers
-the peak to 114.7 uA (CI run of commit ff9d781). The row stays in
+the peak to 114.7 uA (CI run of commit bd12abf). The row stays in
 ``signoff/pending`` with that figure. An earlier release, or one group of
 holds at a time, is the way on; neither was tried.
 
@@ -1040,10 +1040,10 @@ The attempts, on the whole macro:
        but the planted fault ``shifter_pulldowns_narrow`` was not caught;
        left out
    * - 6, as built: attempt 5 without the capacitor on HELD; the CI run of
-       commit ff9d781
+       commit bd12abf, whose circuits are those of ff9d781
      - tt 159.8, ff_hot 114.3, sf_cold 170.1, fs_hot 87.8; ss_cold stopped
      - ``power_up_current`` 114.7 uA at ff_hot, ``supply_loss_wordline``
-       44.1 ns, ``hold_current`` 45.9 nA
+       44.1 ns, ``hold_current`` 45.9 nA, the planted faults caught
 
 Attempt 4 released HOLD only with VDDP at 0.43 V at ff_hot, because its
 25 um2 capacitor on HELD had to swing into accumulation through a reset that

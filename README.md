@@ -64,22 +64,22 @@ The function benches change their inputs 1 ns after each rising edge, well beyon
 
 ## Results
 
-The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit a9d7cca, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF FAIL.** Two runs stopped with "timestep too small": the checkerboard at tt, so `function_tt`, `function`, `read_energy`, `write_energy`, `preset_checkerboard` and `selects_checkerboard` have no figure at tt, and `power_up` at ss_cold, so `power_up_current` and `power_up_wordline` have none there (Design failures, Sense amplifiers' firing stopped two runs). `power_up_current` is also missed at ff_hot. Every other row is met at every corner it names. The hold detector has changed since that run (Shifter hold, below). On the changed design the checkerboard at tt runs to its end, with 256 of 256 bits, no wrong select, no preset lost, 1.226 ns of access and 1.491 and 1.566 pJ per read and write (`signoff sim signoff/sokwl.toml checkerboard --corner tt` on commit 4ce0cb9), while `power_up` at ss_cold still stops, so `signoff/pending` now holds the two power-up rows, the stretch row `standby_leakage` and two unbuilt parts of the driver column (Sign-off, below), and the macro is not signed off.
+The figures below are those of `signoff run signoff/sokwl.toml` in the CI run of `.ci/run` on a fresh clone at commit bd12abf, with an empty HOME (its table is `build/signoff/sokwl/spec/table.md`). Every macro bench simulates the 16 x 16 array, the lone bitcells of the column benches and the driver column from their layouts, extracted with capacitance only, and every other block from its schematic with estimated wire loads; signoff therefore reports each row as met "on the schematic". Only `model_agreement` comes from the yield model. **In that run the macro's verdict was SIGNOFF OPEN, so the macro is not signed off.** Every checkerboard ran to its end, and every row is met at every corner it names but two: `power_up` at ss_cold stopped with "timestep too small" at 1.3937 us, so `power_up_current` and `power_up_wordline` have no figure there (Design failures, Sense amplifiers' firing stopped two runs), and `power_up_current` is missed at ff_hot. Both stand in `signoff/pending`, with the stretch row `standby_leakage` and two unbuilt parts of the driver column (Sign-off, below). The driver column, the bitcell and the array were each SIGNOFF PASS in the same run.
 
 Specification rows:
 
 | row | limit | worst figure | at |
 |---|---|---|---|
-| function_tt | at least 256 | no figure: a run stopped (see below) | |
-| function | at least 256 | no figure: a run stopped (see below) | |
-| read_access | at most 6 ns | 3.26 ns | ss_cold, -40 C |
-| bitline_split | at least 100 mV | 411.6 mV | sf_cold, 0.8/1.08 V |
+| function_tt | at least 256 | 256 | tt |
+| function | at least 256 | 256 | every corner |
+| read_access | at most 6 ns | 3.259 ns | ss_cold, -40 C |
+| bitline_split | at least 100 mV | 411.5 mV | sf_cold, 0.8/1.08 V |
 | sa_offset | -45 to 45 mV | 31.31 mV | tt, 3 sigma of 200 samples |
 | ls_flip | every sample | 200 of 200 | ss_cold, VDDA 1.32 V |
-| ls_wl_rise | at most 1.2 ns | 0.6226 ns | ss_cold, VDDA 1.32 V, 3 sigma of 200 samples |
+| ls_wl_rise | at most 1.2 ns | 0.6225 ns | ss_cold, VDDA 1.32 V, 3 sigma of 200 samples |
 | read_snm | at least 50 mV | 81.03 mV | ff_hot, VDDA 1.08 V, 3 sigma of 200 samples |
-| read_energy | at most 4 pJ | no figure: a run stopped (see below) | |
-| write_energy | at most 4 pJ | no figure: a run stopped (see below) | |
+| read_energy | at most 4 pJ | 1.491 pJ | tt |
+| write_energy | at most 4 pJ | 1.566 pJ | tt |
 | standby_leakage | at most 0.5 uA | 1.455 uA | ff_hot |
 | model_agreement | -15 to 15 % | -10.21 % | ss_cold |
 
@@ -90,39 +90,40 @@ The project's own rows, from the design review:
 | min_clock_low | at most 6.4 ns | 6.169 ns | ss_cold |
 | min_clock_high | at most 6.4 ns | 1.176 ns | ss_cold |
 | min_cycle | at most 12.8 ns | 12.34 ns | ss_cold |
-| power_up_current | at most 100 uA | no figure: a run stopped (see below) | |
-| power_up_wordline | at most 200 mV | no figure: a run stopped (see below) | |
-| supply_loss_wordline | at most 50 ns | 46.02 ns | ss_cold |
+| power_up_current | at most 100 uA | 114.7 uA, missed; no figure at ss_cold, where the run stopped | ff_hot |
+| power_up_wordline | at most 200 mV | 170.1 mV; no figure at ss_cold, where the run stopped | sf_cold |
+| supply_loss_wordline | at most 50 ns | 44.07 ns | ss_cold |
 | supply_loss_cells | at least 256 | 256 | ss_cold |
-| preset_checkerboard | at least 256 | no figure: a run stopped (see below) | |
-| selects_checkerboard | at most 0 | no figure: a run stopped (see below) | |
+| preset_checkerboard | at least 256 | 256 | every corner |
+| selects_checkerboard | at most 0 | 0 | every corner |
 | walking_bits | at least 16 | 16 | tt |
 | walking_selects | at most 0 | 0 | tt |
-| standby_macro | at most 6 uA | 5.061 uA | ff_hot, 1.32/1.08 V, run at 1.32/1.32 V |
+| standby_macro | at most 6 uA | 5.070 uA | ff_hot, 1.32/1.08 V, run at 1.32/1.32 V |
 | preset_read_path | at least 256 | 256 | tt, 0.8/1.08 V |
 | q_hold_on_write | at most 80 mV | 0.0002162 mV | ff_hot, 1.32/1.08 V, run at 1.32/1.32 V |
 | shifters_flip | every sample | 200 of 200 | ss_cold, VDDA 1.32 V |
 | power_up_shifters | every sample | 400 of 400 | ff_hot; fs_hot |
-| hold_current | at most 50 nA | 43.03 nA | ff_hot, 0.8/1.32 V |
-| hold_release | at most 700 mV | 626.9 mV | ss_cold, VDDA 1.32 V |
+| hold_current | at most 50 nA | 45.86 nA | ff_hot, 0.8/1.32 V |
+| foreign_devices | at most 0 | 0 | the schematic netlists |
+| hold_release | at most 700 mV | 623.9 mV | ss_cold, VDDA 1.32 V |
 | cell_write | every sample | 200 of 200 | sf_cold, 0.8/1.32 V |
-| cell_write_time | at most 0.42 ns | 0.09148 ns | sf_cold, 0.8/1.32 V, 3 sigma of 200 samples |
+| cell_write_time | at most 0.42 ns | 0.09136 ns | sf_cold, 0.8/1.32 V, 3 sigma of 200 samples |
 
-`power_up_current` is missed at ff_hot, where HOLD releases as VDDP rises through about 0.36 V (Design failures, Power-up current past its limit at ff_hot). `min_clock_low` and `min_cycle` are met at ss_cold with 4% to spare, and the function benches keep their 30% margin above those minimums (Timing).
+`power_up_current` is missed at ff_hot, where HOLD releases as VDDP rises through about 0.37 V (Design failures, Power-up current past its limit at ff_hot). `min_clock_low` and `min_cycle` are met at ss_cold with 4% to spare, and the function benches keep their 30% margin above those minimums (Timing).
 
 The whole macro at each corner, from the same run:
 
 | corner | checkerboard bits, presets, wrong selects | clock to Q (ns) | smallest split (mV) | sa_offset, 3 sigma (mV) | read SNM, mean minus 3 sigma (mV) | read, write energy (pJ) | power-up current (uA), wordline (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | run stopped | no figure | 469.4 | 31.3 | 154.7 | no figure | 71.1, 88.0 |
-| ss_cold | 256, 256, 0 | 3.268 | 450.8 | 30.3 | 200.1 | 1.076, 1.156 | run stopped |
-| ff_hot | 256, 256, 0 | 0.717 | 430.5 | 29.8 | 81.0 | 2.471, 2.650 | 131.0, 93.5 |
-| sf_cold | 256, 256, 0 | 2.288 | 411.6 | 30.8 | 198.1 | 1.098, 1.193 | 49.3, 166.5 |
-| fs_hot | 256, 256, 0 | 1.282 | 515.6 | 30.1 | 88.2 | 1.408, 1.510 | 53.7, 25.0 |
+| tt | 256, 256, 0 | 1.226 | 469.4 | 31.3 | 154.7 | 1.491, 1.566 | 71.9, 159.8 |
+| ss_cold | 256, 256, 0 | 3.268 | 450.9 | 30.3 | 200.1 | 1.076, 1.155 | run stopped |
+| ff_hot | 256, 256, 0 | 0.717 | 430.5 | 29.8 | 81.0 | 2.471, 2.649 | 114.7, 114.3 |
+| sf_cold | 256, 256, 0 | 2.288 | 411.5 | 30.8 | 198.1 | 1.098, 1.193 | 71.7, 170.1 |
+| fs_hot | 256, 256, 0 | 1.282 | 515.6 | 30.1 | 88.2 | 1.408, 1.510 | 46.4, 87.8 |
 
 Clock to Q is the slowest of the checkerboard's 64 reads at the corner's own supplies, the split is the smallest over the supply grid of `bitline_split`, and the energies are the checkerboard's average per access, both rails, which the specification holds only at tt. The offset is taken at 250 and 400 mV below VDDA and the worse of the two counts. The read SNM is the macro's `read_snm` bench on the extracted bitcell at VDDA 1.08 V.
 
-With CE low and the clock stopped, the whole macro draws 2.93 uA from VDDA and 2.13 uA from VDDP at ff_hot with 1.32/1.32 V (`standby_macro`, worst of the legal supply grid), against 1.455 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps; the current is averaged over 10 ns windows.
+With CE low and the clock stopped, the whole macro draws 2.94 uA from VDDA and 2.13 uA from VDDP at ff_hot with 1.32/1.32 V (`standby_macro`, worst of the legal supply grid), against 1.455 uA for the 256 bitcells alone (`standby`). The limit of 6.0 uA follows from the array's share of the macro's transistor width, 333 of 1,379 um, so a static path of the 2.9 uA that one of the old shifter holds drew would show. In the power-up run VDDA ramps over 2 us with VDDP at 0 V, and then VDDP ramps; the current is averaged over 10 ns windows.
 
 ## Yield model
 
@@ -142,19 +143,19 @@ The worst pair is VDDP 0.8 V with VDDA 1.32 V at every corner. The cell current'
 
 Each level shifter and each row driver has a 1.0/0.13 um NMOS from OUT, its active-going output, to VSS, gated by one HOLD line, and an equal NMOS on OUTB with its gate at VSS, so the two halves carry the same load. At VDDA 1.32 V the hold sinks 20 times the current of the latch PMOS at sf_cold, so it resets a latched shifter. Each row driver also has a 2.0/0.13 um clamp from WL to VSS on HOLD. One detector in the control block (`cells/hold_detector.sch`) drives HOLD. A 0.15/24 um PMOS with its gate on VDDP, against an NMOS on VDDP and with a weak feedback PMOS, raises the node SENSE once VDDP falls below the trip voltage. Its PMOS sees VDDA - VDDP, so its current cannot be zero at every legal pair, and the project row `hold_current` bounds it. SENSE pulls HOLD up at once through a 1/0.5 um PMOS gated by SENSE_B, its inverse, and sets a latch on VDDA (HELD high, HELD_B low) whose 6/0.5 um PMOS, gated by HELD_B, then keeps HOLD up. Only two NMOS in series reset the latch, one gated by VDDP and one by SENSE_B, so HOLD falls only once VDDP is up. Early in a VDDA ramp, before the detector's PMOS conducts, the latch starts in its held state through a MOS capacitor, a 10 x 10 um PMOS with its gate on HELD_B and its well and diffusions on VDDP, which is then at 0 V; at the hot corners the latch's own PMOS sets it. The capacitor is in depletion during the ramp and stays near depletion while VDDP is up, so it leaks picoamperes. HOLD then follows VDDA through the 6/0.5 um PMOS, whose long channel conducts more than a short one at low VDDA and leaks a tenth as much at ff_hot. Every device of the detector is an sg13_lv MOS transistor (project row `foreign_devices`), and its capacitor takes 100 um2 of gate (Design failures, Hold capacitor was not a MOS device). The read column selects and the sense chain's read shifter are driven from OUT, whose fall through the shifter's NMOS ends a select at once, so a select breaks before the next one makes; an equal inverter on OUTB keeps the halves' loads matched, so HOLD still sets each shifter at power-up (Design failures, A column's deselect overlapped the next select at ss_cold).
 
-Every figure below comes from runs of commit ff9d781, with the extracted array and driver column in the macro benches and schematics elsewhere: `signoff sim signoff/sokwl.toml BENCH` for `hold_detector`, `devices`, `power_up_shifters` and `standby_macro`, and ngspice on the decks that signoff wrote for `power_up` and `supply_loss`. CPU is the seconds of each bench in those runs, summed over its corners and samples.
+Every figure below comes from the CI run of commit bd12abf, with the extracted array and driver column in the macro benches and schematics elsewhere. CPU is the seconds of each bench in that run, summed over its corners and samples (Simulation cost).
 
 | row | limit | figure | at | CPU s |
 |---|---|---|---|---|
-| hold_current | at most 50 nA | 45.9 nA | ff_hot, 0.8/1.32 V | 34, every corner |
+| hold_current | at most 50 nA | 45.9 nA | ff_hot, 0.8/1.32 V | 32, every corner |
 | hold_release | at most 700 mV | 624 mV | ss_cold, VDDA 1.32 V | same runs |
 | foreign_devices | 0 | 0 | the schematic netlists | under 1 |
-| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 824 |
-| power_up_wordline | at most 200 mV | 170.1 mV at sf_cold (87.8 to 170.1 at the four corners that ran through; the ss_cold run stopped) | | 2,319, five corners |
+| power_up_shifters | every output inactive from half of VDDA on, 200 samples | 200 of 200 at each | fs_hot, ff_hot | 616 |
+| power_up_wordline | at most 200 mV | 170.1 mV at sf_cold (87.8 to 170.1 at the four corners that ran through; the ss_cold run stopped) | | 1,972, five corners |
 | power_up_current | at most 100 uA, 10 ns average | 114.7 uA at ff_hot, missed; 46.4 to 71.9 at tt, sf_cold and fs_hot; the ss_cold run stopped | | same runs |
-| supply_loss_wordline | at most 50 ns | 44.1 ns, 12.9 ns | ss_cold, ff_hot | 706 |
+| supply_loss_wordline | at most 50 ns | 44.1 ns, 12.9 ns | ss_cold, ff_hot | 543 |
 | supply_loss_cells | 256 cells intact | 256, 256 | ss_cold, ff_hot | same runs |
-| standby_macro | at most 6.0 uA, both rails | 5.070 uA; 3.998 to 5.070 over the grid | ff_hot | 398 |
+| standby_macro | at most 6.0 uA, both rails | 5.070 uA; 3.998 to 5.070 over the grid | ff_hot | 235 |
 
 The detector's trip and release (VDDP falling and rising over 10 us) and its assertion time (VDDP falling to 0 V in 10 ns, from the start of the fall to HOLD at 90% of VDDA), at each corner's own VDDP and at both ends of VDDA's range. At ff_hot, whose VDDP is 1.32 V, the bench raises VDDA to 1.32 V for the 1.08 V point, so both columns give the same run.
 
@@ -166,7 +167,7 @@ The detector's trip and release (VDDP falling and rising over 10 us) and its ass
 | sf_cold | 0.8 | 437 / 469 | 575 / 597 | 38.8 / 30.8 | 0.164 / 17.7 |
 | fs_hot | 1.08 | 221 / 253 | 362 / 387 | 48.7 / 38.3 | 5.99 / 7.79 |
 
-In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 5.9 ns to spare, and most of the 44.1 ns is the time that the detector's PMOS takes to raise SENSE. The power-up bench of the shifters checks from half of VDDA on, because below that nothing in the array conducts and the control shifters' outputs drift with leakage, up to 80.6 mV at fs_hot and 106.2 mV at ff_hot over the whole ramp in the run above. The wordlines are checked over the whole ramp and stay below the project's 200 mV, because the latch carries HOLD with VDDA and the clamp holds them (Design failures, Wordline rose early in the power-up ramp, and Hold capacitor was not a MOS device).
+In the supply-loss bench VDDP falls to 0 V in 10 ns, 3 ns into a read and again into a write of the whole macro, stays at 0 V for 100 ns and returns over 50 ns with CLK low, and the 256 storage nodes are probed 50 ns later. The wordline limit of 50 ns bounds how long an open row draws read current from the precharged bitlines after VDDP is gone; at ss_cold it holds with 5.9 ns to spare, and most of the 44.1 ns is the time that the detector's PMOS takes to raise SENSE. The power-up bench of the shifters checks from half of VDDA on, because below that nothing in the array conducts and the control shifters' outputs drift with leakage, up to 80.5 mV at fs_hot and 106.2 mV at ff_hot over the whole ramp in the run above. The wordlines are checked over the whole ramp and stay below the project's 200 mV, because the latch carries HOLD with VDDA and the clamp holds them (Design failures, Wordline rose early in the power-up ramp, and Hold capacitor was not a MOS device).
 
 The holds' cost to the read path is part of the before-and-after table of The macro on the extracted array, below. At the end of a read SAE_B now rises before SAE falls (Design failures, SAE fell before SAE_B rose).
 
@@ -244,33 +245,34 @@ The whole-macro decks write their measurements as loops in their `.control` bloc
 
 ## Simulation cost
 
-All figures in this section come from the CI run of `.ci/run` on a fresh clone of commit a9d7cca with an empty HOME, on this 8-core machine; for its last half hour one or two other simulations ran beside it (the trials of Design failures, Sense amplifiers' firing stopped two runs), so its times are somewhat long. The whole `.ci/run` took 4,609 s (77 minutes) of wall time, against a budget of 75 minutes: `make`, the walking bench at tt, took 215 s and `make test` 73 minutes. That is 2 minutes over the budget of 75 minutes: the runs that the specification's rows start first, the five checkerboards and 32 read paths, leave the project's long runs to the second half, and the CPU has grown with the 0.5 ns step of the power-up deck. Shorter function cycles, which the next step brings, are the way to the budget. `make test` with all its children used 544.4 CPU minutes (538.2 user, 6.2 system, from the shell's `times`). A 2-core machine would need about 272 minutes for the same work, over the 120 minutes that CI allows there; it has not been run on 2 cores.
+All figures in this section come from the CI run of `.ci/run` on a fresh clone of commit bd12abf with an empty HOME, on this 8-core machine, with nothing else running beside it. The whole `.ci/run` took 4,492 s (75 minutes) of wall time, just inside the budget of 75 minutes: `make`, the walking bench at tt, took 171 s and `make test` 71 minutes. The runs that the specification's rows start first, the five checkerboards and 32 read paths, leave the project's long runs to the second half, and the CPU has grown with the 0.5 ns step of the power-up deck. Shorter function cycles, which the next step brings, are the way to a shorter run. `make test` with all its children used 561.2 CPU minutes (554.4 user, 6.8 system, from the shell's `times`). A 2-core machine would need about 281 minutes for the same work, over the 120 minutes that CI allows there; it has not been run on 2 cores.
 
 `.ci/run` prints the seconds of every bench at every corner (`scripts/cpu_table.py`). Each figure is the time from signoff writing a run's deck, or a command bench's command line, to the last line of its log, summed over the runs in parentheses. Every ngspice run has one thread. The macro's `signoff run -j 8` keeps eight side by side, and while its first runs go the three drawn blocks run beside them on two more jobs, so a run's seconds are close to its CPU seconds with the machine's memory shared eight to ten ways.
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | total |
 |---|---|---|---|---|---|---|
-| cell_write |  |  |  | 598 (200) |  | 598 |
-| checkerboard | 1,722 (1) | 1,862 (1) | 2,056 (1) | 1,909 (1) | 1,970 (1) | 9,520 |
-| clock_cycle | 553 (1) | 560 (1) | 588 (1) | 551 (1) | 609 (1) | 2,862 |
-| clock_high | 492 (1) | 539 (1) | 573 (1) | 515 (1) | 551 (1) | 2,670 |
-| clock_low | 605 (1) | 577 (1) | 617 (1) | 565 (1) | 640 (1) | 3,004 |
-| hold_detector | 3 (2) | 3 (2) | 12 (8) | 3 (2) | 3 (2) | 24 |
-| level_shifter |  | 479 (200) |  |  |  | 479 |
-| power_up | 523 (1) | 169 (1) | 493 (1) | 505 (1) | 478 (1) | 2,169 |
-| power_up_shifters |  |  | 289 (200) |  | 304 (200) | 593 |
-| read_path | 850 (6) | 1,266 (8) | 844 (6) | 766 (6) | 747 (6) | 4,473 |
-| read_snm | 77 (200) | 87 (200) | 94 (200) | 95 (200) | 87 (200) | 439 |
-| sense_offset | 532 (200) | 555 (200) | 510 (200) | 633 (200) | 586 (200) | 2,816 |
-| shifters |  | 238 (200) |  |  |  | 238 |
-| standby |  |  | 26 (1) |  |  | 26 |
-| standby_macro |  |  | 272 (6) |  |  | 272 |
-| supply_loss |  | 257 (1) | 268 (1) |  |  | 524 |
-| walking | 184 (1) |  |  |  |  | 184 |
-| yield_model | 466 (1) | 436 (1) | 412 (1) | 407 (1) | 437 (1) | 2,158 |
-| total | 6,007 | 7,028 | 7,052 | 6,548 | 6,413 | 33,048 |
+| cell_write |  |  |  | 667 (200) |  | 667 |
+| checkerboard | 2,135 (1) | 1,991 (1) | 2,208 (1) | 1,987 (1) | 2,079 (1) | 10,400 |
+| clock_cycle | 552 (1) | 478 (1) | 456 (1) | 428 (1) | 452 (1) | 2,366 |
+| clock_high | 537 (1) | 544 (1) | 514 (1) | 461 (1) | 480 (1) | 2,536 |
+| clock_low | 627 (1) | 557 (1) | 561 (1) | 559 (1) | 580 (1) | 2,884 |
+| devices | 0 (1) |  |  |  |  | 0 |
+| hold_detector | 4 (2) | 4 (2) | 17 (8) | 4 (2) | 4 (2) | 32 |
+| level_shifter |  | 550 (200) |  |  |  | 550 |
+| power_up | 460 (1) | 151 (1) | 441 (1) | 473 (1) | 447 (1) | 1,972 |
+| power_up_shifters |  |  | 298 (200) |  | 317 (200) | 616 |
+| read_path | 879 (6) | 1,184 (8) | 811 (6) | 739 (6) | 740 (6) | 4,354 |
+| read_snm | 68 (200) | 67 (200) | 69 (200) | 68 (200) | 71 (200) | 343 |
+| sense_offset | 505 (200) | 577 (200) | 491 (200) | 506 (200) | 525 (200) | 2,603 |
+| shifters |  | 245 (200) |  |  |  | 245 |
+| standby |  |  | 16 (1) |  |  | 16 |
+| standby_macro |  |  | 235 (6) |  |  | 235 |
+| supply_loss |  | 278 (1) | 265 (1) |  |  | 543 |
+| walking | 176 (1) |  |  |  |  | 176 |
+| yield_model | 424 (1) | 409 (1) | 334 (1) | 371 (1) | 374 (1) | 1,911 |
+| total | 6,366 | 7,033 | 6,715 | 6,264 | 6,068 | 32,447 |
 
-signoff starts the runs in the order of the rows that need them, the specification's rows first (Design failures, CI past its wall-time budget). The checkerboard and the three clock benches are about half of the macro's seconds. `power_up` costs about twice what it did, since its maximum step went from 1 to 0.5 ns. The macro's spec check took 4,184 s of wall time and its two circuit faults 144 s.
+signoff starts the runs in the order of the rows that need them, the specification's rows first (Design failures, CI past its wall-time budget). The checkerboard and the three clock benches are about half of the macro's seconds. `power_up` costs about twice what it did, since its maximum step went from 1 to 0.5 ns. The macro's spec check took 4,110 s of wall time and its two circuit faults 148 s.
 
 Runs outside CI while the array was drawn, each the user time of one `signoff sim` command on that step's design or a copy of it, or of ngspice on a deck that signoff wrote, most of them beside other runs:
 
